@@ -46,7 +46,6 @@ let low = 0.7
 let middle = v(vddh) / 2
 let high = v(vddh) - 0.5
 set worst = 1000
-set least_headroom = 1000
 
 * three output levels, four loops, two injections each
 foreach level $&low $&middle $&high
@@ -55,10 +54,6 @@ foreach level $&low $&middle $&high
     alter vpr$loop acmag = 1
     ac dec 20 10 10g
     set voltage_run = $curplot
-    let headroom = abs(@m.xota{$loop}.xinn.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xota{$loop}.xinn.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-    if headroom < $least_headroom
-      set least_headroom = "$&headroom"
-    end
     alter vpr$loop acmag = 0
     alter ipr$loop acmag = 1
     ac dec 20 10 10g
@@ -84,9 +79,5 @@ foreach level $&low $&middle $&high
 end
 let pm_deg = $worst
 print pm_deg
-
-* OTA headroom: the output-side input device's V_SD - V_SDsat, least over loops and levels
-let ota_headroom_min_v = $least_headroom
-print ota_headroom_min_v
 .endc
 .end

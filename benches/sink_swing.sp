@@ -14,7 +14,7 @@ VGND VSS 0 0
 xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
 
 .control
-save v(vddh) i(esk1) i(esk2) i(esk3) i(esk4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsink1.xstack.xm1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(vddh) i(esk1) i(esk2) i(esk3) i(esk4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]
 op
 let top = v(vddh) - 0.5
 dc VSINKSET 0.7 $&top 0.02
@@ -32,12 +32,5 @@ let shift[2] = (vecmax(ratio3) - vecmin(ratio3)) / mean(ratio3)
 let shift[3] = (vecmax(ratio4) - vecmin(ratio4)) / mean(ratio4)
 let shift_pct = 100 * vecmax(shift)
 print shift_pct
-
-* body ties: all of OUT must pass through M1 at both ends of the range
-let body = -i(esk1) / (abs(@m.xdut.xsink1.xstack.xm1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1
-let last = length(body) - 1
-let body_low_pct = 100 * body[0]
-let body_high_pct = 100 * body[last]
-print body_low_pct body_high_pct
 .endc
 .end

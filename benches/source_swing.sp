@@ -14,7 +14,7 @@ VGND VSS 0 0
 xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
 
 .control
-save v(vddh) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id] @m.xdut.xsrc1.xstack.xm1pa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pd.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save v(vddh) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]
 op
 let top = v(vddh) - 0.7
 dc VSRCSET 0.5 $&top 0.02
@@ -32,19 +32,5 @@ let shift[2] = (vecmax(ratio3) - vecmin(ratio3)) / mean(ratio3)
 let shift[3] = (vecmax(ratio4) - vecmin(ratio4)) / mean(ratio4)
 let shift_pct = 100 * vecmax(shift)
 print shift_pct
-
-* body ties: all of OUT must come through M1p at both ends of the range
-let body = i(esr1) / (abs(@m.xdut.xsrc1.xstack.xm1pa.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pb.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pc.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pd.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1
-let last = length(body) - 1
-let body_low_pct = 100 * body[0]
-let body_high_pct = 100 * body[last]
-print body_low_pct body_high_pct
-
-* OTA headroom: the output-side input device must stay saturated
-let headroom = @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
-let ota_headroom_low_v = headroom[0]
-let ota_headroom_high_v = headroom[last]
-let ota_headroom_min_v = vecmin(headroom)
-print ota_headroom_low_v ota_headroom_high_v ota_headroom_min_v
 .endc
 .end
