@@ -3,7 +3,7 @@
 
 * row order D A B A B C B A B A D
 * unit W=20 L=4 nf=2 at 5 uA, gm/ID 17.6 and V_DSsat 0.095 V from the sizing tables at tt
-XD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XD1 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=4.35 pd=20.58 ps=30.87
 XA1 DA G VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XB1 DB G VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XA2 DA G VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -13,12 +13,6 @@ XB3 DB G VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps
 XA3 DA G VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XB4 DB G VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XA4 DA G VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XD2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* wire loads, estimated
-* G, DA and DB run the length of the row
-CWG G VSS 20f
-CWDA DA VSS 15f
-CWDB DB VSS 15f
+XD2 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 ad=2.9 as=4.35 pd=20.58 ps=30.87
 
 .ends master_array
