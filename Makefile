@@ -5,13 +5,13 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function ratio sink_swing source_swing supply startup sink_loop source_loop quiescent
 
-.PHONY: setup typical test pytest signoff pending tables sizes isub clean
+.PHONY: setup typical test pytest layout signoff pending tables sizes isub clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole macro at the typical corner, every bench once
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench"; \
 		signoff sim signoff/stoic_bias.toml $$bench --corner tt || exit 1; \
@@ -22,7 +22,11 @@ test: setup pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn core, GDS under build/layout
+layout: setup
+	$(PYTHON) layout/master.py
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
