@@ -6,9 +6,34 @@ Each failure met while building stoic-bias, with its cause and the fix that stan
 Sink outputs 38% low at typical
 -------------------------------
 
-The first operating point of the whole macro gave 12.4 uA from every sink while its mirror device M1 carried 20 uA, and the supply currents did not sum to zero (30 uA missing). The kit's p-well to deep n-well diode (``sky130_fd_pr__model__parasitic__diode_pw2dn``) was the cause. In ngspice 45 with the kit's ``scale=1u`` it does not conserve current. A lone diode reverse-biased at 4.7 V draws current at its cathode and none at its anode, in DC sweeps from -1 V to 1 V as well. The pd2nw diode behaves the same. We did not find out why. With eight of them on the bootstrapped nodes X and XS, the Newton iteration settled on points that break KCL at X, and the transient stopped with "timestep too small".
+The first operating point of the whole macro gave 12.4 uA from every sink while its mirror device M1 carried 20 uA, and the supply currents did not sum to zero (30 uA missing). The kit's p-well to deep n-well diode (``sky130_fd_pr__model__parasitic__diode_pw2dn``) on X was the cause, and the n-well diode on XS did the same. We first put it down to the diode itself not conserving current, but a lone diode between two voltage sources (area=400 pj=80, 4.7 V reverse bias, tt) reads 8.5 fA at both terminals, so that was wrong.
 
-Fix: the well junctions under the cascodes (``CDW`` in ``sink_stack`` and ``source_stack``) are written as capacitors of the value the kit's diode model gives at 4.7 V reverse bias (90 fF for the 400 um2 p-well, 150 fF for the 480 um2 n-well). Their leakage is below 1e-14 A and is left out. After the change the supply currents sum to zero within 0.1 pA and all eight outputs read 20.0 uA at typical.
+The failure needs the diode on a node that only transistor channels hold, as X is. ``tests/cases/well_diode_kcl.sp`` is one sink stack with ideal bias and the diode written as the kit asks (``XDW X VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=400 pj=80``). Its operating point puts X at 3.18 V instead of 0.40 V and breaks KCL by 56 uA, while the same deck with a 90 fF capacitor in its place is exact. A copy of the model with its series resistance set to zero gives the right answer as well. ngspice shows the model's rs as 9e-10 ohm and no value for its minr parameter, so nothing holds the series resistance at the 1 mohm floor that the model card asks for. We take the ill-conditioned internal node to be what breaks the solution. ``tests/test_well_diode.py`` runs the case both ways.
+
+Fix: the well junctions under the cascodes are capacitors of the value the kit's diode model gives at 4.7 V reverse bias, written into the source stack (``CDW``, 150 fF for the 480 um2 n-well). The sink stack is drawn, so its schematic holds kit devices only and its junction comes from the extraction (see below). The leakage that is left out is 0.25 nA for the sink's pocket at 125 C by the same case with the series resistance removed, which is 0.0013% of the output current.
+
+Well junctions counted once
+---------------------------
+
+Magic extracts the p-well to deep n-well overlap under MC as a fixed capacitance of 120 aF/um2, and the deep n-well to substrate as another, with no diode and no leakage. Each junction is therefore counted once, and only in one place:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Junction
+     - On the schematic
+     - With the drawn sink branch
+   * - MC p-well to deep n-well (X to VDDH)
+     - not simulated on the schematic since the sink stack was drawn; the diagnostics bench, which runs on the schematic, reads DC figures only
+     - Magic's fixed capacitance in the extraction of ``sink_stack``, which the swing, ratio and loop benches all use
+   * - Deep n-well to substrate (VDDH to VSS)
+     - not written (it sits on a supply)
+     - Magic's fixed capacitance in the extraction
+   * - MCp n-well to substrate (XS to VSS)
+     - ``CDW`` in ``source_stack``
+     - the same, since the source branch is not drawn
+
+Leakage of the pocket is in no netlist. Its size at 125 C is given above.
 
 Reference stuck at zero after power-up
 --------------------------------------
@@ -20,7 +45,7 @@ Fix: the start-up device XSI pulls the mirror gate P to VSS instead of into N1. 
 Cascode figures read the impact-ionisation current as a loss
 ------------------------------------------------------------
 
-The first ratio bench compared each 5 V cascode's ``[id]`` with the current of the mirror device below it and read -0.6% for the master B cascode at typical, although its body is on its own source. BSIM4's ``[id]`` in ngspice is the channel current only. The drain terminal also carries ``[isub]``, which the body tie returns into the mirror device. The bench now adds ``[isub]`` to the drain current, reads under 0.001% for every cascode, and prints ``isub_*_pct`` beside it so that the current the tie returns (0.6% for the master B cascode at typical) stays visible.
+The first ratio bench compared each 5 V cascode's ``[id]`` with the current of the mirror device below it and read -0.6% for the master B cascode at typical, although its body is on its own source. BSIM4's ``[id]`` in ngspice is the channel current only. The drain terminal also carries ``[isub]``, which the body tie returns into the mirror device. The bench now adds ``[isub]`` to the drain current, reads under 0.001% for every cascode, and prints ``isub_*_pct`` beside it. These figures have since moved to the diagnostics bench (``signoff/diagnostics.toml``), which keeps every block on its schematic so that the current the tie returns (0.6% for the master B cascode at typical) stays visible.
 
 Sink mismatch over 1% at the slow cold corner
 ---------------------------------------------
@@ -28,6 +53,11 @@ Sink mismatch over 1% at the slow cold corner
 With the mirror devices first sized at W=80 L=5 (400 um2, one instance for M1), the mismatch bench at ss_cold gave sink sigmas from 0.94% to 1.01%, so mismatch_sink3 missed the 1.0% limit. At -40 C that device runs in weak inversion with gm/ID near 17, so its V_T mismatch turns into current error at a high gain. A second try with four units of W=40 L=5 (800 um2) still read up to 1.01% (mismatch_sink2), because doubling the width at the same length only lowered the density and raised gm/ID again.
 
 Fix: the sink-domain unit became W=40 L=10 nf=4 (four units, 1600 um2 per mirror device), which brings gm/ID at ss_cold down to about 13 and halves sigma V_T. The source-domain unit moved to W=80 L=10 nf=8 for the same reason. The largest sigma is now 0.58% for the sinks and 0.44% for the sources at ss_cold, with V_DSsat still below 0.15 V at the 0.3 V drain voltage.
+
+Master array DRC at the tap ring's corners
+------------------------------------------
+
+The first drawing of the master array failed KLayout's licon.1, licon.3, ct.1 and ct.2 and Magic's mcon.1, mcon.2 and licon.1, all at the four corners of the substrate tap ring. The contact arrays of the top and bottom rows overlapped those of the side columns, which made cuts that were not rectangles and stood too close together. The side columns now stop one tap width plus 0.2 um short of each corner and leave the corners to the rows.
 
 Bench faults
 ------------
@@ -39,3 +69,4 @@ These stopped a bench rather than the circuit and are kept here because each one
 * The startup bench used a measure for the last 1% crossing. In a dead reference there is no crossing, and the failed measure voided the run instead of giving a figure. The bench now takes the run length whenever the final current is outside 1%, and only measures a crossing that must exist.
 * The startup bench's transient first began from the operating point at full supply, because ngspice uses a source's DC value for the transient's initial point. The supplies then dropped to 0 V at t = 0 and ramped back, which is not a power-up from zero. The power-up transients of the function, quiescent and startup benches now start from every node at 0 V (``uic``).
 * The loop benches measured the unity-gain crossing inside a loop over branches and levels, where a failed measure would have kept the previous branch's value. Each crossing is now reset before it is measured, and a loop without one reads a margin of -180 degrees.
+* The ratio, sink_swing and sink_loop benches probed devices inside the master array and the sink stack by name (``@m.xdut.xmaster.xa1...``). Once those cells are simulated from their extraction, whose devices are renumbered, ngspice reports no such device and the run is void. The benches of drawn cells now read port currents and node voltages only. The device figures (cascode currents, body ties, OTA headroom) are in ``benches/diagnostics.sp``, which runs in its own configuration with every block on its schematic.
