@@ -24,6 +24,7 @@ pytest:
 
 # drawn core, GDS under build/layout
 layout: setup
+	$(PYTHON) layout/core.py
 	$(PYTHON) layout/master.py
 
 signoff: layout
