@@ -5,15 +5,10 @@ import argparse
 import math
 import os
 import struct
-import subprocess
 import zlib
 from pathlib import Path
 
-try:
-    import gdstk
-except ImportError:
-    # the PNG renderer runs under KLayout's own Python, which has no gdstk
-    gdstk = None
+import gdstk
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -50,6 +45,7 @@ LAYER = {
     "psdm": (94, 20),
     "npc": (95, 20),
     "hvntm": (125, 20),
+    "boundary": (235, 4),
 }
 
 GRID = 0.005
@@ -84,15 +80,21 @@ def snap(value):
 
 
 def box(cell, name, x0, y0, x1, y1):
+    area = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
     layer, datatype = LAYER[name]
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer, datatype=datatype))
+    cell.add(gdstk.rectangle(area[:2], area[2:], layer=layer, datatype=datatype))
+    return area
+
+
+def grow(area, dx, dy=None):
+    dy = dx if dy is None else dy
+    return (area[0] - dx, area[1] - dy, area[2] + dx, area[3] + dy)
 
 
 def cuts(cell, name, x0, y0, x1, y1):
-    """Fill a box with as many cuts as fit, centred and on grid."""
+    """Fill a box with as many cuts as fit, centred and on grid; returns their count and extent."""
     size, space = CUT[name]
     pitch = size + space
-    placed = 0
     spans = []
     for low, high in ((x0, x1), (y0, y1)):
         count = int(math.floor((high - low - size) / pitch + 1e-9)) + 1
@@ -105,9 +107,10 @@ def cuts(cell, name, x0, y0, x1, y1):
     for x in spans[0]:
         for y in spans[1]:
             box(cell, name, x, y, x + size, y + size)
-            placed += 1
-    if placed == 0:
+    if not spans[0] or not spans[1]:
         raise ValueError(f"no {name} fits in ({x0}, {y0}, {x1}, {y1})")
+    extent = (spans[0][0], spans[1][0], snap(spans[0][-1] + size), snap(spans[1][-1] + size))
+    return len(spans[0]) * len(spans[1]), extent
 
 
 def via(cell, lower, x0, y0, x1, y1):
@@ -235,21 +238,20 @@ def tap_ring(cell, x0, y0, x1, y1, kind, width=TAP):
         (outer[0], y0, x0, y1),
         (x1, y0, outer[2], y1),
     ]
-    margin = (RING_METAL - width) / 2
+    margin = max(RING_METAL - width, 0) / 2
     enclosure = (width - 0.17) / 2
-    grow = 0.125
     implant = "psdm" if kind == "p" else "nsdm"
     for index, (sx0, sy0, sx1, sy1) in enumerate(sides):
         box(cell, "tap", sx0, sy0, sx1, sy1)
         box(cell, "li", sx0, sy0, sx1, sy1)
         if index < 2:
             box(cell, "met1", sx0 - margin, sy0 - margin, sx1 + margin, sy1 + margin)
-            box(cell, implant, sx0 - grow, sy0 - grow, sx1 + grow, sy1 + grow)
+            box(cell, implant, *grow((sx0, sy0, sx1, sy1), 0.125))
             cuts(cell, "licon", sx0 + 0.15, sy0 + enclosure, sx1 - 0.15, sy1 - enclosure)
             cuts(cell, "mcon", sx0 + 0.15, sy0 + enclosure, sx1 - 0.15, sy1 - enclosure)
         else:
             box(cell, "met1", sx0 - margin, sy0, sx1 + margin, sy1)
-            box(cell, implant, sx0 - grow, sy0, sx1 + grow, sy1)
+            box(cell, implant, *grow((sx0, sy0, sx1, sy1), 0.125, 0))
             cuts(cell, "licon", sx0 + enclosure, sy0 + 0.25, sx1 - enclosure, sy1 - 0.25)
             cuts(cell, "mcon", sx0 + enclosure, sy0 + 0.3, sx1 - enclosure, sy1 - 0.3)
     return outer
@@ -258,11 +260,9 @@ def tap_ring(cell, x0, y0, x1, y1, kind, width=TAP):
 def mim_cap(cell, x, y, width, length):
     """MIM capacitor (sky130_fd_pr__cap_mim_m3_1); returns the bottom and top plate boxes."""
     box(cell, "capm", x, y, x + width, y + length)
-    bottom = (x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
-    box(cell, "met3", *bottom)
-    top = (x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
-    box(cell, "met4", *top)
-    cuts(cell, "via3", top[0] + 0.065, top[1] + 0.065, top[2] - 0.065, top[3] - 0.065)
+    bottom = box(cell, "met3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2)
+    top = box(cell, "met4", x + 0.195, y + 0.195, x + width - 0.195, y + length - 0.195)
+    cuts(cell, "via3", *grow(top, -0.065))
     return bottom, top
 
 
@@ -274,6 +274,132 @@ def cover_hvi(cell, margin=0.4):
     """
     (x0, y0), (x1, y1) = cell.bounding_box()
     box(cell, "hvi", x0 - margin, y0 - margin, x1 + margin, y1 + margin)
+
+
+# master array: nfet_01v8 units in the substrate, as in netlist/master_array.spice
+UNIT_WIDTH = 20.0
+UNIT_LENGTH = 4.0
+UNIT_FINGERS = 2
+ROW = "DABABCBABAD"
+ENDCAP = 0.15
+TAP_GAP = 0.4
+TAP_WIDTH = 0.5
+GATE_BAR = (-0.9, -0.4)
+DRAIN_STRAP = 0.64
+TRACK_WIDTH = 0.6
+
+
+def thin_nfet(cell, x, width, length, fingers, left_source=True):
+    """Draw an nfet_01v8 from y = 0, contacted on li only, with its gate bar left to the caller.
+
+    Source and drain columns alternate from the left. With left_source false the left
+    column is left to the device already drawn there. Returns the columns by kind as
+    (x centre, li box) and the gate boxes.
+    """
+    device = Mosfet(x, 0, width / fingers, length, fingers)
+    box(cell, "diff", x, 0, device.x1, device.y1)
+    box(cell, "nsdm", *grow((x, 0, device.x1, device.y1), 0.125))
+    gates = [box(cell, "poly", left, GATE_BAR[0], right, device.y1 + ENDCAP)
+             for left, right in map(device.gate, range(fingers))]
+
+    columns = {"source": [], "drain": []}
+    for index in range(fingers + 1):
+        if index == 0 and not left_source:
+            continue
+        left = x + index * device.pitch
+        count, extent = cuts(cell, "licon", left + 0.06, 0.06, left + SD - 0.06, device.y1 - 0.06)
+        li = box(cell, "li", *grow(extent, 0, 0.08))
+        kind = "source" if index % 2 == 0 else "drain"
+        columns[kind].append((snap(left + SD / 2), li))
+    return columns, gates
+
+
+def strap(cell, li, width, top=None):
+    """Put mcons on an li strap and a met1 strap of the given width over them."""
+    count, extent = cuts(cell, "mcon", *li)
+    centre = (li[0] + li[2]) / 2
+    metal = box(cell, "met1", centre - width / 2, extent[1] - 0.06, centre + width / 2, top or extent[3] + 0.06)
+    return count, metal
+
+
+def draw_master_array(lib):
+    cell = lib.new_cell("master_array")
+    pins = {}
+    finger = UNIT_WIDTH / UNIT_FINGERS
+    unit_pitch = UNIT_FINGERS * (UNIT_LENGTH + SD)
+
+    # device row
+    units = []
+    for index, kind in enumerate(ROW):
+        columns, gates = thin_nfet(cell, index * unit_pitch, UNIT_WIDTH, UNIT_LENGTH, UNIT_FINGERS, index == 0)
+        units.append((kind, columns, gates))
+    right = len(ROW) * unit_pitch + SD
+
+    # substrate tap ring
+    inner = (-TAP_GAP, GATE_BAR[0] - TAP_GAP, right + TAP_GAP, finger + ENDCAP + TAP_GAP)
+    outer = tap_ring(cell, *inner, "p", TAP_WIDTH)
+    ring_top = (outer[0], inner[3], outer[2], outer[3])
+
+    # sources and dummy drains to the ring
+    # Sources are strapped in met1 as well as li. On li alone the strips beside the dummies
+    # carry half the current of the shared ones, and the difference in drop tilts A against B.
+    counts = {"DA": 0, "DB": 0, "DC": 0}
+    drains = []
+    for kind, columns, gates in units:
+        for centre, li in columns["source"]:
+            box(cell, "li", li[0], li[1], li[2], inner[3] + 0.1)
+            strap(cell, li, 0.23, inner[3] + 0.1)
+        for centre, li in columns["drain"]:
+            if kind == "D":
+                box(cell, "li", li[0], li[1], li[2], inner[3] + 0.1)
+            else:
+                count, metal = strap(cell, li, DRAIN_STRAP)
+                drains.append((f"D{kind}", centre, metal))
+                counts[f"D{kind}"] += count
+
+    # gate bars, with the dummies' own bars tied to the ring
+    active = [gate for kind, columns, gates in units if kind != "D" for gate in gates]
+    bars = [("G", active[0][0], active[-1][2])]
+    bars += [("VSS", gates[0][0], gates[-1][2]) for kind, columns, gates in units if kind == "D"]
+    extents = []
+    for net, x0, x1 in bars:
+        box(cell, "poly", x0, GATE_BAR[0], x1, GATE_BAR[1])
+        count, extent = cuts(cell, "licon", x0 + 0.1, GATE_BAR[0] + 0.165, x1 - 0.1, GATE_BAR[1] - 0.165)
+        extents.append(extent)
+        li = box(cell, "li", *grow(extent, 0.08, 0.045))
+        if net == "G":
+            gate_li = li
+        else:
+            box(cell, "li", li[0], outer[1] + 0.1, li[0] + 0.5, li[3])
+    npc = (min(e[0] for e in extents), extents[0][1], max(e[2] for e in extents), extents[0][3])
+    box(cell, "npc", *grow(npc, 0.1))
+    count, extent = cuts(cell, "mcon", gate_li[0] + 0.06, gate_li[1], gate_li[2] - 0.06, gate_li[3])
+    gate_bus = grow(extent, 0.06, 0.03)
+
+    # drain tracks on met2, DA and DB the same length and mirrored about the row's centre line
+    drain_x = {net: [centre for name, centre, metal in drains if name == net] for net in counts}
+    span = (min(drain_x["DA"] + drain_x["DB"]) - DRAIN_STRAP / 2, max(drain_x["DA"] + drain_x["DB"]) + DRAIN_STRAP / 2)
+    middle = finger / 2
+    tracks = {
+        "DA": (span[0], middle + finger / 4 - TRACK_WIDTH / 2, span[1], middle + finger / 4 + TRACK_WIDTH / 2),
+        "DB": (span[0], middle - finger / 4 - TRACK_WIDTH / 2, span[1], middle - finger / 4 + TRACK_WIDTH / 2),
+        "DC": (drain_x["DC"][0] - 2.0, middle - TRACK_WIDTH / 2, drain_x["DC"][0] + 2.0, middle + TRACK_WIDTH / 2),
+    }
+    for net, centre, metal in drains:
+        track = tracks[net]
+        count, extent = cuts(cell, "via", metal[0] + 0.085, track[1] + 0.065, metal[2] - 0.085, track[3] - 0.065)
+        counts[net] += count
+
+    if counts["DA"] != counts["DB"] or len(drain_x["DA"]) != len(drain_x["DB"]):
+        raise RuntimeError(f"DA and DB are not wired alike: {counts}")
+
+    # ports
+    port(cell, pins, "G", "met1", *gate_bus)
+    port(cell, pins, "VSS", "met1", *ring_top)
+    for net, track in tracks.items():
+        port(cell, pins, net, "met2", *track)
+    box(cell, "boundary", *outer)
+    return cell, pins
 
 
 POCKET = (176.0, 16.0)
@@ -318,11 +444,8 @@ def draw_sink_stack(lib):
         box(cell, "met1", x0, mc.y - 0.4, x1, mc.y)
 
     # isolation: n-well ring with its n-tap ring on VDDH, deep n-well below
-    def grown(amount):
-        return (body[0] - amount, body[1] - amount, body[2] + amount, body[3] + amount)
-
-    hole, well = grown(0.45), grown(1.95)
-    box(cell, "dnwell", *grown(1.50))
+    hole, well = grow(body, 0.45), grow(body, 1.95)
+    box(cell, "dnwell", *grow(body, 1.50))
     for x0, y0, x1, y1 in (
         (well[0], well[1], well[2], hole[1]),
         (well[0], hole[3], well[2], well[3]),
@@ -330,7 +453,7 @@ def draw_sink_stack(lib):
         (hole[2], hole[1], well[2], hole[3]),
     ):
         box(cell, "nwell", x0, y0, x1, y1)
-    inner = grown(0.80)
+    inner = grow(body, 0.80)
     guard = tap_ring(cell, *inner, "n")
     pins["guard_ring"], pins["ring"] = guard, ring
     port(cell, pins, "VDDH", "met1", px + 2.0, inner[3] - 0.025, px + 4.0, guard[3] + 0.025)
@@ -385,7 +508,7 @@ def draw_sink_ota(lib):
     tail = mosfet(cell, tail_x, tail_y, 10, 10, 8, "p", [(0, 7, "t")])
     well_ring = tap_ring(cell, tail.x - 0.4, pair.y - 0.85, tail.x1 + 0.4, tail.y1 + 0.85, "n")
     pins["well_ring"], pins["load_ring"] = well_ring, load_ring
-    box(cell, "nwell", well_ring[0] - 0.33, well_ring[1] - 0.33, well_ring[2] + 0.33, well_ring[3] + 0.33)
+    box(cell, "nwell", *grow(well_ring, 0.33))
     port(cell, pins, "VDDH", "met1", 0.0, tail.y1 + 0.825, 2.0, well_ring[3] + 0.025)
 
     # VDDH: end strips to the ring, tail sources on a bus
@@ -505,20 +628,11 @@ def draw_sink_branch(lib, ota, stack):
 
 
 PNG_SOFTWARE = "stoic-bias layout/core.py (gdstk drawing, KLayout LayoutView rendering)"
-
-
-def png_with_text(path, key, text):
-    """Add a tEXt chunk before IEND."""
-    data = Path(path).read_bytes()
-    chunk_data = key.encode("latin-1") + b"\0" + text.encode("latin-1")
-    chunk = struct.pack(">I", len(chunk_data)) + b"tEXt" + chunk_data
-    chunk += struct.pack(">I", zlib.crc32(b"tEXt" + chunk_data) & 0xFFFFFFFF)
-    end = data.rindex(b"IEND") - 4
-    Path(path).write_bytes(data[:end] + chunk + data[end:])
+PNG_WIDTH = {"master_array": 1400, "sink_branch": 1400, "sink_ota": 900, "sink_stack": 1400}
 
 
 def render(gds, png, width):
-    """Runs under KLayout's Python ($PYTHON_EXE), which has no gdstk."""
+    """Render a GDS with the kit's layer colours and name the generator in a tEXt chunk."""
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -529,7 +643,7 @@ def render(gds, png, width):
     view.max_hier()
 
     # implant and marker layers cover the devices, so they are hidden
-    hidden = {LAYER[name] for name in ("hvi", "hvntm", "nsdm", "psdm", "npc", "licon", "mcon")}
+    hidden = {LAYER[name] for name in ("hvi", "hvntm", "nsdm", "psdm", "npc", "licon", "mcon", "boundary")}
     for layer in view.each_layer():
         if (layer.source_layer, layer.source_datatype) in hidden:
             layer.visible = False
@@ -537,39 +651,39 @@ def render(gds, png, width):
     height = max(120, int(width * bounds.height() / bounds.width()) + 20)
     view.zoom_box(bounds.enlarged(bounds.width() * 0.01, bounds.width() * 0.01))
     view.save_image(str(png), width, height)
-    png_with_text(png, "Software", PNG_SOFTWARE)
+
+    data = Path(png).read_bytes()
+    text = b"Software\0" + PNG_SOFTWARE.encode("latin-1")
+    chunk = struct.pack(">I", len(text)) + b"tEXt" + text + struct.pack(">I", zlib.crc32(b"tEXt" + text))
+    end = data.rindex(b"IEND") - 4
+    Path(png).write_bytes(data[:end] + chunk + data[end:])
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=str(ROOT / "build" / "layout"), help="folder for the GDS files")
     parser.add_argument("--png", metavar="DIR", help="also render each cell to DIR/CELL.png")
-    parser.add_argument("--render", nargs=3, metavar=("GDS", "PNG", "WIDTH"), help=argparse.SUPPRESS)
     args = parser.parse_args()
-    if args.render:
-        render(args.render[0], args.render[1], int(args.render[2]))
-        return
 
+    # one library per leaf, and the placed branch with its own copies of the leaves
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    for name, draw in (("sink_ota", draw_sink_ota), ("sink_stack", draw_sink_stack)):
+    for name, draw in (("master_array", draw_master_array), ("sink_ota", draw_sink_ota),
+                       ("sink_stack", draw_sink_stack)):
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         draw(lib)
         lib.write_gds(out / f"{name}.gds")
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    ota, stack = draw_sink_ota(lib), draw_sink_stack(lib)
-    draw_sink_branch(lib, ota, stack)
+    draw_sink_branch(lib, draw_sink_ota(lib), draw_sink_stack(lib))
     lib.write_gds(out / "sink_branch.gds")
-    print(f"wrote sink_ota, sink_stack and sink_branch to {out}")
+    print(f"wrote {', '.join(PNG_WIDTH)} to {out}")
 
     if args.png:
         folder = Path(args.png)
         folder.mkdir(parents=True, exist_ok=True)
-        python = os.environ.get("PYTHON_EXE", "python3")
-        for name, width in (("sink_branch", 1400), ("sink_ota", 900), ("sink_stack", 1400)):
+        for name, width in PNG_WIDTH.items():
             png = folder / f"{name}.png"
-            subprocess.run([python, __file__, "--render", str(out / f"{name}.gds"), str(png), str(width)],
-                           check=True)
+            render(out / f"{name}.gds", png, width)
             print(f"rendered {png} ({png.stat().st_size // 1024} kB)")
 
 
