@@ -25,7 +25,6 @@ pytest:
 # drawn core, GDS under build/layout
 layout: setup
 	$(PYTHON) layout/core.py
-	$(PYTHON) layout/master.py
 
 signoff: layout
 	@for config in $(CONFIGS); do \
