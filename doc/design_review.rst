@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - A sink with its output at 4.5 V puts about 4.2 V across its cascode MC. The kit's nfet_g5v0d10v5 then makes an impact-ionisation current of about 2% of I_D. With the body on VSS that current leaves through the substrate, never passes M1, and moves the ratio by about 2%. The source cascode MCp shows the same effect, and some pfet_g5v0d10v5 length bins make it much worse.
      - high
      - MC sits in an isolated p-well over deep n-well with its body on X, so the current returns through M1 where the loop sees it. MCp has its own n-well on its source, and its length (0.9 um) stays outside the bad bins.
-     - ``python3 sizing/gmid.py isub --corner tt ff`` (one device of MC's size at 20 uA, V_DS 0.4 to 4.7 V). With the body on VSS, I_sub/I_D is 0.45% at 3.5 V, 2.45% at 4.2 V and 6.0% at 4.7 V at tt (2.31% at 4.2 V at ff, 125 C). With the body on its source, none of it is missing at the source. sink_swing prints I(OUT)/I(M1) - 1 at both ends of the range: below 1e-7% at tt and 0.001% at ff_hot. source_swing reads below 1e-4% at both corners.
+     - ``python3 sizing/gmid.py isub --corner tt ff`` (one device of MC's size at 20 uA, V_DS 0.4 to 4.7 V). With the body on VSS, I_sub/I_D is 0.45% at 3.5 V, 2.45% at 4.2 V and 6.0% at 4.7 V at tt (2.31% at 4.2 V at ff, 125 C). With the body on its source, none of it is missing at the source. The diagnostics bench (``signoff/diagnostics.toml``, every block on its schematic) prints I(OUT)/I(M1) - 1 over the output range and holds it to 0.05% at every corner: below 1e-7% at tt and 0.001% at ff_hot for the sinks, below 1e-4% for the sources.
    * - R2
      - The master B cascode runs from DB (0.25 V) up to VGP (about 3.8 V). Its impact-ionisation current would be drawn from the source-domain reference and raise every output by about 0.7% at tt and 2% at ff_hot, against the 0.5% limit.
      - high
      - The master cascodes A, B and C all have their bodies on their own sources, in isolated p-wells. The PMOS cascodes of the transfer copy and of the 5 uA copy have their n-wells on their sources.
-     - ratio at every corner prints each 5 V cascode's drain current over the current that reaches the mirror devices below it (``cascode_*_pct``) and the share that is impact ionisation (``isub_*_pct``). The master B cascode makes 0.59% at tt and 2.07% at ff_hot, and every cascode still reads within 0.001%. The sink and source ratio errors are 0.080% and 0.040% at tt, and 0.093% and 0.061% at ff_hot.
+     - The diagnostics bench prints each 5 V cascode's drain current over the current that reaches the mirror devices below it (``cascode_*_pct``, the worst held to 0.05% at every corner) and the share that is impact ionisation (``isub_*_pct``). The master B cascode makes 0.59% at tt and 2.07% at ff_hot, and every cascode still reads within 0.001%. The sink and source ratio errors are 0.080% and 0.040% at tt, and 0.093% and 0.061% at ff_hot.
    * - R3
      - The quiescent figure first subtracted all eight outputs from the supply currents. The sinks' 80 uA never passes a supply, so the bench would read 56 uA where 136 uA is drawn, and pass a macro drawing up to 380 uA.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - In this kit's 5 V devices the sf corner means fast NMOS and slow PMOS thresholds. At sf_cold the source OTA's NMOS input pair has little room before its output-side device leaves saturation, and the plan had the two cross corners swapped.
      - medium
      - Worst corners corrected (condition 2 at fs_hot, condition 3 at sf_cold). MCp's n-well on its source removes its body effect.
-     - source_swing and source_loop print V_DS - V_DSsat of that input device over the output range. At sf_cold the least is 0.26 V (0.50 V at tt). sink_loop prints the same for the sink OTA, with 0.48 V at fs_hot.
+     - The diagnostics bench prints V_DS - V_DSsat of that input device over the output range and holds it to at least 0.1 V at every corner. At sf_cold the least is 0.26 V (0.50 V at tt). The sink OTA's least is 0.48 V, at fs_hot.
    * - R7
      - A loop unity-gain frequency at a third of the non-dominant poles gives about 63 degrees at tt, not the 70 degrees aimed for.
      - low
@@ -53,4 +53,81 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - The mismatch bench multiplies each deviation from the bank mean by sqrt(8/3), so its sigma equals that of the difference between two branches. The limit stays at 1.0%, and the output mirrors were lengthened to L = 10 um to meet it.
      - mismatch with 30 fixed-seed samples at tt and ss_cold. With the first mirror sizes the sinks read up to 1.01% at ss_cold and failed. With the final sizes the largest is 0.42% at tt and 0.58% at ss_cold.
 
-Every run above is a bench of ``signoff/stoic_bias.toml`` or a command named in the table, on the schematic. The R1 single-device figures come from the sizing script, and the rest from ``signoff run signoff/stoic_bias.toml`` on 2026-12-23.
+Every run above is a bench of ``signoff/stoic_bias.toml`` or ``signoff/diagnostics.toml``, or a command named in the table, on the schematic. The R1 single-device figures come from the sizing script. The diagnostics figures come from ``signoff sim signoff/diagnostics.toml diagnostics`` at each corner, and the rest from ``signoff run signoff/stoic_bias.toml``, all on 2026-12-23.
+
+Review of the first circuit
+---------------------------
+
+The whole macro on the schematic was then read block by block and run at the five corners and at further crossings of the specification's ranges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 35
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - F1
+     - The well junctions under MC and MCp were written as ideal capacitors because the kit's pw2dn and pd2nw diodes seemed not to conserve current, but a lone pw2dn reads the same current at both terminals. Their leakage at 125 C and their bias-dependent capacitance might have been lost without cause.
+     - low
+     - The failure was reproduced with the kit's own instance line. It needs the diode on a node that only transistor channels hold, and goes away when the model's series resistance is removed in a copy, so it lies in that resistance and not in the circuit. The source stack keeps its capacitor, and the drawn sink stack takes its junction from the extraction. The leakage left out is 0.25 nA for the sink's pocket at 125 C (0.0013% of the output).
+     - ``tests/cases/well_diode_kcl.sp`` with its result, run both ways by ``tests/test_well_diode.py``: with the kit's diode X sits at 3.18 V and KCL is broken by 56 uA, with a 90 fF capacitor X sits at 0.40 V and KCL holds. The note in ``doc/failures.rst`` was corrected to this.
+   * - F2
+     - A drawn leaf whose schematic still holds ideal capacitors (the well junction, wire loads) fails LVS.
+     - medium
+     - The drawn leaves hold kit devices only. The master array lost its three wire loads, and the sink stack its two wire loads and its junction capacitor.
+     - LVS of ``master_array`` (11 devices, 5 ports), ``sink_ota`` (10 devices), ``sink_stack`` (5 devices) and ``sink_branch`` (15 devices) match in ``signoff run signoff/master_array.toml`` and ``signoff run signoff/sink_branch.toml``.
+   * - F3
+     - With the branch drawn as one cell, the loop bench would still judge the phase margin on the schematic.
+     - medium
+     - The sink branch is drawn as the two leaves ``sink_ota`` and ``sink_stack`` and the placed ``sink_branch``, and the loop bench's probe sits between the extracted leaves.
+     - sink_loop in ``signoff/stoic_bias.toml``, whose run names the extracted ``sink_ota`` and ``sink_stack``: 82.0 degrees at tt.
+   * - F5
+     - With VDDH at 0 V and the source outputs held at 2.5 V by the bench's loads, milliamperes flow through the source cascodes' drain junctions into VDDH. This is the usual clamp of a PMOS drain, and users must be told.
+     - low
+     - Absolute maximum ratings in the datasheet: each output within 0.3 V of the rails, also while the high supply is off.
+     - The datasheet is not written yet and stands in ``signoff/pending``.
+
+Review of the drawn-core plan
+-----------------------------
+
+A reading of the layout plan, signoff's drawn checks and the kit's Magic and netgen set-up, with a test pocket drawn and extracted in Magic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 35
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - D1
+     - Once a cell is extracted its devices are renumbered, so the ratio, sink_swing and sink_loop benches, which probed devices inside the master array and the sink stack, would be void.
+     - high
+     - The benches of the drawn cells read port currents and node voltages only (and devices of the beta reference, which stays a schematic). The device figures moved to ``benches/diagnostics.sp``, run by ``signoff/diagnostics.toml`` with every block on its schematic and held to the project's own limits: cascode currents and body ties within 0.05%, OTA headroom at least 0.1 V.
+     - ``signoff/stoic_bias.toml`` runs ratio, sink_swing, sink_loop and the rest with the drawn cells extracted. The diagnostics rows at the five corners: worst cascode 0.001% (fs_hot), sink body tie 0.0014% (fs_hot), source body tie 0.0001%, sink OTA headroom 0.48 V (fs_hot), source OTA headroom 0.26 V (sf_cold).
+   * - D2
+     - With only the two leaves listed, the placed sink branch would never be checked: the well spacing between the leaves, the X and GATE joins and their capacitance.
+     - high
+     - ``sink_branch`` is listed with its own layout beside both leaves, in ``signoff/sink_branch.toml`` and ``signoff/stoic_bias.toml``.
+     - DRC and LVS of ``sink_branch`` pass. The OTA's n-well sits 4.76 um from the deep n-well (Magic's nwell.7 asks 4.5 um). sink_swing runs on the extraction of the placed branch: 0.00071% at ff_hot, the worst corner.
+   * - D3
+     - Magic extracts the p-well to deep n-well overlap as a fixed capacitance, so a junction put back in the level above would count twice, and the loop bench, which skips the level above, would see a different X node.
+     - medium
+     - The junction is in no schematic of the sink branch. It comes only from the extraction of ``sink_stack``, which both the swing and the loop benches use. How every junction is counted is written in ``doc/failures.rst``.
+     - In the extraction, X carries 59.9 fF in ``sink_stack`` (19.2 fF of it to VDDH) and 70.9 fF in the placed ``sink_branch``, whose wires between the leaves add the difference. sink_loop with those 11 fF on X and 3 fF on GATE added in a copy of the bench reads 81.94 degrees at tt against 81.96 without, and 80.2 degrees at sf_cold.
+   * - D4
+     - A parent listed without its own layout is simulated from its schematic and hides its drawn leaves.
+     - medium
+     - Every listed parent over drawn leaves has its own layout.
+     - Each run names the cells it simulates on their schematic. For ``signoff/stoic_bias.toml`` these are beta_reference, cross_domain and source_branch, and the master array, sink_ota, sink_stack and sink_branch are extracted.
+   * - D5
+     - An end dummy that shares a diffusion with the OTA pair's output or mirror node keeps that net, so LVS counts it as an extra device.
+     - medium
+     - The OTA's four end dummies (two beside the input pair, two beside the load) are written into ``sink_ota`` as kit devices held off. The mirror devices' and master units' end dummies have drain, gate and source on VSS and are dropped.
+     - LVS of ``sink_ota`` matches 10 devices and 6 ports.
+
+A planted fault guards the pocket: ``tests/faults/sink_pocket_missing.patch`` leaves the deep n-well under MC out of ``layout/core.py``. MC's body then lands on the substrate, and LVS of ``sink_stack`` fails with X and VSS shorted, which signoff's faults check confirms.
