@@ -3,9 +3,10 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function ratio sink_swing source_swing supply startup sink_loop source_loop quiescent
+BENCHES := function ratio sink_swing source_swing supply startup sink_loop source_loop quiescent \
+	sequencing recovery absent_supply
 
-.PHONY: setup typical test pytest signoff pending tables sizes isub clean
+.PHONY: setup typical test pytest signoff pending tables sizes isub crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,6 +42,11 @@ sizes: setup
 
 isub: setup
 	$(PYTHON) sizing/gmid.py isub --corner tt ff --save sizing/tables/isub.txt
+
+# each block's shortest bench at the crossings of the supply, temperature and passive ranges,
+# not part of CI; writes doc/crossings.rst
+crossings: setup
+	$(PYTHON) benches/crossings.py
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,4 @@
-* startup: I_REF after both supplies ramp from zero in ramp_us
+* startup: I_REF and every output after both supplies ramp from zero in ramp_us
 .include ../netlist/stoic_bias.spice
 .include loads.inc
 
@@ -17,10 +17,28 @@ RRAMP ramp_length 0 1meg
 xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
 
 .control
-save @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id] v(ramp_length)
+save i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id] v(ramp_length)
 op
 let target = (abs(@m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]))
 let ramp_end = v(ramp_length) * 1u
+let outputs = vector(8)
+let outputs[0] = i(esk1)
+let outputs[1] = i(esk2)
+let outputs[2] = i(esk3)
+let outputs[3] = i(esk4)
+let outputs[4] = i(esr1)
+let outputs[5] = i(esr2)
+let outputs[6] = i(esr3)
+let outputs[7] = i(esr4)
+let sink1 = outputs[0]
+let sink2 = outputs[1]
+let sink3 = outputs[2]
+let sink4 = outputs[3]
+let source1 = outputs[4]
+let source2 = outputs[5]
+let source3 = outputs[6]
+let source4 = outputs[7]
+let smallest = vecmin(abs(outputs))
 let stop = ramp_end + 100u
 
 * Plain variables carry the operating point into the transient's plot. The transient starts
@@ -28,6 +46,15 @@ let stop = ramp_end + 100u
 set target_value = "$&target"
 set ramp_end_value = "$&ramp_end"
 set stop_value = "$&stop"
+set sk1 = "$&sink1"
+set sk2 = "$&sink2"
+set sk3 = "$&sink3"
+set sk4 = "$&sink4"
+set sr1 = "$&source1"
+set sr2 = "$&source2"
+set sr3 = "$&source3"
+set sr4 = "$&source4"
+set smallest_value = "$&smallest"
 tran 0.1u $stop_value 0 0.2u uic
 
 * last time I_REF was more than 1% away from the operating point
@@ -62,5 +89,44 @@ end
 let target_ua = target * 1e6
 let final_ua = iref[last] * 1e6
 print settle_us target_ua final_ua
+
+* worst error of the eight outputs
+let error = abs(i(esk1) / $sk1 - 1)
+let next = abs(i(esk2) / $sk2 - 1)
+let error = 0.5 * (error + next + abs(error - next))
+let next = abs(i(esk3) / $sk3 - 1)
+let error = 0.5 * (error + next + abs(error - next))
+let next = abs(i(esk4) / $sk4 - 1)
+let error = 0.5 * (error + next + abs(error - next))
+let next = abs(i(esr1) / $sr1 - 1)
+let error = 0.5 * (error + next + abs(error - next))
+let next = abs(i(esr2) / $sr2 - 1)
+let error = 0.5 * (error + next + abs(error - next))
+let next = abs(i(esr3) / $sr3 - 1)
+let error = 0.5 * (error + next + abs(error - next))
+let next = abs(i(esr4) / $sr4 - 1)
+let error = 0.5 * (error + next + abs(error - next))
+
+* last time any output was more than 1% away from the operating point
+let outputs_settled = stop
+if error[last] < 0.01
+  let output_crossing = -1
+  meas tran output_crossing when error=0.01 cross=last
+  if output_crossing > 0
+    let outputs_settled = output_crossing
+  end
+end
+let outputs_settle_us = 1e6 * (outputs_settled - ramp_end)
+if outputs_settle_us < 0
+  let outputs_settle_us = 0
+end
+
+* A zero-state operating point would be its own target, so any output under 10 uA there
+* reads as the whole run.
+let smallest_target_ua = 1e6 * $smallest_value
+if smallest_target_ua < 10
+  let outputs_settle_us = 1e6 * stop
+end
+print outputs_settle_us smallest_target_ua
 .endc
 .end
