@@ -6,13 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function ratio sink_swing source_swing supply startup sink_loop source_loop quiescent \
 	sequencing recovery absent_supply
 
-.PHONY: setup typical test pytest signoff pending tables sizes isub crossings clean
+.PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole macro at the typical corner, every bench once
-typical: setup
+typical: setup layout
 	@for bench in $(BENCHES); do \
 		echo "== $$bench"; \
 		signoff sim signoff/stoic_bias.toml $$bench --corner tt || exit 1; \
@@ -23,7 +23,11 @@ test: setup pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# drawn core, GDS under build/layout
+layout: setup
+	$(PYTHON) layout/master.py
+
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -45,7 +49,7 @@ isub: setup
 
 # each block's shortest bench at the crossings of the supply, temperature and passive ranges,
 # not part of CI; writes doc/crossings.rst
-crossings: setup
+crossings: setup layout
 	$(PYTHON) benches/crossings.py
 
 clean:
