@@ -1,4 +1,4 @@
-"""Run each block's shortest bench at the crossings in benches/crossings.toml and write doc/crossings.rst."""
+"""Run each block's shortest bench at the crossings in benches/crossing_corners.toml and write doc/crossings.rst."""
 
 import argparse
 import datetime
@@ -10,19 +10,22 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "benches/crossings.toml"
+CORNERS = ROOT / "benches/crossing_corners.toml"
+MACRO = "benches/crossings.toml"
+DIAGNOSTICS = "benches/crossings_diagnostics.toml"
 RUNS = ROOT / "build/crossings"
 DOCUMENT = ROOT / "doc/crossings.rst"
 WORKERS = 4
 
-# bench, its block, the ramps it runs at, and the figures without a row that go in the table
+# configuration, bench, its block, the ramps it runs at, and the figures without a row that go in the table
 BENCHES = [
-    ("startup", "beta_reference", [10, 1000], ["final_ua"]),
-    ("ratio", "master_array, cross_domain", [None], ["iref_ua", "sink_x_offset_mv", "source_x_offset_mv"]),
-    ("sink_swing", "sink_branch", [None], []),
-    ("source_swing", "source_branch", [None], ["ota_headroom_min_v"]),
-    ("sink_loop", "sink_branch", [None], ["ota_headroom_min_v"]),
-    ("source_loop", "source_branch", [None], ["ota_headroom_min_v"]),
+    (MACRO, "startup", "beta_reference", [10, 1000], ["final_ua"]),
+    (MACRO, "ratio", "master_array, cross_domain", [None], ["iref_ua", "sink_x_offset_mv", "source_x_offset_mv"]),
+    (MACRO, "sink_swing", "sink_branch", [None], []),
+    (MACRO, "source_swing", "source_branch", [None], []),
+    (MACRO, "sink_loop", "sink_branch", [None], []),
+    (MACRO, "source_loop", "source_branch", [None], []),
+    (DIAGNOSTICS, "diagnostics", "every block, device level", [None], []),
 ]
 
 ROW_LINE = re.compile(r"^row (?P<name>[^,]+), (?P<verdict>[^:]+): (?P<rest>.*)$", re.MULTILINE)
@@ -31,7 +34,7 @@ FIGURE_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+)(?: [\w=.]+)?: (?P<fig
 FIGURE = re.compile(r"(\w+)=(\S+?)(?:,|$)")
 
 
-def crossing_names(config=ROOT / CONFIG):
+def crossing_names(config=CORNERS):
     names = [corner["name"] for corner in tomllib.loads(config.read_text()).get("corner", [])]
     if not names:
         raise SystemExit(f"{config} names no crossing")
@@ -40,14 +43,14 @@ def crossing_names(config=ROOT / CONFIG):
 
 def jobs(crossings):
     for crossing in crossings:
-        for bench, block, ramps, extra in BENCHES:
+        for config, bench, block, ramps, extra in BENCHES:
             for ramp in ramps:
                 tag = f"{bench}.{crossing}" + (f".ramp{ramp}" if ramp else "")
-                command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "-j", "1",
+                command = ["signoff", "sim", config, bench, "--corner", crossing, "-j", "1",
                            "--out", f"build/crossings/{tag}"]
                 if ramp:
                     command += ["--at", f"ramp_us={ramp}"]
-                yield dict(tag=tag, bench=bench, block=block, crossing=crossing, ramp=ramp, extra=extra,
+                yield dict(tag=tag, config=config, bench=bench, block=block, crossing=crossing, ramp=ramp, extra=extra,
                            command=command)
 
 
@@ -97,7 +100,7 @@ def table(header, lines):
     return "\n".join(text)
 
 
-def corner_table(config=ROOT / CONFIG):
+def corner_table(config=CORNERS):
     lines = []
     for corner in tomllib.loads(config.read_text())["corner"]:
         lines.append([corner["name"], corner["process"], f"{corner['vdd']:.2f}",
@@ -116,20 +119,24 @@ The five signed-off corners tie each process corner to one set of supplies, temp
 passives. The crossings below break those ties: slow devices cold with both supplies high, fast
 devices hot with both supplies low, and each process corner against the opposite passive corner at
 both ends of the temperature range. Each block's shortest bench runs once at each crossing, outside
-CI. ``make crossings`` runs ``signoff sim`` on ``benches/crossings.toml``, which includes
-``signoff/stoic_bias.toml`` and adds the six corners, so every row is judged by signoff with the
-same limits as in CI. All figures are from the schematic.
+CI. ``make crossings`` runs them with ``signoff sim`` on two configurations that add
+``benches/crossing_corners.toml`` to a project configuration, so every row is judged by signoff
+with the same limits as in CI. ``benches/crossings.toml`` includes ``signoff/stoic_bias.toml``, and
+``benches/crossings_diagnostics.toml`` includes ``signoff/diagnostics.toml``, whose device-level
+rows keep every block on its schematic.
 
 {corners}
 
 {benches}
 
-The passive crossings run at 1.62 V and 5.5 V. Before choosing, we ran the same benches once at all
-four supply combinations of each passive crossing. At all four the high supply at 5.5 V gave the
-larger sink ratio error (0.134% against 0.084% at ss with low passives and -40 C), and that is the
-row nearest its limit. The core supply at 1.62 V gave the slower output settling after the 10 us
-ramp (2.43 us against 1.05 us at ff with high passives and -40 C). Only the source OTA headroom,
-which has no row, is lower at 4.5 V (0.37 V against 0.51 V at ss with low passives and -40 C).
+{netlists}
+
+The passive crossings run at 1.62 V and 5.5 V. Before choosing, we ran the benches of the first
+configuration once at all four supply combinations of each passive crossing. At all four the high
+supply at 5.5 V gave the larger sink ratio error (0.134% against 0.084% at ss with low passives and
+-40 C), and that is the row nearest its limit. The core supply at 1.62 V gave the slower output
+settling after the 10 us ramp (2.43 us against 1.05 us at ff with high passives and -40 C). Only the
+source OTA headroom was lower at 4.5 V (0.37 V against 0.51 V at ss with low passives and -40 C).
 
 Results
 -------
@@ -176,13 +183,26 @@ def write_document(todo, run_description, runs=RUNS, document=DOCUMENT):
         for name, value in extra.items():
             others.append([job["bench"], ramp, job["crossing"], name, value])
 
+    netlists = []
+    for config in dict.fromkeys(job["config"] for job in todo):
+        for job in todo:
+            log = runs / f"{job['tag']}.log"
+            found = re.search(r"Not a sign-off\. (Schematic of [^;]*);", log.read_text()) if log.exists() else None
+            if job["config"] == config and found:
+                netlists.append(f"``{config}``: {found[1]}")
+                break
+        else:
+            netlists.append(f"``{config}``: no run reported its netlists")
+    netlists = ("signoff named the cells that it simulated from their schematic, and the others from "
+                "their extraction:\n\n" + "\n".join(f"* {line}" for line in netlists))
+
     if problems:
         summary = "Not met: " + "; ".join(problems) + "."
     else:
         summary = f"All {len(results)} rows were met at their crossings."
     header = ["Bench", "Ramp", "Crossing", "Row", "Figure", "Limit", "Verdict"]
     document.write_text(INTRODUCTION.format(
-        corners=corner_table(), benches=table(["Bench", "Block"], [[bench, block] for bench, block, _, _ in BENCHES]),
+        corners=corner_table(), netlists=netlists, benches=table(["Bench", "Configuration", "Block"], [[bench, f"``{config}``", block] for config, bench, block, _, _ in BENCHES]),
         run=run_description, results=table(header, results), summary=summary,
         others=table(["Bench", "Ramp", "Crossing", "Figure", "Value"], others)))
     return not problems
