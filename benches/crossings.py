@@ -152,8 +152,8 @@ printed it. The startup bench runs once for each supply ramp. This table was gen
 Other figures
 -------------
 
-These figures have no row and are printed by the same runs. The OTA headroom is the output-side
-input device's V_DS less its V_DSsat, least over the output range.
+These figures have no row and are printed by the same runs. The offsets are each branch's mirror
+drain against its domain reference's drain, largest of the four.
 
 {others}
 """
