@@ -132,7 +132,8 @@ rows keep every block on its schematic.
 {netlists}
 
 The passive crossings run at 1.62 V and 5.5 V. Before choosing, we ran the benches of the first
-configuration once at all four supply combinations of each passive crossing. At all four the high
+configuration once at all four supply combinations of each passive crossing, with every block on its
+schematic. At all four the high
 supply at 5.5 V gave the larger sink ratio error (0.134% against 0.084% at ss with low passives and
 -40 C), and that is the row nearest its limit. The core supply at 1.62 V gave the slower output
 settling after the 10 us ramp (2.43 us against 1.05 us at ff with high passives and -40 C). Only the
