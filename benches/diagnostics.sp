@@ -16,7 +16,7 @@ xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
 * Device probes name schematic instances, so this bench runs only in a configuration that keeps
 * every block on its schematic. The benches of the drawn cells read ports and nodes alone.
 .control
-save v(vddh) i(esk1) i(esr1) @m.xdut.xsink1.xstack.xm1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pd.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save v(vddh) i(esk1) i(esr1) @m.xdut.xsink1.xstack.xm1a1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1a2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1a3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1a4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pd.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 op
 
 * cascode drain current over the current that reaches the mirror devices below it
@@ -35,9 +35,9 @@ let cascode_transfer_pct = 100 * (drain_transfer / (abs(@m.xdut.xcross.xmpt1.msk
 let drain_vcn_copy = abs(@m.xdut.xcross.xmpqc.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpqc.msky130_fd_pr__pfet_g5v0d10v5[isub])
 let cascode_vcn_copy_pct = 100 * (drain_vcn_copy / (abs(@m.xdut.xcross.xmpq.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
 let drain_sink_reference = abs(@m.xdut.xcross.xmnrc1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnrc1.msky130_fd_pr__nfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmnrc2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnrc2.msky130_fd_pr__nfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmnrc3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnrc3.msky130_fd_pr__nfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmnrc4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnrc4.msky130_fd_pr__nfet_g5v0d10v5[isub])
-let cascode_sink_reference_pct = 100 * (drain_sink_reference / (abs(@m.xdut.xcross.xmnr1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1)
+let cascode_sink_reference_pct = 100 * (drain_sink_reference / (abs(@m.xdut.xcross.xmnr1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr1d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1)
 let drain_sink1 = abs(@m.xdut.xsink1.xstack.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xmc.msky130_fd_pr__nfet_g5v0d10v5[isub])
-let cascode_sink1_pct = 100 * (drain_sink1 / (abs(@m.xdut.xsink1.xstack.xm1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1)
+let cascode_sink1_pct = 100 * (drain_sink1 / (abs(@m.xdut.xsink1.xstack.xm1a1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d4.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1)
 let drain_source1 = abs(@m.xdut.xsrc1.xstack.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xmcp.msky130_fd_pr__pfet_g5v0d10v5[isub])
 let cascode_source1_pct = 100 * (drain_source1 / (abs(@m.xdut.xsrc1.xstack.xm1pa.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pb.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pc.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pd.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
 print cascode_master_a_pct cascode_master_b_pct cascode_master_c_pct cascode_source_reference_pct cascode_transfer_pct cascode_vcn_copy_pct cascode_sink_reference_pct cascode_sink1_pct cascode_source1_pct
@@ -75,7 +75,7 @@ set source_top = "$&v(vddh)"
 * stay saturated while it drives the MC gate.
 let sink_top = $sink_top - 0.5
 dc VSINKSET 0.7 $&sink_top 0.02
-let body = -i(esk1) / (abs(@m.xdut.xsink1.xstack.xm1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1
+let body = -i(esk1) / (abs(@m.xdut.xsink1.xstack.xm1a1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d4.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1
 let last = length(body) - 1
 let sink_body_low_pct = 100 * body[0]
 let sink_body_high_pct = 100 * body[last]

@@ -49,12 +49,27 @@ XMPTC2 VGN VCP XT XT sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd
 XMPTC3 VGN VCP XT XT sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMPTC4 VGN VCP XT XT sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* sink-domain reference, unit W=40 L=10 nf=4 at 5 uA
+* sink-domain reference, unit W=40 L=10 at 5 uA, written finger by finger
 * sizing tables: gm/ID 10.7 (tt) and 13.4 (ss), V_DSsat 0.14 V at 0.3 V
-XMNR1 XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=10 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMNR2 XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=10 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMNR3 XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=10 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMNR4 XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=10 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* The drawn M1 extracts as single 10 um fingers, and the kit's corner models give four such
+* fingers a current up to 1.7% away from one nf=4 device of the same size (sf and fs). Each unit
+* is therefore four nf=1 fingers here too, so that the reference and M1 stay like devices.
+XMNR1A XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR1B XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR1C XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR1D XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR2A XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR2B XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR2C XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR2D XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR3A XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR3B XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR3C XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR3D XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR4A XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR4B XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR4C XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMNR4D XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
 * its cascode, unit W=20 L=5 nf=2, p-wells on XN (gm/ID 11.1 at tt)
 XMNRC1 VGN VCN XN XN sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNRC2 VGN VCN XN XN sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -24,11 +24,24 @@ XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 
 .subckt sink_stack OUT GATE X VGN VDDH VSS
 * sink mirror M1, four sink-domain units as in the reference, 20 uA
+* Each unit is four nf=1 fingers, as the reference writes it and as the drawing extracts.
 * L=10 for matching: sigma 0.27% for the 20 uA device at ss, where gm/ID is 13.4
-XM1A X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=10 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XM1B X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=10 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XM1C X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=10 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XM1D X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=10 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XM1A1 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1A2 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1A3 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1A4 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1B1 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1B2 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1B3 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1B4 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1C1 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1C2 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1C3 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1C4 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1D1 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1D2 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1D3 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XM1D4 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
 * cascode in its own p-well, gm/ID 13.7 and V_DSsat 0.10 V at 20 uA from the sizing tables
 XMC OUT GATE X X sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * The p-well to deep n-well junction under MC is not written here. Magic extracts the
