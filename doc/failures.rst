@@ -59,6 +59,20 @@ Master array DRC at the tap ring's corners
 
 The first drawing of the master array failed KLayout's licon.1, licon.3, ct.1 and ct.2 and Magic's mcon.1, mcon.2 and licon.1, all at the four corners of the substrate tap ring. The contact arrays of the top and bottom rows overlapped those of the side columns, which made cuts that were not rectangles and stood too close together. The side columns now stop one tap width plus 0.2 um short of each corner and leave the corners to the rows.
 
+Sink ratio off by up to 1.5% once the sink branch was extracted
+----------------------------------------------------------------
+
+With the drawn sink branch in the whole macro, the ratio bench gave sink errors of -0.61% at ss_cold, +1.47% at sf_cold and -0.80% at fs_hot, against +0.08% to +0.09% on the schematic, so sink_ratio missed its 0.5% limit at three corners and at two crossings. At tt nothing moved. Magic extracts the drawn M1 as sixteen single 10 um fingers (nf=1), while the sink-domain reference in ``cross_domain`` was written as four W=40 nf=4 devices. The kit's corner models do not treat the two alike. In a deck of two devices at the same bias (V_GS 0.9 V, V_DS 0.3 V, 27 C) four nf=1 fingers carry 0.61% less current than one nf=4 device at ss and 0.53% more at ff, and the difference reaches 1.7% at fs and -40 C. The nfet_01v8 shows 0.1% between two fingers and one nf=2 device, but the master array's A and B units are both drawn, so they stay alike.
+
+Fix: the sink-domain reference and the schematic of M1 are written finger by finger (W=10 L=10 nf=1, four fingers a unit), as the extraction sees M1. The ratio bench with the drawn cells is back to +0.057% to +0.093% over the five corners. LVS still matches, since parallel fingers are merged before sizes are compared.
+
+Tap ring corners in the sink OTA
+--------------------------------
+
+Magic reported licon.7 (p-tap overlap of a p-tap contact under 0.12 um in one direction) eight times at the corners of the OTA load's tap ring, in ``sink_ota`` and again in ``sink_branch``. The ring rows' contacts started 0.10 um from the ring's ends. They now start at 0.15 um.
+
+A short between a load dummy's gate bar and its neighbour was found by reading the drawing code before any check ran. The met1 that tied the dummy's bar to its outer strip also covered the next strip, which would have shorted MIRROR to VSS. Each dummy bar now joins its own outer strip only.
+
 Bench faults
 ------------
 
@@ -70,3 +84,4 @@ These stopped a bench rather than the circuit and are kept here because each one
 * The startup bench's transient first began from the operating point at full supply, because ngspice uses a source's DC value for the transient's initial point. The supplies then dropped to 0 V at t = 0 and ramped back, which is not a power-up from zero. The power-up transients of the function, quiescent and startup benches now start from every node at 0 V (``uic``).
 * The loop benches measured the unity-gain crossing inside a loop over branches and levels, where a failed measure would have kept the previous branch's value. Each crossing is now reset before it is measured, and a loop without one reads a margin of -180 degrees.
 * The ratio, sink_swing and sink_loop benches probed devices inside the master array and the sink stack by name (``@m.xdut.xmaster.xa1...``). Once those cells are simulated from their extraction, whose devices are renumbered, ngspice reports no such device and the run is void. The benches of drawn cells now read port currents and node voltages only. The device figures (cascode currents, body ties, OTA headroom) are in ``benches/diagnostics.sp``, which runs in its own configuration with every block on its schematic.
+* The absent-supply bench built its figures from vectors of an earlier transient, which the next transient had replaced ("vector ... is not available or has zero length"). Each case now prints its figures right after its own transient.
