@@ -58,7 +58,7 @@ Every run above is a bench of ``signoff/stoic_bias.toml`` or ``signoff/diagnosti
 Review of the first circuit
 ---------------------------
 
-The whole macro on the schematic was then read block by block and run at the five corners and at further crossings of the specification's ranges.
+The whole macro on the schematic was then read block by block and run at the five corners and at further crossings of the specification's ranges. The crossings are now a make target of their own (``make crossings``, outside CI), whose last run is kept in ``doc/crossings.rst``: every row was met at all six crossings with the drawn cells extracted.
 
 .. list-table::
    :header-rows: 1
@@ -84,6 +84,11 @@ The whole macro on the schematic was then read block by block and run at the fiv
      - medium
      - The sink branch is drawn as the two leaves ``sink_ota`` and ``sink_stack`` and the placed ``sink_branch``, and the loop bench's probe sits between the extracted leaves.
      - sink_loop in ``signoff/stoic_bias.toml``, whose run names the extracted ``sink_ota`` and ``sink_stack``: 82.0 degrees at tt.
+   * - F4
+     - No bench covered supply sequencing, the outputs after the 1 ms ramps, or an output driven out of its range and back.
+     - medium
+     - The project's own rows in ``signoff/stoic_bias.toml``: every output within 1% within 20 us of the end of the later ramp with either supply 50 us ahead (sequencing), every output within 1% within 20 us of the end of the 10 us and 1 ms ramps (output_settling), and recovery within 2.0 us after each output is held 0.1 V from its own rail for 20 us and released to mid-domain through 1 k and 2 pF (recovery, three times the worst corner). The absent_supply bench prints the current from each supply while the other is at 0 V, for the datasheet.
+     - sequencing, startup and recovery at the five corners with the drawn cells extracted: sequencing 2.9 us at most (ss_cold, high supply first), output settling 2.9 us after the 10 us ramp and 0 us after the 1 ms ramp, recovery 0.66 us at most (fs_hot). With VDDH at 0 V the core draws 36.6 to 73.1 uA, and with VDD at 0 V the high supply draws 5.2 nA at most.
    * - F5
      - With VDDH at 0 V and the source outputs held at 2.5 V by the bench's loads, milliamperes flow through the source cascodes' drain junctions into VDDH. This is the usual clamp of a PMOS drain, and users must be told.
      - low
