@@ -9,7 +9,7 @@ The outputs cancel channel-length modulation by bootstrapping. Each domain has a
 ```
  VDD 1.62-1.98 V                                  VDDH 4.5-5.5 V
    |                                                |
- beta_reference --I_REF 20 uA--> master_array (nfet_01v8 units, D A B A B C B A B A D)
+ beta_reference --I_REF 20 uA--> master_array [drawn] (nfet_01v8 units, D A B A B C B A B A D)
    | IVCM 5 uA                        | B 20 uA          | C 5 uA
    v                                  v                  v
  VCM stack ---gate---> cross_domain: master cascodes lift B and C into VDDH
@@ -21,54 +21,98 @@ The outputs cancel channel-length modulation by bootstrapping. Each domain has a
                    +--> source_branch x4 --> SRC1..4, 20 uA each
                    +--> cascoded transfer copy --> sink-domain reference (V_DS 0.3 V)
                    +--> 5 uA copy --> VCN stack         | VGN, XN
-                                                        +--> sink_branch x4 --> SINK1..4, 20 uA each
+                                                        +--> sink_branch x4 [drawn] --> SINK1..4, 20 uA each
 
- sink_branch:   M1 (nfet_g5v0d10v5, 4 units) - MC (own p-well) - OUT, PMOS-input OTA holds X at XN
- source_branch: M1p (pfet_g5v0d10v5, 4 units) - MCp (own n-well) - OUT, NMOS-input OTA holds XS at XP
+ sink_branch [drawn] = sink_ota [drawn] + sink_stack [drawn]
+   sink_stack:    M1 (nfet_g5v0d10v5, 4 units of 4 fingers) - MC (own p-well over deep n-well) - OUT
+   sink_ota:      PMOS-input OTA that holds X at XN, with its MIM compensation capacitor
+ source_branch:   M1p (pfet_g5v0d10v5, 4 units) - MCp (own n-well) - OUT, NMOS-input OTA holds XS at XP
 ```
 
-| Block | File | Ports |
-|---|---|---|
-| beta_reference | `netlist/beta_reference.spice` | VDD VSS IREF IVCM |
-| master_array | `netlist/master_array.spice` | G DA DB DC VSS |
-| cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN |
-| sink_branch | `netlist/sink_branch.spice` | OUT VGN XN VGP VDDH VSS |
-| source_branch | `netlist/source_branch.spice` | OUT VGP XP VGN VDDH VSS |
-| stoic_bias (top) | `netlist/stoic_bias.spice` | VDD VDDH VSS SINK1..4 SRC1..4 |
+Blocks marked [drawn] have a layout (`layout/core.py`) and are simulated from their C-only extraction in every bench of the whole macro. The others are simulated from their schematics.
+
+| Block | File | Ports | View in the benches |
+|---|---|---|---|
+| beta_reference | `netlist/beta_reference.spice` | VDD VSS IREF IVCM | schematic |
+| master_array | `netlist/master_array.spice` | G DA DB DC VSS | extracted layout |
+| cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN | schematic |
+| sink_ota, sink_stack, sink_branch | `netlist/sink_branch.spice` | OUT VGN XN VGP VDDH VSS (sink_branch) | extracted layout |
+| source_branch | `netlist/source_branch.spice` | OUT VGP XP VGN VDDH VSS | schematic |
+| stoic_bias (top) | `netlist/stoic_bias.spice` | VDD VDDH VSS SINK1..4 SRC1..4 | wires only |
 
 ## Results
 
-Every figure below is from the schematic (transistors with junction areas and estimated wire loads) and was made by `signoff run signoff/stoic_bias.toml` on 2026-12-23. That run covers the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. Its table is left in `build/signoff/stoic_bias/spec/table.md`. The worst value over the corners is given, with the corner where it occurs.
+Every figure below was made on 2026-12-23 by `.ci/run` (that is, `make test`) on a fresh clone, which ran `signoff run` on each configuration in `signoff/`. The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
 
-| Figure | Limit | Result | Where | Bench |
-|---|---|---|---|---|
-| Smallest output current after power-up, typical | at least 19 uA | 19.977 uA | tt | function |
-| Largest output current after power-up, typical | at most 21 uA | 19.985 uA | tt | function |
-| Smallest output current, every corner | at least 10 uA | 14.515 uA | ss_cold | function |
-| Largest output current, every corner | at most 40 uA | 28.974 uA | ff_hot | function |
-| Sink ratio shift over the output range | at most 0.2% | 0.00071% | ff_hot | sink_swing |
-| Source ratio shift over the output range | at most 0.2% | 0.0026% | sf_cold | source_swing |
-| Sink systematic ratio error | within 0.5% | +0.093% | ff_hot | ratio |
-| Source systematic ratio error | within 0.5% | +0.061% | ff_hot | ratio |
-| Branch-to-branch sigma, sinks | at most 1.0% | 0.58% | ss_cold | mismatch |
-| Branch-to-branch sigma, sources | at most 1.0% | 0.44% | ss_cold | mismatch |
-| Output change over the core supply range | at most 2% | 0.48% | ss_cold | supply |
-| Reference settling after 10 us and 1 ms ramps | at most 20 us | 0 us | every corner | startup |
-| Phase margin, sink loops, 2 pF on the output | at least 55 deg | 79.7 deg | sf_cold | sink_loop |
-| Phase margin, source loops, 2 pF on the output | at least 55 deg | 75.8 deg | sf_cold | source_loop |
-| Quiescent current, both supplies, less outputs | at most 300 uA | 142.3 uA | tt | quiescent |
-| Absolute output current at 27 C (stretch) | 14 to 26 uA | 17.40 to 23.59 uA | fs_hot, sf_cold | function |
-| Model against transistors | at most 0.5% | not built yet | | model |
+- macro, drawn extracted: `signoff run signoff/stoic_bias.toml`, the whole macro with the master array and the sink branches from their extraction and the other blocks from their schematics. signoff's row lines for this mixed run read "met on the schematic", and its notes name the blocks simulated from their schematics (beta_reference, cross_domain, source_branch).
+- extracted: `signoff run signoff/master_array.toml` or `signoff run signoff/sink_branch.toml`, with the drawn block from its extraction (SIGNOFF PASS in both).
+- schematic: `signoff run signoff/diagnostics.toml`, every block on its schematic, for figures that probe devices by name.
 
-At tt the bootstrap loops hold every sink's X within 0.69 mV of XN (0.299 V) and every source's XS within 0.15 mV of XP (4.701 V). These are `sink_x_offset_mv` and `source_x_offset_mv` from the ratio bench of the same run.
+| Figure | Limit | Result | Where | Netlist | Bench |
+|---|---|---|---|---|---|
+| Smallest output current after power-up, typical | at least 19 uA | 19.977 uA | tt | macro, drawn extracted | function |
+| Largest output current after power-up, typical | at most 21 uA | 19.985 uA | tt | macro, drawn extracted | function |
+| Smallest output current, every corner | at least 10 uA | 14.515 uA | ss_cold | macro, drawn extracted | function |
+| Largest output current, every corner | at most 40 uA | 28.975 uA | ff_hot | macro, drawn extracted | function |
+| Sink ratio shift over the output range | at most 0.2% | 0.00071% | ff_hot | extracted sink branch, and macro, drawn extracted | sink_swing |
+| Source ratio shift over the output range | at most 0.2% | 0.0026% | sf_cold | macro, drawn extracted (sources on schematic) | source_swing |
+| Sink systematic ratio error | within 0.5% | +0.093% | ff_hot | extracted master array, and macro, drawn extracted | ratio |
+| Source systematic ratio error | within 0.5% | +0.061% | ff_hot | extracted master array, and macro, drawn extracted | ratio |
+| Branch-to-branch sigma, sinks | at most 1.0% | 0.46% | ss_cold | macro, drawn extracted | mismatch |
+| Branch-to-branch sigma, sources | at most 1.0% | 0.39% | ss_cold | macro, drawn extracted | mismatch |
+| Output change over the core supply range | at most 2% | 0.48% | ss_cold | macro, drawn extracted | supply |
+| Reference settling after 10 us and 1 ms ramps | at most 20 us | 0 us | every corner | macro, drawn extracted | startup |
+| Phase margin, sink loops, 2 pF on the output | at least 55 deg | 80.1 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | sink_loop |
+| Phase margin, source loops, 2 pF on the output | at least 55 deg | 75.9 deg | sf_cold | macro, drawn extracted | source_loop |
+| Quiescent current, both supplies, less outputs | at most 300 uA | 142.3 uA | tt | macro, drawn extracted | quiescent |
+| Absolute output current at 27 C (stretch) | 14 to 26 uA | 17.40 to 23.59 uA | fs_hot, sf_cold | macro, drawn extracted | function |
+| Model against transistors | at most 0.5% | not built yet | | | model |
 
-The model row stays open until the Verilog-A model is built. It is listed in `signoff/pending` with every other part that is not built yet (layout, model, the plain cascode comparison, the datasheet and the remaining planted faults). The sink swing row is judged on the schematic until the sink branch is drawn and extracted.
+The project's own rows, with limits that it set itself:
+
+| Figure | Limit | Result | Where | Netlist | Bench |
+|---|---|---|---|---|---|
+| Outputs settled after the later supply, either supply 50 us first | at most 20 us | 2.91 us | ss_cold, high supply first | macro, drawn extracted | sequencing |
+| Outputs settled after 10 us and 1 ms ramps | at most 20 us | 2.92 us | ss_cold, 10 us ramp | macro, drawn extracted | startup |
+| Recovery after an output is held 0.1 V from its own rail | at most 2.0 us | 0.66 us | fs_hot | macro, drawn extracted | recovery |
+| 5 V cascode current against its mirror device | at most 0.05% | 0.0010% | fs_hot | schematic | diagnostics |
+| Sink output current against its mirror device (body tie) | at most 0.05% | 0.0014% | fs_hot | schematic | diagnostics |
+| Source output current against its mirror device (body tie) | at most 0.05% | 0.00011% | fs_hot | schematic | diagnostics |
+| Sink OTA saturation margin over the output range | at least 0.1 V | 0.48 V | fs_hot | schematic | diagnostics |
+| Source OTA saturation margin over the output range | at least 0.1 V | 0.27 V | sf_cold | schematic | diagnostics |
+
+At tt the bootstrap loops hold every sink's X within 0.69 mV of XN (0.299 V) and every source's XS within 0.15 mV of XP (4.701 V). These are `sink_x_offset_mv` and `source_x_offset_mv` of the ratio bench in the same run of `signoff/stoic_bias.toml`, read as node voltages of the extracted sink branches.
+
+With the high supply at 0 V the core supply draws 50.4 uA at tt, and with the core supply at 0 V the high supply draws 1.7 nA (`signoff sim signoff/stoic_bias.toml absent_supply --corner tt`, which has no row). A source output held at 2.5 V while VDDH is at 0 V forward-biases its cascode's drain junction and draws 0.91 mA, so every output must stay within the rails when the high supply is off.
+
+The model row stays open until the Verilog-A model is built. It is listed in `signoff/pending` with the parts that are not built yet (the model, the plain cascode comparison, the datasheet and the model's planted fault).
+
+## Layout
+
+`layout/core.py` draws the master array and the sink branch with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml` and `signoff/sink_branch.toml` named above.
+
+| Cell | Area | Extracted wiring and well capacitance |
+|---|---|---|
+| master_array | 1267 um2 (96.7 um x 13.1 um) | 82.8 fF |
+| sink_ota | 2908 um2 | 389.9 fF |
+| sink_stack | 6052 um2 | 172.4 fF |
+| sink_branch (both leaves, placed and joined) | 8880 um2 | 573.9 fF |
+
+The master array is one row, D A B A B C B A B A D, with a common centroid for A and B, dummies at both ends and equal drain wiring and contacts on DA and DB (the script checks the counts).
+
+![master_array](doc/master_array.png)
+
+The sink branch places M1's sixteen fingers in one row between end dummies, MC in a p-well over deep n-well with its p-tap ring on X and an n-well ring on VDDH, and the OTA above it with its input pair and its load each interdigitated between held-off dummies and the MIM capacitor beside the load.
+
+![sink_branch](doc/sink_branch.png)
+
+A planted fault (`tests/faults/sink_pocket_missing.patch`) leaves the deep n-well out of the drawing, and signoff's faults check confirms that LVS of `sink_stack` catches it.
 
 ## Getting started
 
-The macro needs the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, Python 3.11 with pip, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
+The macro needs the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), ngspice 45, Magic, netgen and KLayout (which signoff runs for DRC, LVS and extraction), Python 3.11 with pip, and `signoff`, the project's sign-off command. Only a `signoff run` whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, and is not a sign-off.
 
-Simulate the macro at typical and print its figures (every bench once, at tt):
+Draw the core and simulate the macro at typical, printing its figures (every bench once at tt, mismatch aside):
 
     make typical
 
@@ -76,7 +120,7 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, t
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest) first. `.ci/run` runs `make test`.
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 11 minutes on 8 cores.
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
@@ -84,8 +128,13 @@ While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml
 
 `sizing/gmid.py` runs ngspice sweeps of the kit's nfet_01v8, pfet_01v8, nfet_g5v0d10v5, pfet_g5v0d10v5 and res_high_po and writes gm/ID tables (gm/ID, I_D/W, V_DSsat, g_ds/I_D and I_sub/I_D at high V_DS) for the lengths in use, at every process corner. `make tables` regenerates `sizing/tables/`, `make sizes` prints the device sizes and the operating points of the drawn devices, and `make isub` runs the single-device impact-ionisation bench. The size comments in the netlists cite these tables.
 
+## Crossings
+
+`make crossings` runs each block's shortest bench at six crossings of the specification's ranges that the five corners leave out (slow and cold at the high supplies, fast and hot at the low supplies, and each process against the opposite passives at both temperature ends). It is not part of CI. Its last run is kept in `doc/crossings.rst`, where every row was met with the drawn cells extracted.
+
 ## Documents
 
-- `doc/design_review.rst` keeps the faults found in the plan, with the run that covers each and what it showed.
+- `doc/design_review.rst` keeps the faults found in the plan, in the first circuit and in the drawn-core plan, with the run that covers each and what it showed.
+- `doc/crossings.rst` keeps the last crossings run (generated by `benches/crossings.py`).
 - `doc/failures.rst` keeps each design failure met so far, with its cause and fix.
 - `signoff/pending` lists what is not met or not built yet, and `make test` prints it.
