@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery absent_supply sink_loop source_loop quiescent \
+BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery sink_loop source_loop quiescent \
 	sequencing recovery absent_supply
 
 .PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings clean
@@ -19,6 +19,8 @@ typical: setup layout
 	done
 	@echo "== diagnostics"
 	@signoff sim signoff/diagnostics.toml diagnostics --corner tt
+	@echo "== absent_supply"
+	@signoff sim benches/datasheet.toml absent_supply --corner tt
 
 test: setup pytest signoff pending
 

@@ -76,13 +76,11 @@ let next = abs(i(esr4) / $sr4 - 1)
 let source_error = 0.5 * (source_error + next + abs(source_error - next))
 
 * last time each bank was more than 1% away, counted from the end of the release edge
+* A bank that never left 1% was not overloaded at all, so it reads as the whole run.
 let release = 21.1u
 let stop = 41.1u
 let last = length(sink_error) - 1
 let sink_settled = stop
-if vecmax(sink_error) < 0.01
-  let sink_settled = 0
-end
 if sink_error[last] < 0.01 & vecmax(sink_error) >= 0.01
   let sink_crossing = -1
   meas tran sink_crossing when sink_error=0.01 cross=last
@@ -91,9 +89,6 @@ if sink_error[last] < 0.01 & vecmax(sink_error) >= 0.01
   end
 end
 let source_settled = stop
-if vecmax(source_error) < 0.01
-  let source_settled = 0
-end
 if source_error[last] < 0.01 & vecmax(source_error) >= 0.01
   let source_crossing = -1
   meas tran source_crossing when source_error=0.01 cross=last

@@ -83,7 +83,7 @@ The project's own rows, with limits that it set itself:
 
 At tt the bootstrap loops hold every sink's X within 0.69 mV of XN (0.299 V) and every source's XS within 0.15 mV of XP (4.701 V). These are `sink_x_offset_mv` and `source_x_offset_mv` of the ratio bench in the same run of `signoff/stoic_bias.toml`, read as node voltages of the extracted sink branches.
 
-With the high supply at 0 V the core supply draws 50.4 uA at tt, and with the core supply at 0 V the high supply draws 1.7 nA (`signoff sim signoff/stoic_bias.toml absent_supply --corner tt`, which has no row). A source output held at 2.5 V while VDDH is at 0 V forward-biases its cascode's drain junction and draws 0.91 mA, so every output must stay within the rails when the high supply is off.
+With the high supply at 0 V the core supply draws 50.4 uA at tt, and with the core supply at 0 V the high supply draws 1.7 nA (`signoff sim benches/datasheet.toml absent_supply --corner tt`, a bench with no row that `make typical` runs outside CI). A source output held at 2.5 V while VDDH is at 0 V forward-biases its cascode's drain junction and draws 0.91 mA, so every output must stay within the rails when the high supply is off.
 
 The model row stays open until the Verilog-A model is built. It is listed in `signoff/pending` with the parts that are not built yet (the model, the plain cascode comparison, the datasheet and the model's planted fault).
 
