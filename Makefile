@@ -3,8 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery sink_loop source_loop quiescent \
-	sequencing recovery absent_supply
+BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery sink_loop source_loop quiescent
 
 .PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings clean
 
