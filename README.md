@@ -89,7 +89,7 @@ The model row stays open until the Verilog-A model is built. It is listed in `si
 
 ## Layout
 
-`layout/core.py` draws the master array and the sink branch with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml` and `signoff/sink_branch.toml` named above.
+`layout/core.py` draws the master array and the sink branch with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml` and `signoff/sink_branch.toml` named above. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells.
 
 | Cell | Area | Extracted wiring and well capacitance |
 |---|---|---|
@@ -120,7 +120,7 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, t
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 11 minutes on 8 cores.
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 10 to 11 minutes on 8 cores.
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
