@@ -3,9 +3,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery sink_loop source_loop quiescent
+BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery sink_loop source_loop quiescent model
 
-.PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings clean
+.PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings sweeps clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -54,6 +54,11 @@ isub: setup
 # not part of CI; writes doc/crossings.rst
 crossings: setup layout
 	$(PYTHON) benches/crossings.py
+
+# long sweeps on the model at each corner's fitted parameters, not part of CI; writes doc/model_sweeps.rst
+sweeps: setup layout
+	signoff sim signoff/stoic_bias.toml model
+	$(PYTHON) model/sweeps.py
 
 clean:
 	rm -rf build spec

@@ -1,0 +1,55 @@
+* model fit: one sink branch against output voltage, the supplies and temperature
+.include header.spice
+.include cells.spice
+
+* output distance from its own rail (VSS)
+.param out_set={vddh/2}
+
+* supplies through the 1 ohm of a board regulator
+VCORE vcore 0 {vdd}
+RCORE vcore VDD 1
+VHIGH vhigh 0 {vddh}
+RHIGH vhigh VDDH 1
+VGND VSS 0 0
+
+xbeta VDD VSS IREF IVCM beta_reference
+VIREF IREF G 0
+xmaster G DA DB DC VSS master_array
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xsink OUT VGN XN VGP VDDH VSS sink_branch
+
+* the predriver input: 1 k source resistance and 2 pF
+VOUT nout 0 {out_set}
+ROUT nout OUT 1k
+COUT OUT 0 2p
+
+.control
+set num_threads=1
+save v(vddh) v(out) i(vout) i(viref) i(vhigh)
+
+op
+wrdata sink_op.txt v(out) i(vout) i(viref) i(vhigh)
+
+* fine steps through the roll-off, coarse ones across the flat part
+let top = v(vddh) + 0.2
+set top_end = $&top
+dc VOUT -0.1 0.7 0.02
+wrdata sink_out_low.txt v(vddh) v(out) i(vout) i(viref)
+dc VOUT 0.8 $top_end 0.1
+wrdata sink_out_high.txt v(vddh) v(out) i(vout) i(viref)
+
+dc VHIGH 4.5 5.5 0.1
+wrdata sink_high.txt v(out) i(vout) i(viref)
+
+dc VCORE 1.62 1.98 0.04
+wrdata sink_core.txt v(out) i(vout) i(viref)
+
+dc temp -40 125 15
+wrdata sink_temp.txt v(out) i(vout) i(viref)
+
+* turn-on of the high supply, the output 0.7 V from its rail
+alter VOUT dc = 0.7
+dc VHIGH 0.5 3 0.1
+wrdata sink_turn_on.txt v(out) i(vout) i(viref)
+.endc
+.end
