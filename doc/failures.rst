@@ -85,3 +85,27 @@ These stopped a bench rather than the circuit and are kept here because each one
 * The loop benches measured the unity-gain crossing inside a loop over branches and levels, where a failed measure would have kept the previous branch's value. Each crossing is now reset before it is measured, and a loop without one reads a margin of -180 degrees.
 * The ratio, sink_swing and sink_loop benches probed devices inside the master array and the sink stack by name (``@m.xdut.xmaster.xa1...``). Once those cells are simulated from their extraction, whose devices are renumbered, ngspice reports no such device and the run is void. The benches of drawn cells now read port currents and node voltages only. The device figures (cascode currents, body ties, OTA headroom) are in ``benches/diagnostics.sp``, which runs in its own configuration with every block on its schematic.
 * The absent-supply bench built its figures from vectors of an earlier transient, which the next transient had replaced ("vector ... is not available or has zero length"). Each case now prints its figures right after its own transient.
+
+Model line tilted by its own roll-off
+-------------------------------------
+
+The first fit of the model took the whole sweep of a branch's ratio against its output voltage
+(0.02 V from its rail to the other rail) in one least-squares fit, with a compliance term of the
+form x / (1 + x^n)^(1/n). That term approaches one only as a power of u, while the branch is flat
+within 0.005% from 0.4 V on. The fit bent the line to follow the tail, gave the sink a slope of
+-0.1%/V where the transistors show none, and missed the operating point at mid-domain by 0.106%,
+which the bench checks and refused. Fix: the compliance term is now sign(u) tanh(|u/k|^n)^(1/n),
+which reaches one within a few knees, and the line and the roll-off are fitted in turns, the line
+on the flat part with the roll-off divided out. The fit's residual inside the range fell to a few
+ppm at tt.
+
+Block decks fifteen times slower under signoff
+----------------------------------------------
+
+The model's block decks took 3.7 s at tt when run by hand and 52 s under signoff. signoff's
+start-up file sets ngspice's HSPICE compatibility mode (``ngbehavior=hsa``), in which every point
+of a DC sweep of the beta reference needs gmin stepping to converge, so each point costs about as
+much as an operating point. The mode also moves I_REF by 0.005% at tt, so the model bench keeps
+signoff's start-up file in every deck, and the block and comparison sweeps were thinned instead
+(0.02 V steps only through the roll-off, 0.1 V across the flat part). A corner now takes about a
+minute of simulation at tt and three at the cold corners.
