@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery sink_loop source_loop quiescent
 
-.PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings clean
+.PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings datasheet plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -54,6 +54,15 @@ isub: setup
 # not part of CI; writes doc/crossings.rst
 crossings: setup layout
 	$(PYTHON) benches/crossings.py
+
+# datasheet benches at the five corners and the mismatch samples, not part of CI;
+# figures and curves under build/datasheet
+datasheet: setup layout
+	$(PYTHON) benches/datasheet.py
+
+# datasheet plots in doc/ from the last make datasheet
+plots: setup
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build spec

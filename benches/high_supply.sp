@@ -1,0 +1,44 @@
+* high_supply: output currents against the high supply from 4.5 to 5.5 V
+.include ../netlist/stoic_bias.spice
+.include loads.inc
+
+.param vsink_set={vddh/2} vsrc_set={vddh/2}
+
+* supplies through the 1 ohm of a board regulator
+VCORE vcore 0 {vdd}
+RCORE vcore VDD 1
+VHIGH vhigh 0 {vddh}
+RHIGH vhigh VDDH 1
+VGND VSS 0 0
+
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
+
+.control
+save v(vhigh) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
+dc VHIGH 4.5 5.5 0.02
+
+* spread of each output over the sweep, in percent of its mean
+let change = vector(8)
+let change[0] = (vecmax(i(esk1)) - vecmin(i(esk1))) / abs(mean(i(esk1)))
+let change[1] = (vecmax(i(esk2)) - vecmin(i(esk2))) / abs(mean(i(esk2)))
+let change[2] = (vecmax(i(esk3)) - vecmin(i(esk3))) / abs(mean(i(esk3)))
+let change[3] = (vecmax(i(esk4)) - vecmin(i(esk4))) / abs(mean(i(esk4)))
+let change[4] = (vecmax(i(esr1)) - vecmin(i(esr1))) / abs(mean(i(esr1)))
+let change[5] = (vecmax(i(esr2)) - vecmin(i(esr2))) / abs(mean(i(esr2)))
+let change[6] = (vecmax(i(esr3)) - vecmin(i(esr3))) / abs(mean(i(esr3)))
+let change[7] = (vecmax(i(esr4)) - vecmin(i(esr4))) / abs(mean(i(esr4)))
+let iout_change_pct = 100 * vecmax(change)
+let sink_change_pct = 100 * vecmax(change[0,3])
+let source_change_pct = 100 * vecmax(change[4,7])
+print iout_change_pct sink_change_pct source_change_pct
+
+* end-point slope of each bank's total, in percent of its mean per volt
+let sinks = -(i(esk1) + i(esk2) + i(esk3) + i(esk4))
+let sources = i(esr1) + i(esr2) + i(esr3) + i(esr4)
+let last = length(sinks) - 1
+let span = v(vhigh)[last] - v(vhigh)[0]
+let sink_sensitivity_pct_per_v = 100 * (sinks[last] - sinks[0]) / (mean(sinks) * span)
+let source_sensitivity_pct_per_v = 100 * (sources[last] - sources[0]) / (mean(sources) * span)
+print sink_sensitivity_pct_per_v source_sensitivity_pct_per_v
+.endc
+.end
