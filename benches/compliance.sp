@@ -40,8 +40,8 @@ set source_mid = "$&source_mid"
 set wr_singlescale
 set wr_vecnames
 
-* Every DC point of the macro takes about 0.3 s, so only the volt next to each own rail is
-* swept in 5 mV steps, and the rest of the domain in 50 mV steps.
+* Every DC point of the macro falls back to gmin stepping and takes 0.3 s at tt (1 s cold), so
+* only the volt next to each own rail is swept in 5 mV steps and the rest in 50 mV steps.
 
 * sink 1, curve and compliance
 dc VSINKSET 1 $bottom -0.005

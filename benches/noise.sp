@@ -45,16 +45,19 @@ let sink_vcn_resistor_1khz_pa = 1e12 * sqrt(onoise_r.xdut.xcross.xrvcn.rbody[20]
 print sink_noise_10hz_pa sink_noise_1khz_pa sink_noise_100khz_pa
 print sink_beta_resistor_1khz_pa sink_vcm_resistor_1khz_pa sink_vcp_resistor_1khz_pa sink_vcn_resistor_1khz_pa
 
-* A poly resistor that makes no noise (zero or nan) voids the run, and so does a total that
-* reads nan.
-let resistors = vector(4)
-let resistors[0] = sink_beta_resistor_1khz_pa
-let resistors[1] = sink_vcm_resistor_1khz_pa
-let resistors[2] = sink_vcp_resistor_1khz_pa
-let resistors[3] = sink_vcn_resistor_1khz_pa
-if vecmin(resistors) > 0
+* A poly resistor that makes no noise (zero or nan) voids the run, and so does a density or a
+* total that reads zero or nan.
+let densities = vector(7)
+let densities[0] = sink_beta_resistor_1khz_pa
+let densities[1] = sink_vcm_resistor_1khz_pa
+let densities[2] = sink_vcp_resistor_1khz_pa
+let densities[3] = sink_vcn_resistor_1khz_pa
+let densities[4] = sink_noise_10hz_pa
+let densities[5] = sink_noise_1khz_pa
+let densities[6] = sink_noise_100khz_pa
+if vecmin(densities) > 0
 else
-  echo "Error: a res_high_po makes no noise at the sink output"
+  echo "Error: a res_high_po makes no noise at the sink output, or a density reads zero or nan"
 end
 setplot noise2
 let sink_noise_total_na = 1e9 * onoise_total
@@ -81,16 +84,19 @@ let source_vcn_resistor_1khz_pa = 1e12 * sqrt(onoise_r.xdut.xcross.xrvcn.rbody[2
 print source_noise_10hz_pa source_noise_1khz_pa source_noise_100khz_pa
 print source_beta_resistor_1khz_pa source_vcm_resistor_1khz_pa source_vcp_resistor_1khz_pa source_vcn_resistor_1khz_pa
 
-* A poly resistor that makes no noise (zero or nan) voids the run, and so does a total that
-* reads nan.
-let resistors = vector(4)
-let resistors[0] = source_beta_resistor_1khz_pa
-let resistors[1] = source_vcm_resistor_1khz_pa
-let resistors[2] = source_vcp_resistor_1khz_pa
-let resistors[3] = source_vcn_resistor_1khz_pa
-if vecmin(resistors) > 0
+* A poly resistor that makes no noise (zero or nan) voids the run, and so does a density or a
+* total that reads zero or nan.
+let densities = vector(7)
+let densities[0] = source_beta_resistor_1khz_pa
+let densities[1] = source_vcm_resistor_1khz_pa
+let densities[2] = source_vcp_resistor_1khz_pa
+let densities[3] = source_vcn_resistor_1khz_pa
+let densities[4] = source_noise_10hz_pa
+let densities[5] = source_noise_1khz_pa
+let densities[6] = source_noise_100khz_pa
+if vecmin(densities) > 0
 else
-  echo "Error: a res_high_po makes no noise at the source output"
+  echo "Error: a res_high_po makes no noise at the source output, or a density reads zero or nan"
 end
 setplot noise4
 let source_noise_total_na = 1e9 * onoise_total
