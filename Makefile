@@ -65,9 +65,10 @@ sweeps: setup layout
 datasheet: setup layout
 	$(PYTHON) benches/datasheet.py
 
-# datasheet plots in doc/ from the last make datasheet
+# datasheet plots and tables in doc/ from the last CI run, make datasheet and make sweeps
 plots: setup
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/characteristics.py
 
 clean:
 	rm -rf build spec

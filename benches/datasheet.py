@@ -40,7 +40,19 @@ BENCHES = {
     "loop_wave": (
         [f"{bank}_{name}" for bank in ("sink", "source") for name in ("pm_deg", "unity_mhz", "dc_gain_db")],
         ["loop_wave_sink.txt", "loop_wave_source.txt"]),
+    "overdrive": (
+        ["own_rail_sink_ua", "own_rail_source_ua", "other_rail_sink_ua", "other_rail_source_ua",
+         "off_above_sink_ua", "off_above_source_ua", "off_above_high_return_ua",
+         "off_below_sink_ua", "off_below_source_ua"], []),
+    "absent_supply": (
+        ["core_alone_core_ua", "core_alone_high_ua", "high_alone_core_ua", "high_alone_high_ua",
+         "clamp_high_return_ma", "clamp_sources_in_ma"], []),
+    "quiescent": (["iq_ua"], []),
 }
+
+# The plain cascode comparison's I-V curve and output resistance, at the typical corner alone.
+# Its figures and curves are filed under the label, so they stay apart from the product's.
+PLAIN = ("benches/datasheet_plain.toml", "compliance", "plain_compliance")
 
 # The mismatch bench runs with 30 samples at the corners where the specification asks for them.
 MISMATCH = ("mismatch", ["tt", "ss_cold"], 30,
@@ -64,10 +76,12 @@ def jobs(corners):
     bench, mismatch_corners, samples, _ = MISMATCH
     for corner in mismatch_corners:
         yield dict(bench=bench, corner=corner, samples=samples, tag=f"{bench}.{corner}")
+    config, bench, label = PLAIN
+    yield dict(bench=bench, corner=TYPICAL, samples=0, tag=f"{label}.{TYPICAL}", config=config, label=label)
 
 
 def command(job, runs):
-    line = ["signoff", "sim", CONFIG, job["bench"], "--corner", job["corner"], "-j", "1",
+    line = ["signoff", "sim", job.get("config", CONFIG), job["bench"], "--corner", job["corner"], "-j", "1",
             "--out", str((runs / job["tag"]).relative_to(ROOT))]
     if job["samples"]:
         line += ["--samples", str(job["samples"])]
@@ -150,16 +164,16 @@ def collect(job, runs, curves):
         if not run_log.exists():
             raise ValueError(f"no {run_log}")
         for name, value in read_figures(run_log.read_text(), required).items():
-            figures.append(dict(bench=job["bench"], corner=job["corner"], sample=sample or "", figure=name,
+            figures.append(dict(bench=job.get("label", job["bench"]), corner=job["corner"], sample=sample or "", figure=name,
                                 value=f"{value:.10g}"))
         for curve in wanted:
             source = folder / curve
             if not source.exists() or source.stat().st_size == 0:
                 raise ValueError(f"no curve {curve}")
-            target = curves / job["corner"] / curve
+            target = curves / job["corner"] / (f"{job['label']}_{curve}" if "label" in job else curve)
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copyfile(source, target)
-    return figures, read_rows(out, job["bench"], job["corner"])
+    return figures, read_rows(out, job.get("label", job["bench"]), job["corner"])
 
 
 def summarise(figures, typical=TYPICAL):

@@ -151,9 +151,39 @@ long sweeps made on it over supply, temperature and load.
 Plots
 -----
 
-The plots are drawn by ``doc/plots.py`` from the runs named in their captions.
+``doc/plots.py`` (``make plots``) draws these from the runs named in each caption.
 
-.. include:: plots.rst
+.. figure:: output_iv.png
+
+   Output current against output voltage at tt, the extracted sink 1 and the schematic source 1,
+   across the whole domain and as the change from mid-domain inside the specified range
+   (``make datasheet``, compliance).
+
+.. figure:: plain_iv.png
+
+   The same change from mid-domain for the bootstrapped outputs and the plain cascode
+   comparison at tt (``make datasheet``, compliance on ``benches/datasheet.toml`` and on
+   ``benches/datasheet_plain.toml``).
+
+.. figure:: model_sweeps.png
+
+   Model figures: output current against temperature, VDDH and VDD, each with the parameter set
+   fitted at its corner (``make sweeps``).
+
+.. figure:: startup.png
+
+   Start-up with both supplies ramped from 0 V in 10 us at tt, I_REF and all eight outputs
+   (``make datasheet``, startup_wave).
+
+.. figure:: loop_gain.png
+
+   Loop gain and phase of sink 1 and source 1 at mid-domain with 2 pF on every output, tt
+   (``make datasheet``, loop_wave).
+
+.. figure:: mismatch.png
+
+   Branch-to-branch deviation of every output over 30 fixed-seed samples at tt and ss_cold
+   (``make datasheet``, mismatch with 30 samples).
 
 Layout
 ------

@@ -1,4 +1,4 @@
-"""Datasheet plots in doc/, drawn from the figures and curves that make datasheet leaves in build/datasheet."""
+"""Datasheet plots in doc/, drawn from what make datasheet and make sweeps leave under build/."""
 
 import argparse
 import csv
@@ -8,12 +8,14 @@ import sys
 from pathlib import Path
 
 import matplotlib
+from numpy import array as np_array
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DATA = ROOT / "build/datasheet"
+MODEL_SWEEPS = ROOT / "build/sweeps"
 DOC = ROOT / "doc"
 TYPICAL = "tt"
 MISMATCH_CORNERS = ("tt", "ss_cold")
@@ -85,8 +87,9 @@ def number(text, where):
 class Data:
     """The collected figures, signoff's rows and the curves of one make datasheet run."""
 
-    def __init__(self, folder=DATA):
+    def __init__(self, folder=DATA, sweeps=None):
         self.folder = Path(folder)
+        self.sweeps = Path(sweeps) if sweeps else MODEL_SWEEPS
         self.figures = {}
         self.samples = {}
         for line in read_table(self.folder / "figures.csv", ["bench", "corner", "sample", "figure", "value"]):
@@ -279,6 +282,70 @@ def mismatch(data):
     return figure
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+
+
+def read_pairs(path, count):
+    """A wrdata file of (scale, value) column pairs, as model/sweeps.py leaves them."""
+    if not path.exists():
+        raise InputError(f"{path} is missing: run make sweeps")
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(rows) < 10 or any(len(row) != 2 * count for row in rows):
+        raise InputError(f"{path} does not hold rows of {2 * count} columns")
+    values = [[number(field, str(path)) for field in row] for row in rows]
+    return [row[0] for row in values], [[row[2 * k + 1] for row in values] for k in range(count)]
+
+
+@plot("model_sweeps")
+def model_sweeps(data):
+    # Temperature in uA, and the supplies as the change from each sweep's mean, which shows more.
+    figure, axes = plt.subplots(1, 3, figsize=(10, 3.6))
+    sweeps = [("temp", "Temperature (C)"), ("high", "VDDH (V)"), ("core", "VDD (V)")]
+    for column, (sweep, label) in enumerate(sweeps):
+        axis = axes[column]
+        for index, corner in enumerate(CORNERS):
+            axis_values, (sink, source) = read_pairs(data.sweeps / corner / f"sweep_{sweep}.txt", 2)
+            for current, style, name in ((-1e6 * np_array(sink), "-", "sink 1"), (1e6 * np_array(source), "--", "source 1")):
+                shown = current if sweep == "temp" else 100 * (current / current.mean() - 1)
+                axis.plot(axis_values, shown, style, color=f"C{index}", linewidth=1, label=f"{corner} {name}")
+        axis.set_xlabel(label)
+        axis.grid(alpha=0.3)
+    axes[0].set_ylabel("Output current (uA)")
+    axes[1].set_ylabel("Change from the sweep's mean (%)")
+    axes[2].set_ylabel("Change from the sweep's mean (%)")
+    axes[0].legend(fontsize=6, ncol=2, loc="upper left")
+    figure.suptitle("Model: output current against temperature and each supply, at each corner's fitted set")
+    figure.tight_layout()
+    return figure
+
+
+@plot("plain_iv")
+def plain_iv(data):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.8))
+    for column, (bank, own_low) in enumerate([("sink", True), ("source", False)]):
+        axis = axes[column]
+        for design, label, style in (("compliance", "bootstrapped", "-"), ("plain_compliance", "plain cascode", "--")):
+            prefix = "" if design == "compliance" else "plain_compliance_"
+            high = data.figure(design, "high_supply_v")
+            low, top = (OWN_RAIL_V, high - OTHER_RAIL_V) if own_low else (OTHER_RAIL_V, high - OWN_RAIL_V)
+            voltage, current = joined_sweep(
+                data.curve(TYPICAL, f"{prefix}compliance_{bank}_rail.txt", [f"{bank}_voltage", f"{bank}_current"]),
+                data.curve(TYPICAL, f"{prefix}compliance_{bank}_domain.txt", [f"{bank}_voltage", f"{bank}_current"]),
+                f"{bank}_voltage", f"{bank}_current")
+            middle = data.figure(design, f"{bank}_mid_ua") * 1e-6
+            volts, ppm = change_ppm(voltage, current, middle, low, top)
+            axis.plot(volts, [value / 1e4 for value in ppm], style, label=label)
+        axis.set_xlabel("Output voltage (V)")
+        axis.set_title(f"{'Sink 1 (bootstrapped extracted)' if own_low else 'Source 1'} over the specified range",
+                       fontsize=9)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=8)
+    axes[0].set_ylabel("Change from mid-domain (%)")
+    figure.suptitle(f"Bootstrapped against plain cascode outputs, {TYPICAL}")
+    figure.tight_layout()
+    return figure
+
+
 def render(figure):
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100, metadata=METADATA)
@@ -289,13 +356,14 @@ def render(figure):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--data", type=Path, default=DATA, help="folder that make datasheet wrote")
+    parser.add_argument("--sweeps", type=Path, default=MODEL_SWEEPS, help="folder that make sweeps wrote")
     parser.add_argument("--out", type=Path, default=DOC, help="folder for the PNG files")
     parser.add_argument("--only", nargs="+", choices=sorted(PLOTS), help="these plots alone")
     arguments = parser.parse_args(argv)
 
     # Every plot is drawn before any file is written, so a bad input leaves the old set whole.
     try:
-        data = Data(arguments.data)
+        data = Data(arguments.data, arguments.sweeps)
         images = {name: render(PLOTS[name](data)) for name in arguments.only or PLOTS}
     except InputError as error:
         print(f"plots.py: {error}", file=sys.stderr)

@@ -27,11 +27,13 @@ def write_curve(path, columns, rows):
 
 def synthetic(folder):
     """A complete make datasheet result with simple curves."""
-    figures = [("compliance", "tt", "", "high_supply_v", 5.0),
-               ("compliance", "tt", "", "sink_mid_ua", 20.0),
-               ("compliance", "tt", "", "sink_compliance_1pct_v", 0.26),
-               ("compliance", "tt", "", "source_mid_ua", 20.0),
-               ("compliance", "tt", "", "source_compliance_1pct_v", 0.24)]
+    figures = []
+    for design in ("compliance", "plain_compliance"):
+        figures += [(design, "tt", "", "high_supply_v", 5.0),
+                    (design, "tt", "", "sink_mid_ua", 20.0),
+                    (design, "tt", "", "sink_compliance_1pct_v", 0.26),
+                    (design, "tt", "", "source_mid_ua", 20.0),
+                    (design, "tt", "", "source_compliance_1pct_v", 0.24)]
     for bank in ("sink", "source"):
         figures += [("loop_wave", "tt", "", f"{bank}_unity_mhz", 3.0), ("loop_wave", "tt", "", f"{bank}_pm_deg", 80.0)]
     rows = []
@@ -58,14 +60,28 @@ def synthetic(folder):
     for bank in ("sink", "source"):
         rail = [(v / 100, v / 100, 20e-6 * min(1.0, v / 30)) for v in range(-20, 100)]
         domain = [(v / 20, v / 20, 20e-6 * (1 + 1e-6 * v)) for v in range(20, 104)]
-        write_curve(curves / f"compliance_{bank}_rail.txt", ["v-sweep", f"{bank}_voltage", f"{bank}_current"], rail)
-        write_curve(curves / f"compliance_{bank}_domain.txt", ["v-sweep", f"{bank}_voltage", f"{bank}_current"],
-                    domain)
+        for prefix in ("", "plain_compliance_"):
+            write_curve(curves / f"{prefix}compliance_{bank}_rail.txt",
+                        ["v-sweep", f"{bank}_voltage", f"{bank}_current"], rail)
+            write_curve(curves / f"{prefix}compliance_{bank}_domain.txt",
+                        ["v-sweep", f"{bank}_voltage", f"{bank}_current"], domain)
         write_curve(curves / f"loop_wave_{bank}.txt", ["frequency", "gain_db", "phase_deg"],
                     [(10 ** (1 + k / 20), 48 - k, -k) for k in range(180)])
     names = ["time", "core", "high", "iref"] + [f"sink{n}" for n in range(1, 5)] + [f"source{n}" for n in range(1, 5)]
     write_curve(curves / "startup_wave.txt", names,
                 [(k * 1e-7, 1.8, 5.0) + (20e-6 * min(1.0, k / 130),) * 9 for k in range(500)])
+
+    # model sweeps in the (scale, value) pairs that model/sweeps.py leaves
+    for corner in plots.CORNERS:
+        for sweep, start in (("temp", -40.0), ("high", 4.5), ("core", 1.62)):
+            path = folder / "sweeps" / corner / f"sweep_{sweep}.txt"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("".join(f"{start + k} {-20e-6 * (1 + 1e-3 * k)} {start + k} {20e-6 * (1 + 1e-3 * k)}\n"
+                                    for k in range(12)))
+
+
+def arguments(data, out):
+    return ["--data", str(data), "--sweeps", str(data / "sweeps"), "--out", str(out)]
 
 
 def test_curve_columns(tmp_path):
@@ -115,7 +131,7 @@ def test_sweeps_are_joined_in_order():
 
 def test_plots_are_written(tmp_path):
     synthetic(tmp_path / "data")
-    assert plots.main(["--data", str(tmp_path / "data"), "--out", str(tmp_path / "doc")]) == 0
+    assert plots.main(arguments(tmp_path / "data", tmp_path / "doc")) == 0
     written = sorted(path.name for path in (tmp_path / "doc").iterdir())
     assert written == sorted(f"{name}.png" for name in plots.PLOTS)
     for name in written:
@@ -124,12 +140,14 @@ def test_plots_are_written(tmp_path):
         assert Image.open(path).info["Software"] == "doc/plots.py"
 
 
-@pytest.mark.parametrize("damage", ["curve", "sample", "figure", "duplicate", "row"])
+@pytest.mark.parametrize("damage", ["curve", "sample", "figure", "duplicate", "row", "sweep"])
 def test_bad_input_writes_nothing(tmp_path, damage):
     data = tmp_path / "data"
     synthetic(data)
     if damage == "curve":
         (data / "curves/tt/loop_wave_source.txt").unlink()
+    elif damage == "sweep":
+        (data / "sweeps/fs_hot/sweep_core.txt").write_text("1.62 -2e-05 1.62\n")
     else:
         name = "rows.csv" if damage == "row" else "figures.csv"
         lines = (data / name).read_text().splitlines()
@@ -142,5 +160,5 @@ def test_bad_input_writes_nothing(tmp_path, damage):
         else:
             lines = [line for line in lines if "mismatch_source2" not in line or "ss_cold" not in line]
         (data / name).write_text("\n".join(lines) + "\n")
-    assert plots.main(["--data", str(data), "--out", str(tmp_path / "doc")]) == 1
+    assert plots.main(arguments(data, tmp_path / "doc")) == 1
     assert not (tmp_path / "doc").exists()
