@@ -1,10 +1,12 @@
 """Datasheet tables in doc/ from the last CI run, make datasheet and make sweeps, all under build/."""
 
-import csv
 import math
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plots import InputError, number, read_table as read_csv  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
@@ -19,33 +21,6 @@ DATASHEET = "``make datasheet``"
 SWEEPS = "``make sweeps``"
 MACRO = "transistors, drawn cells extracted"
 MODEL = "model"
-
-
-class InputError(Exception):
-    pass
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise InputError(f"{where} reads '{text}'") from None
-    if not math.isfinite(value):
-        raise InputError(f"{where} reads {text}")
-    return value
-
-
-def read_csv(path, columns):
-    if not path.exists():
-        raise InputError(f"{path} is missing")
-    with path.open(newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or any(name not in reader.fieldnames for name in columns):
-            raise InputError(f"{path} lacks the columns {', '.join(columns)}")
-        lines = list(reader)
-    if not lines:
-        raise InputError(f"{path} holds no lines")
-    return lines
 
 
 class Values:
