@@ -109,3 +109,30 @@ much as an operating point. The mode also moves I_REF by 0.005% at tt, so the mo
 signoff's start-up file in every deck, and the block and comparison sweeps were thinned instead
 (0.02 V steps only through the roll-off, 0.1 V across the flat part). A corner now takes about a
 minute of simulation at tt and three at the cold corners.
+
+Plain cascode source ratio from an uncascoded bias stack
+--------------------------------------------------------
+
+In the first bias of the plain cascode comparison, the four VGN copies that feed the VBP stack
+had no cascode. At tt XS sat 17 mV below XP and the source ratio error read +0.175%, against
++0.068% now. The copies ran at a V_DS of about 3.5 V instead of the reference's 0.3 V, which gave
+them about 5% more current through output conductance and impact ionisation. Fix: the copies are
+cascoded from VBN. The VBN stack's own cascodes take their gate from a 1.25 uA helper branch
+instead of VBP, because VBP there would close a loop through both stacks that can rest at zero
+current.
+
+Noise analysis aborted at every corner
+--------------------------------------
+
+The first noise bench stopped with "doAnalyses: Too many iterations without convergence",
+although the operating point and the AC analysis of the same deck converged. Its input source
+(VCORE) had no AC value. Fix: ``AC 1`` on VCORE in ``benches/noise.sp``, which only scales the
+input-referred noise that the bench does not use.
+
+Compliance bench of eight minutes at tt
+---------------------------------------
+
+Every point of a DC sweep of the whole macro falls back to gmin stepping under signoff's
+start-up file (see the block decks above), about 0.3 s a point at tt and 1 s at the cold
+corners. The first compliance deck swept the whole domain in 5 mV steps and took 8.5 minutes at
+tt. Fix: 5 mV steps only over the volt next to each bank's own rail, 50 mV elsewhere.
