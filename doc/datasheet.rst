@@ -17,7 +17,9 @@ block diagram and the list of blocks.
 
 Every figure below names the run that made it and says whether it comes from the
 transistors on their schematic, from the drawn cells' extraction, or from the model. All
-errors are untrimmed.
+errors are untrimmed. The generated tables and plots come from one CI run (``.ci/run`` on a
+fresh clone at commit ba78a9d, 2026-12-23, every configuration SIGNOFF PASS), and from
+``make datasheet`` and ``make sweeps`` at the same commit.
 
 Ports
 -----
@@ -139,6 +141,13 @@ output branch is a cascoded mirror whose cascode gate comes from a fixed bias st
 OTA's gate area and tail current went to the branch's mirror and bias devices.
 
 .. include:: comparison.rst
+
+The bootstrap buys 50 to 170 times less ratio shift over the output range at the same area
+and current, and about 0.03% less systematic error. Its output resistance at mid-domain is
+about 100 Gohm for a sink against 0.65 Gohm for the plain cascode at tt. Mismatch is the
+same within the spread of 30 samples, because both designs use the same mirror devices. Note
+that the plain cascode also meets every limit of the specification at these corners on its
+schematic, so the comparison records a margin, not a rescue.
 
 Model
 -----

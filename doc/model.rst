@@ -103,8 +103,12 @@ from ``.spiceinit``:
 Limits of the model
 -------------------
 
-The roll-off below 0.5 V from the own rail is fitted to about 1% of the current (up to 1.7%
-at 30 mV), which is adequate for a compliance estimate and no more. The turn-on of each
+The roll-off between 0.05 V and 0.5 V from the own rail is fitted to within 0.63% to 1.63% of
+the current, depending on corner and bank (``sink_roll_off_residual_pct`` and
+``source_roll_off_residual_pct`` of the bench, worst for the sources at ff_hot in the last CI
+run). That is adequate for a compliance estimate and no more. Inside the output range the fit's
+own residual is at most 0.027% (``sink_fit_residual_pct``, ff_hot), and the model agrees with the
+macro within 0.027% at every corner. The turn-on of each
 supply is a smooth step fitted to a DC sweep, so it says at which supply the outputs come
 up but nothing about how fast. The reference's temperature term is a cubic fitted from
 -40 to 125 C and the banks' terms are quadratics, so figures outside that range are

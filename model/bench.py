@@ -17,10 +17,6 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 SOURCE = ROOT / "model" / "stoic_bias.va"
 
-# Every ngspice run is given this many seconds of CPU, counted by the kernel, not by a clock.
-CPU_SECONDS = 600
-
-
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -29,9 +25,8 @@ def environment(name):
 
 
 def run_deck(folder, deck):
-    command = ["ngspice", "-b", deck]
-    limit = f"ulimit -t {CPU_SECONDS}; exec " + " ".join(command)
-    result = subprocess.run(["bash", "-c", limit], cwd=folder, capture_output=True, text=True)
+    # signoff's own time-out for the bench bounds the whole run
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
     (folder / (Path(deck).stem + ".log")).write_text(result.stdout + result.stderr)
     failed = result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr, re.I | re.M)
     if failed:

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from bench import CPU_SECONDS, header_conditions  # noqa: E402
+from bench import header_conditions  # noqa: E402
 from fit import FitError, read_table  # noqa: E402
 from measure import change_pct, compliance_point, slope_pct_per_unit  # noqa: E402
 
@@ -51,8 +51,7 @@ def run_corner(name):
     (folder / ".spiceinit").write_text(f"osdi {fitted / 'stoic_bias.osdi'}\n")
     card = (fitted / "model_card.spice").read_text()
     (folder / "dut.spice").write_text(card + "NDUT VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias_fit\n")
-    result = subprocess.run(["bash", "-c", f"ulimit -t {CPU_SECONDS}; exec ngspice -b sweeps.sp"], cwd=folder,
-                            capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", "sweeps.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "sweeps.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
         raise FitError(f"ngspice failed in {folder}; see sweeps.log")

@@ -66,7 +66,7 @@ Every figure below was made on 2026-12-23 by `.ci/run` (that is, `make test`) on
 | Phase margin, source loops, 2 pF on the output | at least 55 deg | 75.9 deg | sf_cold | macro, drawn extracted | source_loop |
 | Quiescent current, both supplies, less outputs | at most 300 uA | 142.3 uA | tt | macro, drawn extracted | quiescent |
 | Absolute output current at 27 C (stretch) | 14 to 26 uA | 17.40 to 23.59 uA | fs_hot, sf_cold | macro, drawn extracted | function |
-| Model against transistors | at most 0.5% | not built yet | | | model |
+| Model against transistors, every output over its range | at most 0.5% | 0.027% | ff_hot | model against macro, drawn extracted | model |
 
 The project's own rows, with limits that it set itself:
 
@@ -120,7 +120,7 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, t
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 10 to 11 minutes on 8 cores.
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 18 minutes on 8 cores.
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
@@ -140,7 +140,7 @@ A planted fault (`tests/faults/outputs_swapped.patch`) writes the fourth sink an
 
 ## Plain cascode comparison
 
-A plain cascode distribution of equal gate area and quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and its master array is simulated from its schematic. `doc/datasheet.rst` puts the two designs side by side.
+A plain cascode distribution of equal gate area and quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and its master array is simulated from its schematic. `doc/datasheet.rst` puts the two designs side by side: at tt the plain cascode's ratio moves 0.064% (sinks) and 0.079% (sources) over the output range against 0.00037% and 0.0011% for the bootstrapped outputs, with 141.7 against 142.3 uA of quiescent current and 45961 against 44252 um2 of gate area (the CI run above, and `python3 sizing/area.py`).
 
 ## Datasheet
 
