@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from conditions import comparison_conditions, conditions_file, output_points, read_fit_points  # noqa: E402
 from fit import (FitError, branch_ratio, fit_branch, fit_polynomial, fit_turn_on, model_card, read_table,  # noqa: E402
                  worst_error)
 
@@ -122,13 +123,32 @@ def fit_corner(blocks, corner_vdd, corner_vddh, corner_temp):
 
 # the comparison against the whole macro on transistors
 
-def macro_currents(folder):
-    _, op = read_table(folder / "macro_op.txt", 10)
-    sweeps = [read_table(folder / f"macro_{bank}.txt", 8)[1] for bank in ("sinks", "sources")]
+def comparison_plan(corner_vdd, corner_vddh, corner_temp):
+    """Supply and temperature conditions, and each one's output settings, all between the fit's points."""
+    fitted = read_fit_points(corner_vdd, corner_vddh, corner_temp)
+    chosen = comparison_conditions(corner_vdd, corner_vddh, corner_temp, fitted)
+    return chosen, [output_points(high, fitted) for _, high, _ in chosen]
+
+
+def macro_currents(folder, count):
+    """Output currents (eight rows, one column a point) and quiescent currents of the comparison."""
+    _, vectors = read_table(folder / "macro_points.txt", 10)
+    if vectors[0].size != count:
+        raise FitError(f"{folder / 'macro_points.txt'} holds {vectors[0].size} operating points, expected {count}")
     # sinks draw current out of the load sources, sources push it in
-    outputs = [np.concatenate([-sweep[k] if k < 4 else sweep[k] for sweep in sweeps]) for k in range(8)]
-    quiescent = -float(op[0][0]) - float(op[1][0]) - sum(float(op[k][0]) for k in range(6, 10))
-    return np.array(outputs), quiescent
+    outputs = np.array([-vectors[k] if k < 6 else vectors[k] for k in range(2, 10)])
+    quiescent = -vectors[0] - vectors[1] - sum(vectors[k] for k in range(6, 10))
+    return outputs, quiescent
+
+
+def describe_plan(chosen, outputs):
+    lines = []
+    for (core, high, temp), pairs in zip(chosen, outputs):
+        sinks = " ".join(f"{sink:g}" for sink, _ in pairs)
+        sources = " ".join(f"{source:g}" for _, source in pairs)
+        lines.append(f"compared at VDD {core:g} V, VDDH {high:g} V, {temp:g} C: sink nodes {sinks} V "
+                     f"with source nodes {sources} V")
+    return lines
 
 
 def header_conditions(header):
@@ -176,10 +196,15 @@ def main():
     if compiled.returncode != 0 or not osdi.exists():
         raise FitError(f"openvaf failed: {compiled.stdout}{compiled.stderr}")
 
+    chosen, outputs = comparison_plan(corner_vdd, corner_vddh, corner_temp)
+    plan = conditions_file(chosen, outputs)
+    count = sum(len(pairs) for pairs in outputs)
+
     transistor = folder / "transistor"
     prepare(transistor, header, netlist, ["macro.sp"])
     shutil.copyfile(ROOT / "benches" / "loads.inc", transistor / "loads.inc")
     (transistor / "top.spice").write_text(top_without_includes())
+    (transistor / "conditions.spice").write_text(plan)
     (transistor / "dut.spice").write_text(
         ".include cells.spice\n.include top.spice\n"
         "xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias\n")
@@ -190,22 +215,31 @@ def main():
     shutil.copyfile(ROOT / "benches" / "loads.inc", model / "loads.inc")
     (model / "header.spice").write_text(header_conditions(header))
     (model / ".spiceinit").write_text(start_up_file() + f"osdi {osdi}\n")
+    (model / "conditions.spice").write_text(plan)
     (model / "dut.spice").write_text(card + "NDUT VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias_fit\n")
 
-    run_deck(transistor, "macro.sp")
-    run_deck(model, "macro.sp")
-    measured, measured_iq = macro_currents(transistor)
-    predicted, predicted_iq = macro_currents(model)
+    # the decks append to their table, so nothing may be left from an earlier run
+    for side in (transistor, model):
+        (side / "macro_points.txt").unlink(missing_ok=True)
+        run_deck(side, "macro.sp")
+    measured, measured_iq = macro_currents(transistor, count)
+    predicted, predicted_iq = macro_currents(model, count)
 
+    for line in describe_plan(chosen, outputs):
+        print(line)
     error, index = worst_error(predicted, measured)
     output, point = divmod(index, measured.shape[1])
+    condition, setting = divmod(point, len(outputs[0]))
+    core, high, temp = chosen[condition]
     names = ["SINK1", "SINK2", "SINK3", "SINK4", "SRC1", "SRC2", "SRC3", "SRC4"]
-    print(f"worst output {names[output]}, sweep point {point}: model {predicted[output, point]:.6e} A, "
-          f"transistors {measured[output, point]:.6e} A")
+    node = outputs[condition][setting][0 if output < 4 else 1]
+    print(f"worst: {names[output]} at VDD {core:g} V, VDDH {high:g} V, {temp:g} C, node {node:g} V: "
+          f"model {predicted[output, point]:.6e} A, transistors {measured[output, point]:.6e} A")
     for bank in ("sink", "source"):
         print(f"{bank}_fit_residual_pct = {residuals[bank]:.5f}")
         print(f"{bank}_roll_off_residual_pct = {residuals[bank + '_roll_off']:.3f}")
-    print(f"iq_error_pct = {100 * abs(predicted_iq / measured_iq - 1):.4f}")
+    iq_error, _ = worst_error(predicted_iq, measured_iq)
+    print(f"iq_error_pct = {iq_error:.4f}")
     print(f"iout_error_pct = {error:.5f}")
 
 

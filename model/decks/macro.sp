@@ -1,6 +1,7 @@
-* model check: every output of the whole macro against its output voltage
+* model check: every output of the whole macro at conditions between the fit's own points
 .include header.spice
 .include dut.spice
+.include conditions.spice
 .include loads.inc
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
@@ -14,19 +15,31 @@ VGND VSS 0 0
 
 .control
 set num_threads=1
-save v(vddh) i(vcore) i(vhigh) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
+set appendwrite
+save i(vcore) i(vhigh) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
 
-op
-wrdata macro_op.txt i(vcore) i(vhigh) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
-
-* each bank from 0.7 V off its own rail to 0.5 V off the other, the other bank at mid-domain
-let sink_top = v(vddh) - 0.5
-let source_top = v(vddh) - 0.7
-* a vector lives in its plot, so carry the second end across the first sweep as a variable
-set source_end = $&source_top
-dc VSINKSET 0.7 $&sink_top 0.1
-wrdata macro_sinks.txt i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
-dc VSRCSET 0.5 $source_end 0.1
-wrdata macro_sources.txt i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
+* Each condition sets both supplies and the temperature, then every output setting moves all
+* eight outputs at once. One operating point a line of macro_points.txt, conditions outer.
+* The lists are longer than model/bench.py ever writes, and the bench counts the lines.
+foreach k 1 2 3 4 5 6 7 8
+  if $k <= conditions
+    let core = core_$k
+    let high = high_$k
+    let celsius = temp_$k
+    alter VCORE dc = $&core
+    alter VHIGH dc = $&high
+    option temp = $&celsius
+    foreach j 1 2 3 4 5 6 7 8
+      if $j <= points
+        let sink = sink_{$k}_{$j}
+        let source = source_{$k}_{$j}
+        alter VSINKSET dc = $&sink
+        alter VSRCSET dc = $&source
+        op
+        wrdata macro_points.txt i(vcore) i(vhigh) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
+      end
+    end
+  end
+end
 .endc
 .end
