@@ -36,9 +36,11 @@ V(SRC) for a source, with the same terms under ``source_``). The two shaping fun
    on(v, t, w)         = (1 + tanh((v - t) / 2w)) / 2
 
 The compliance term is linear in u near the rail, where the branch leaves saturation, and
-reaches one within a few knees, so inside the output range the line in u alone is left. It
-is odd in u, so an output pulled past its own rail reverses its current smoothly instead of
-stopping. The supply currents are ``core_quiescent`` from VDD and ``high_quiescent`` from
+reaches one within a few knees, so inside the output range the line in u alone is left. It is
+zero at u = 0, where the transistors carry no current either, because the whole output stack
+then sits between two nodes at the same voltage. The term is odd in u only so that the model
+stays smooth for a simulator that steps past the rail. It is not a model of the reverse
+current there (see the valid range below). The supply currents are ``core_quiescent`` from VDD and ``high_quiescent`` from
 VDDH, both scaled with I_REF, plus the four source currents, which VDDH delivers. Only
 continuous-time functions are used, because OpenVAF compiles cross, timer, transition,
 idtmod and absdelay without error and gets them wrong.
@@ -78,16 +80,92 @@ The two are fitted in turns, each with the other held, so that the shape of the 
 cannot tilt the line inside the range. The supply and temperature terms are polynomials
 through the operating point at the corner, so the model gives exactly that point back.
 
-The bench then compiles the model with OpenVAF into the run folder, simulates it and the
-whole macro on transistors with the same deck (``model/decks/macro.sp``, the predriver loads
-of every bench, each bank swept from 0.7 V off its own rail to 0.5 V off the other in 0.1 V
-steps with the other bank at mid-domain), and prints ``iout_error_pct``, the largest
-\|I_model - I_transistor\| / \|I_transistor\| over all eight outputs and every point. The
-fit and the comparison come from different simulations (one branch of each kind against all
-eight in the macro), so agreement is measured, not built in. The locked model_agreement row
-holds it to 0.5% at every corner. The bench also prints the fit's own residual inside the
-range for each bank and ``iq_error_pct``, the model's quiescent current against the
-transistors'.
+Comparison with the macro
+-------------------------
+
+The bench then compiles the model with OpenVAF into the run folder and runs it and the whole
+macro on transistors through the same deck (``model/decks/macro.sp``), at points that the fit
+never simulated. ``model/conditions.py`` reads the sweeps of the three fit decks and places three
+combinations of core supply, high supply and temperature near the corner. Each quantity sits at
+a midpoint between two neighbouring fitted values, at least a third of a sweep step from any
+fitted value and inside the specification's ranges, and the k-th combination takes the k-th
+nearest midpoint of each quantity. At each combination five settings move all eight outputs at
+once. The sink nodes cross their range from 0.75 V to near VDDH - 0.5 V, and the source nodes
+follow 0.25 V lower, so that both banks cross their ranges together and every setting falls
+between the fit's output points for both banks. The outputs see the predriver loads of every
+bench (``benches/loads.inc``). For example, at tt the combinations are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VDD
+     - VDDH
+     - Temperature
+     - Sink nodes
+     - Source nodes
+   * - 1.76 V
+     - 4.95 V
+     - 12.5 C
+     - 0.75, 1.65, 2.55, 3.55, 4.45 V
+     - 0.5, 1.4, 2.3, 3.3, 4.2 V
+   * - 1.84 V
+     - 5.05 V
+     - 42.5 C
+     - 0.75, 1.75, 2.65, 3.55, 4.55 V
+     - 0.5, 1.5, 2.4, 3.3, 4.3 V
+   * - 1.72 V
+     - 4.85 V
+     - -2.5 C
+     - 0.75, 1.65, 2.55, 3.45, 4.35 V
+     - 0.5, 1.4, 2.3, 3.2, 4.1 V
+
+The bench prints the combinations it compared and the worst point, and
+``tests/test_model_conditions.py`` fails if any supply, temperature or output setting of the
+comparison at any of the five corners lies on a value of the fit decks.
+
+``iout_error_pct`` is the largest \|I_model - I_transistor\| / \|I_transistor\| over the eight
+outputs and the fifteen points. It measures how well the model interpolates between its fitted
+points: the supply and temperature polynomials away from their sweep points, the cross terms
+that a product of one-variable terms leaves out (each sweep of the fit moves one quantity with
+the others at the corner), and the difference between the one branch of each kind that the fit
+simulates and the eight loaded branches of the macro. It does not cover conditions far from a
+corner, which only the fit's polynomials reach. The locked model_agreement row holds it to 0.5%
+at every corner. The bench also prints the fit's own residual inside the range for each bank and
+``iq_error_pct``, the model's quiescent current against the transistors' at the same points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iout_error_pct
+     - Worst point
+     - iq_error_pct
+   * - tt
+     - 0.042%
+     - SINK1 at 1.72 V, 4.85 V, -2.5 C, node 0.75 V
+     - 0.036%
+   * - ss_cold
+     - 0.037%
+     - SINK1 at 1.68 V, 4.65 V, -17.5 C, node 0.75 V
+     - 0.15%
+   * - ff_hot
+     - 0.059%
+     - SINK1 at 1.92 V, 5.35 V, 102.5 C, node 0.75 V
+     - 0.034%
+   * - sf_cold
+     - 0.041%
+     - SINK1 at 1.68 V, 4.65 V, -17.5 C, node 0.75 V
+     - 0.094%
+   * - fs_hot
+     - 0.039%
+     - SINK1 at 1.68 V, 4.65 V, 102.5 C, node 0.75 V
+     - 0.28%
+
+These come from ``signoff sim signoff/stoic_bias.toml model --corner CORNER`` at each corner,
+with the master array and the sink branch extracted and the other blocks on their schematics.
+The planted fault ``tests/faults/outputs_swapped.patch`` reads 200.09% at tt in the same
+command on a patched copy, because the swapped SINK4 pin then delivers 18.5 uA where the model
+draws it.
 
 The fitted set of a corner is left in the run folder as ``model_card.spice`` (a ``.model``
 card) and ``parameters.txt``. For a system simulation, compile the model once and load it
@@ -103,22 +181,34 @@ from ``.spiceinit``:
 Limits of the model
 -------------------
 
-The roll-off between 0.05 V and 0.5 V from the own rail is fitted to within 0.63% to 1.63% of
-the current, depending on corner and bank (``sink_roll_off_residual_pct`` and
-``source_roll_off_residual_pct`` of the bench, worst for the sources at ff_hot in the last CI
-run). That is adequate for a compliance estimate and no more. Inside the output range the fit's
-own residual is at most 0.027% (``sink_fit_residual_pct``, ff_hot), and the model agrees with the
-macro within 0.027% at every corner. The turn-on of each
-supply is a smooth step fitted to a DC sweep, so it says at which supply the outputs come
-up but nothing about how fast. The reference's temperature term is a cubic fitted from
--40 to 125 C and the banks' terms are quadratics, so figures outside that range are
-extrapolated. The model does not know that an output pulled beyond the other rail clamps
-through a drain junction (see the absolute maximum ratings in the datasheet).
+The model is valid for an output from its own rail (u = 0) to 0.3 V past the other rail (u =
+VDDH + 0.3 V), and from -40 to 125 C and the specification's supply ranges. Inside the output
+range it agrees with the transistors within the model_agreement figures above. Between 0.05 V
+and 0.5 V from the own rail the roll-off is fitted to within 0.63% to 1.63% of the current,
+depending on corner and bank (``sink_roll_off_residual_pct`` and
+``source_roll_off_residual_pct`` of the bench, worst for the sources at ff_hot). That is
+adequate for a compliance estimate and no more. At the own rail both the model and the
+transistors give zero, and 0.3 V past the other rail both still give the output current (19.985
+uA against 19.984 uA for a sink at tt). ``tests/test_model_range.py`` checks both edges against
+the overdrive run (``signoff sim benches/datasheet.toml overdrive --corner tt``).
+
+Past its own rail an output conducts backwards through its stack, and the transistors' current
+grows far beyond the model's. At tt a sink pin 0.1 V below VSS gives -35 uA and 0.2 V below gives
+-93 uA, where the model gives -15 uA and -19 uA. The model therefore says nothing about an output
+driven past its own rail, for which the datasheet's absolute maximum ratings give the transistor
+figures. It does not know either that an output clamps through a drain junction when its supply
+is off.
+
+The turn-on of each supply is a smooth step fitted to a DC sweep, so it says at which supply
+the outputs come up but nothing about how fast. The reference's temperature term is a cubic
+fitted from -40 to 125 C and the banks' terms are quadratics, so figures outside that range are
+extrapolated.
 
 Long sweeps
 -----------
 
 ``make sweeps`` fits all five corners with ``signoff sim signoff/stoic_bias.toml model`` and
 then runs ``model/sweeps.py``, which sweeps each corner's model over VDDH (4.5 to 5.5 V),
-VDD (1.62 to 1.98 V), temperature (-40 to 125 C in 5 C steps) and each bank's load across the
-whole domain in 5 mV steps. It writes its figures to ``doc/model_sweeps.rst``.
+VDD (1.62 to 1.98 V), temperature (-40 to 125 C in 5 C steps) and each bank's load in 5 mV
+steps from its own rail to the other, inside the valid range. ``model/sweeps.py`` refuses a load
+sweep that leaves it. It writes its figures to ``doc/model_sweeps.rst``.

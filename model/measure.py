@@ -4,6 +4,12 @@ import numpy as np
 
 from fit import FitError
 
+# The model holds from an output's own rail to this far past the other rail. Past its own rail
+# the transistors conduct backwards through the output stack far more than the model says.
+VALID_PAST_OTHER_RAIL_V = 0.3
+# sweeps that end on the own rail land within this of it
+RAIL_TOLERANCE_V = 1e-3
+
 
 def checked(*vectors):
     arrays = [np.asarray(vector, dtype=float) for vector in vectors]
@@ -12,6 +18,14 @@ def checked(*vectors):
     if not all(np.all(np.isfinite(array)) for array in arrays):
         raise FitError("a sweep value is not a finite number")
     return arrays
+
+
+def check_valid_range(u, high):
+    """Refuse a sweep whose distance u from the own rail leaves the model's valid range."""
+    u, high = checked(u, high)
+    if np.any(u < -RAIL_TOLERANCE_V) or np.any(u > high + VALID_PAST_OTHER_RAIL_V + RAIL_TOLERANCE_V):
+        raise FitError(f"the sweep runs from {u.min():.4g} V to {u.max():.4g} V from the own rail, outside "
+                       f"the model's valid range of 0 V to VDDH + {VALID_PAST_OTHER_RAIL_V} V")
 
 
 def change_pct(current):

@@ -1,4 +1,7 @@
 // stoic-bias behavioural model: output currents and supply currents of the whole macro
+// Valid for each output from its own rail to 0.3 V past the other rail. Past its own rail the
+// transistors conduct backwards far beyond what this model gives (-35 uA against -15 uA for a
+// sink 0.1 V below VSS at tt), so such a node must be judged on transistors.
 `include "disciplines.vams"
 
 module stoic_bias_model(VDD, VDDH, VSS, SINK1, SINK2, SINK3, SINK4, SRC1, SRC2, SRC3, SRC4);
@@ -54,6 +57,7 @@ module stoic_bias_model(VDD, VDDH, VSS, SINK1, SINK2, SINK3, SINK4, SRC1, SRC2, 
 
   // Compliance: linear in u near the own rail, where the branch leaves saturation, and flat
   // beyond the knee. The small offset keeps the powers smooth at u = 0, where sweeps land.
+  // It is odd in u only to stay smooth past the rail, outside the valid range.
   analog function real compliance;
     input u, knee, sharpness;
     real u, knee, sharpness, x, size;

@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bench import header_conditions  # noqa: E402
 from fit import FitError, read_table  # noqa: E402
-from measure import change_pct, compliance_point, slope_pct_per_unit  # noqa: E402
+from measure import change_pct, check_valid_range, compliance_point, slope_pct_per_unit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FITS = ROOT / "build" / "signoff" / "stoic_bias.sim.model" / "spec" / "model"
@@ -72,6 +72,7 @@ def figures(folder):
         _, (high, node, current) = read_table(folder / f"sweep_{bank}_load.txt", 3)
         current = -current if bank == "sink" else current
         u = node if bank == "sink" else high - node
+        check_valid_range(u, high)
         mid = float(np.interp(np.median(high) / 2, u, current)) if bank == "sink" else \
             float(np.interp(np.median(high) / 2, u[::-1], current[::-1]))
         inside = (u >= 0.7) & (u <= high - 0.5)
@@ -109,8 +110,8 @@ def document(table, names):
         f"parameter set that ``{RUN}`` fitted at each corner, swept in ngspice by ``make sweeps`` "
         f"({describe_run()}). "
         "The supplies and temperature are swept one at a time from the corner's own conditions, "
-        "with every output at mid-domain. The load sweep moves one bank across the whole domain "
-        "in 5 mV steps. Where the specification gives a limit for the same figure on transistors, "
+        "with every output at mid-domain. The load sweep moves one bank in 5 mV steps from its own "
+        "rail to the other, which keeps it inside the model's valid range. Where the specification gives a limit for the same figure on transistors, "
         "the limit is shown and a figure beyond it is marked MISS.",
         "",
     ]
