@@ -1,5 +1,6 @@
 """Run the datasheet benches at the five corners and collect their figures and curves under build/datasheet."""
 
+import argparse
 import csv
 import datetime
 import math
@@ -41,18 +42,24 @@ BENCHES = {
         [f"{bank}_{name}" for bank in ("sink", "source") for name in ("pm_deg", "unity_mhz", "dc_gain_db")],
         ["loop_wave_sink.txt", "loop_wave_source.txt"]),
     "overdrive": (
-        ["own_rail_sink_ua", "own_rail_source_ua", "other_rail_sink_ua", "other_rail_source_ua",
-         "off_above_sink_ua", "off_above_source_ua", "off_above_high_return_ua",
-         "off_below_sink_ua", "off_below_source_ua"], []),
+        [f"own_rail_{bank}_{offset}_ua" for bank in ("sink", "source") for offset in ("0v", "0p1v", "0p2v", "0p3v")]
+        + ["other_rail_sink_ua", "other_rail_source_ua", "off_above_sink_ua", "off_above_source_ua",
+           "off_above_high_return_ua", "off_below_sink_ua", "off_below_source_ua", "off_pin_offset_mv"], []),
+    "supply_rejection": (
+        ["sink_dc_ua", "source_dc_ua"]
+        + [f"{bank}_{supply}_{point}_{unit}" for bank in ("sink", "source") for supply in ("high", "core")
+           for point in ("1khz", "10mhz") for unit in ("ua_per_v", "db")],
+        ["supply_rejection_high.txt", "supply_rejection_core.txt"]),
     "absent_supply": (
         ["core_alone_core_ua", "core_alone_high_ua", "high_alone_core_ua", "high_alone_high_ua",
          "clamp_high_return_ma", "clamp_sources_in_ma"], []),
     "quiescent": (["iq_ua"], []),
 }
 
-# The plain cascode comparison's I-V curve and output resistance, at the typical corner alone.
-# Its figures and curves are filed under the label, so they stay apart from the product's.
-PLAIN = ("benches/datasheet_plain.toml", "compliance", "plain_compliance")
+# The plain cascode comparison's I-V curve, output resistance and supply rejection, at the typical
+# corner alone. Its figures and curves are filed under the label, so they stay apart from the product's.
+PLAIN = [("benches/datasheet_plain.toml", "compliance", "plain_compliance"),
+         ("benches/datasheet_plain.toml", "supply_rejection", "plain_supply_rejection")]
 
 # The mismatch bench runs with 30 samples at the corners where the specification asks for them.
 MISMATCH = ("mismatch", ["tt", "ss_cold"], 30,
@@ -69,15 +76,23 @@ def corner_names(limits=LIMITS):
     return names
 
 
-def jobs(corners):
+def jobs(corners, benches=None):
+    """Every run of make datasheet, or those of the named benches alone."""
+    wanted = set(benches or [*BENCHES, MISMATCH[0]])
+    unknown = wanted - {*BENCHES, MISMATCH[0]}
+    if unknown:
+        raise SystemExit(f"no datasheet bench {', '.join(sorted(unknown))}")
     for bench in BENCHES:
-        for corner in corners:
-            yield dict(bench=bench, corner=corner, samples=0, tag=f"{bench}.{corner}")
+        if bench in wanted:
+            for corner in corners:
+                yield dict(bench=bench, corner=corner, samples=0, tag=f"{bench}.{corner}")
     bench, mismatch_corners, samples, _ = MISMATCH
-    for corner in mismatch_corners:
-        yield dict(bench=bench, corner=corner, samples=samples, tag=f"{bench}.{corner}")
-    config, bench, label = PLAIN
-    yield dict(bench=bench, corner=TYPICAL, samples=0, tag=f"{label}.{TYPICAL}", config=config, label=label)
+    if bench in wanted:
+        for corner in mismatch_corners:
+            yield dict(bench=bench, corner=corner, samples=samples, tag=f"{bench}.{corner}")
+    for config, bench, label in PLAIN:
+        if bench in wanted:
+            yield dict(bench=bench, corner=TYPICAL, samples=0, tag=f"{label}.{TYPICAL}", config=config, label=label)
 
 
 def command(job, runs):
@@ -215,9 +230,12 @@ def describe_run(started):
     return f"{state}, {version}, started {started.strftime('%Y-%m-%d %H:%M UTC')}"
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--benches", nargs="+", help="these benches alone (the collection then holds only them)")
+    arguments = parser.parse_args(argv)
     corners = corner_names()
-    todo = list(jobs(corners))
+    todo = list(jobs(corners, arguments.benches))
     runs = OUTPUT / "runs"
     curves = OUTPUT / "curves"
 
@@ -251,8 +269,9 @@ def main():
     write_csv(OUTPUT / "rows.csv", rows, ["bench", "corner", "row", "where", "value", "unit", "netlist"])
     write_csv(OUTPUT / "summary.csv", summary,
               ["bench", "figure", "least", "least_corner", "typical", "greatest", "greatest_corner"])
+    only = f", benches {' '.join(arguments.benches)} alone" if arguments.benches else ""
     (OUTPUT / "run.txt").write_text(f"{describe_run(started)}, {elapsed / 60:.1f} minutes for {len(todo)} "
-                                    f"signoff sim calls, {WORKERS} at a time\n")
+                                    f"signoff sim calls, {WORKERS} at a time{only}\n")
 
     width = max(len(f"{line['bench']}.{line['figure']}") for line in summary)
     for line in summary:

@@ -1,8 +1,10 @@
 """Datasheet tables in doc/ from the last CI run, make datasheet and make sweeps, all under build/."""
 
+import argparse
 import math
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,8 +21,12 @@ CI = "``signoff run signoff/stoic_bias.toml``"
 PLAIN = "``signoff run signoff/plain_cascode.toml``"
 DATASHEET = "``make datasheet``"
 SWEEPS = "``make sweeps``"
-MACRO = "transistors, drawn cells extracted"
 MODEL = "model"
+PRODUCT_CONFIG = ROOT / "signoff/stoic_bias.toml"
+PRODUCT_TOP = ROOT / "netlist/stoic_bias.spice"
+PLAIN_CONFIG = ROOT / "signoff/plain_cascode.toml"
+PLAIN_TOP = ROOT / "netlist/plain_cascode.spice"
+TOP = "stoic_bias"
 
 
 class Values:
@@ -34,6 +40,88 @@ class Values:
         if key not in self.pairs:
             raise InputError(f"{self.name} has no {key}")
         return self.pairs[key]
+
+
+# which view of each block a figure comes from
+
+def configured_cells(config, seen=None):
+    """Listed cells and the cells with a layout, from a signoff configuration and what it includes."""
+    seen = seen or set()
+    path = Path(config)
+    if path in seen:
+        raise InputError(f"{path} includes itself")
+    seen.add(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{path}: {error}") from None
+    listed, drawn = set(), set()
+    if "include" in table:
+        listed, drawn = configured_cells(ROOT / table["include"], seen)
+    library = table.get("library", {})
+    names = set(library.get("cells", []))
+    listed |= names
+    if "layout" in library:
+        drawn |= names
+    for cell in table.get("cell", []):
+        if "name" not in cell:
+            raise InputError(f"{path}: a [[cell]] has no name")
+        if cell.get("layout"):
+            drawn.add(cell["name"])
+    return listed, drawn
+
+
+def top_blocks(netlist, top=TOP):
+    """The subcircuits that the top level instantiates, in order of first use."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise InputError(f"{netlist}: {error}") from None
+    blocks, inside = [], False
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1] == top
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            name = [word for word in words[1:] if "=" not in word][-1]
+            if name not in blocks:
+                blocks.append(name)
+    if not blocks:
+        raise InputError(f"{netlist} has no subcircuit {top} with instances")
+    return blocks
+
+
+def view(bank=None, config=PRODUCT_CONFIG, netlist=PRODUCT_TOP):
+    """What a figure of one bank (or of the whole macro) was simulated from.
+
+    Every datasheet deck instantiates the whole top level, so a figure of the sinks sees the core
+    chain and the sink blocks, one of the sources the core chain and the source blocks. A block
+    is extracted where the configuration gives it a layout. A listed top level hides its children
+    and is simulated from its schematic as a whole.
+    """
+    listed, drawn = configured_cells(config)
+    if TOP in listed and TOP not in drawn:
+        return "transistors, schematic (every block)"
+    blocks = top_blocks(netlist)
+    if bank is not None:
+        banks = ("sink", "source")
+        if bank not in banks:
+            raise InputError(f"no bank {bank}")
+        blocks = [block for block in blocks if not block.startswith(banks) or block.startswith(bank)]
+    unlisted = [block for block in blocks if block not in listed]
+    if unlisted:
+        raise InputError(f"{config} does not list {', '.join(unlisted)}")
+    extracted = [block for block in blocks if block in drawn]
+    schematic = [block for block in blocks if block not in drawn]
+    if not extracted:
+        return "transistors, schematic (every block)"
+    if not schematic:
+        return "transistors, every block extracted"
+    return f"transistors; extracted: {', '.join(extracted)}; schematic: {', '.join(schematic)}"
 
 
 def signoff_rows(path):
@@ -100,72 +188,72 @@ def list_table(headers, rows):
 
 def characteristics(ci, datasheet, sweeps):
     rows = []
+    macro, banks = view(), {bank: view(bank) for bank in ("sink", "source")}
 
-    def add(label, unit, pairs, run, view, digits=4, scale=1.0, magnitude=False):
+    def add(label, unit, pairs, run, seen, digits=4, scale=1.0, magnitude=False):
         least, typical, greatest = spread(pairs, scale, magnitude)
-        rows.append([label, unit, cell(least, digits), text(typical, digits), cell(greatest, digits), run, view])
+        rows.append([label, unit, cell(least, digits), text(typical, digits), cell(greatest, digits), run, seen])
 
-    add("Smallest of the eight output currents after power-up", "uA", ci.get("iout_low"), CI + " (function)", MACRO)
-    add("Largest of the eight output currents after power-up", "uA", ci.get("iout_high"), CI + " (function)", MACRO)
-    add("Smallest output current at 27 C", "uA", ci.get("absolute_low"), CI + " (function at 27 C)", MACRO)
-    add("Largest output current at 27 C", "uA", ci.get("absolute_high"), CI + " (function at 27 C)", MACRO)
+    add("Smallest of the eight output currents after power-up", "uA", ci.get("iout_low"), CI + " (function)", macro)
+    add("Largest of the eight output currents after power-up", "uA", ci.get("iout_high"), CI + " (function)", macro)
+    add("Smallest output current at 27 C", "uA", ci.get("absolute_low"), CI + " (function at 27 C)", macro)
+    add("Largest output current at 27 C", "uA", ci.get("absolute_high"), CI + " (function at 27 C)", macro)
     add("Least sink current, -40 to 125 C", "uA", sweeps.get("sink_current_min_ua"), SWEEPS, MODEL)
     add("Greatest sink current, -40 to 125 C", "uA", sweeps.get("sink_current_max_ua"), SWEEPS, MODEL)
     add("Mean temperature slope of the output current", "%/C", sweeps.get("sink_temp_slope_pct_per_C"), SWEEPS, MODEL)
-    add("Systematic ratio error, worst sink", "%", ci.get("sink_ratio"), CI + " (ratio)", MACRO)
-    add("Systematic ratio error, worst source", "%", ci.get("source_ratio"), CI + " (ratio)", MACRO)
-    add("Ratio shift over the output range, sinks", "%", ci.get("sink_swing"), CI + " (sink_swing)", MACRO, 3)
-    add("Ratio shift over the output range, sources", "%", ci.get("source_swing"), CI + " (source_swing)",
-        "transistors, sources on schematic", 3)
-    for bank, view in (("sink", MACRO), ("source", "transistors, sources on schematic")):
+    for bank in ("sink", "source"):
+        add(f"Systematic ratio error, worst {bank}", "%", ci.get(f"{bank}_ratio"), CI + " (ratio)", banks[bank])
+    for bank in ("sink", "source"):
+        add(f"Ratio shift over the output range, {bank}s", "%", ci.get(f"{bank}_swing"), CI + f" ({bank}_swing)",
+            banks[bank], 3)
+    for bank in ("sink", "source"):
         for end, where in (("own", "0.7 V from its own rail"), ("mid", "mid-domain"),
                            ("other", "0.5 V from the other rail")):
             add(f"Output resistance of a {bank}, {where}", "Gohm",
-                datasheet.get(f"compliance.{bank}_rout_{end}_gohm"), DATASHEET + " (compliance)", view, 3)
+                datasheet.get(f"compliance.{bank}_rout_{end}_gohm"), DATASHEET + " (compliance)", banks[bank], 3)
     for bank, rail in (("sink", "above VSS"), ("source", "below VDDH")):
         add(f"Compliance of a {bank}, 1% below mid-domain ({rail})", "V",
-            datasheet.get(f"compliance.{bank}_compliance_1pct_v"), DATASHEET + " (compliance)", MACRO, 3)
+            datasheet.get(f"compliance.{bank}_compliance_1pct_v"), DATASHEET + " (compliance)", banks[bank], 3)
         add(f"Compliance of a {bank}, 0.1% below mid-domain ({rail})", "V",
-            datasheet.get(f"compliance.{bank}_compliance_0p1pct_v"), DATASHEET + " (compliance)", MACRO, 3)
+            datasheet.get(f"compliance.{bank}_compliance_0p1pct_v"), DATASHEET + " (compliance)", banks[bank], 3)
     for bank in ("sink", "source"):
         add(f"Branch-to-branch sigma, largest of four {bank}s (tt and ss_cold)", "%",
-            largest_of(ci, [f"mismatch_{bank}{k}" for k in range(1, 5)]), CI + " (mismatch, 30 samples)", MACRO, 3)
-    add("Output change over VDD 1.62 to 1.98 V", "%", ci.get("core_supply"), CI + " (supply)", MACRO, 3)
+            largest_of(ci, [f"mismatch_{bank}{k}" for k in range(1, 5)]), CI + " (mismatch, 30 samples)",
+            banks[bank], 3)
+    add("Output change over VDD 1.62 to 1.98 V", "%", ci.get("core_supply"), CI + " (supply)", macro, 3)
     add("Sensitivity to VDD, sinks", "%/V", sweeps.get("sink_core_slope_pct_per_V"), SWEEPS, MODEL, 3)
     add("Output change over VDDH 4.5 to 5.5 V", "%", datasheet.get("high_supply.iout_change_pct"),
-        DATASHEET + " (high_supply)", MACRO, 3)
-    add("Sensitivity to VDDH, sinks", "%/V", datasheet.get("high_supply.sink_sensitivity_pct_per_v"),
-        DATASHEET + " (high_supply)", MACRO, 3)
-    add("Sensitivity to VDDH, sources", "%/V", datasheet.get("high_supply.source_sensitivity_pct_per_v"),
-        DATASHEET + " (high_supply)", MACRO, 3)
-    add("Reference settling after 10 us and 1 ms ramps", "us", ci.get("startup"), CI + " (startup)", MACRO, 3)
+        DATASHEET + " (high_supply)", macro, 3)
+    for bank in ("sink", "source"):
+        add(f"Sensitivity to VDDH, {bank}s", "%/V", datasheet.get(f"high_supply.{bank}_sensitivity_pct_per_v"),
+            DATASHEET + " (high_supply)", banks[bank], 3)
+    add("Reference settling after 10 us and 1 ms ramps", "us", ci.get("startup"), CI + " (startup)", macro, 3)
     add("Every output settled after 10 us and 1 ms ramps", "us", ci.get("output_settling"), CI + " (startup)",
-        MACRO, 3)
+        macro, 3)
     add("Every output settled after the later supply, either order", "us", ci.get("sequencing"),
-        CI + " (sequencing)", MACRO, 3)
+        CI + " (sequencing)", macro, 3)
     add("Recovery after an output is held 0.1 V from its own rail", "us", ci.get("recovery"),
-        CI + " (recovery)", MACRO, 3)
-    add("Phase margin, sink loops, 2 pF on the output", "deg", ci.get("sink_loop"), CI + " (sink_loop)", MACRO, 3)
-    add("Phase margin, source loops, 2 pF on the output", "deg", ci.get("source_loop"), CI + " (source_loop)",
-        MACRO, 3)
-    add("Loop unity-gain frequency, sink", "MHz", datasheet.get("loop_wave.sink_unity_mhz"),
-        DATASHEET + " (loop_wave)", MACRO, 3)
-    add("Loop unity-gain frequency, source", "MHz", datasheet.get("loop_wave.source_unity_mhz"),
-        DATASHEET + " (loop_wave)", MACRO, 3)
+        CI + " (recovery)", macro, 3)
+    for bank in ("sink", "source"):
+        add(f"Phase margin, {bank} loops, 2 pF on the output", "deg", ci.get(f"{bank}_loop"), CI + f" ({bank}_loop)",
+            banks[bank], 3)
+    for bank in ("sink", "source"):
+        add(f"Loop unity-gain frequency, {bank}", "MHz", datasheet.get(f"loop_wave.{bank}_unity_mhz"),
+            DATASHEET + " (loop_wave)", banks[bank], 3)
     add("Quiescent current, both supplies, less the outputs", "uA", datasheet.get("quiescent.iq_ua"),
-        DATASHEET + " (quiescent)", MACRO)
+        DATASHEET + " (quiescent)", macro)
     add("Core supply current with VDDH at 0 V", "uA", datasheet.get("absent_supply.core_alone_core_ua"),
-        DATASHEET + " (absent_supply)", MACRO, 3)
+        DATASHEET + " (absent_supply)", macro, 3)
     add("High supply current with VDD at 0 V", "uA", datasheet.get("absent_supply.high_alone_high_ua"),
-        DATASHEET + " (absent_supply)", MACRO, 3)
+        DATASHEET + " (absent_supply)", macro, 3)
     for bank in ("sink", "source"):
         for point, label in (("10hz", "10 Hz"), ("1khz", "1 kHz"), ("100khz", "100 kHz")):
             add(f"Output current noise of a {bank} at {label} (estimate)", "pA/rtHz",
-                datasheet.get(f"noise.{bank}_noise_{point}_pa"), DATASHEET + " (noise)", MACRO, 3)
+                datasheet.get(f"noise.{bank}_noise_{point}_pa"), DATASHEET + " (noise)", banks[bank], 3)
         add(f"Output current noise of a {bank}, 10 Hz to 1 MHz (estimate)", "nA rms",
-            datasheet.get(f"noise.{bank}_noise_total_na"), DATASHEET + " (noise)", MACRO, 3)
-    add("Model against transistors, every output over its range", "%", ci.get("model_agreement"),
-        CI + " (model)", "model and transistors", 3)
+            datasheet.get(f"noise.{bank}_noise_total_na"), DATASHEET + " (noise)", banks[bank], 3)
+    add("Model against the macro on transistors, every output", "%",
+        ci.get("model_agreement"), CI + " (model)", f"model against {macro}", 3)
     headers = ["Figure", "Unit", "Least", "Typical", "Greatest", "Run", "Netlist"]
     return list_table(headers, rows)
 
@@ -173,23 +261,53 @@ def characteristics(ci, datasheet, sweeps):
 def absolute_maximum(datasheet):
     rows = []
     cases = [
-        ("Sink held 0.3 V below VSS, supplies on", "own_rail_sink_ua"),
-        ("Source held 0.3 V above VDDH, supplies on", "own_rail_source_ua"),
-        ("Sink held 0.3 V above VDDH, supplies on", "other_rail_sink_ua"),
-        ("Source held 0.3 V below VSS, supplies on", "other_rail_source_ua"),
-        ("Sink held at +0.3 V, VDDH at 0 V", "off_above_sink_ua"),
-        ("Source held at +0.3 V, VDDH at 0 V", "off_above_source_ua"),
-        ("Current into VDDH from the macro, outputs at +0.3 V, VDDH at 0 V", "off_above_high_return_ua"),
-        ("Sink held at -0.3 V, VDDH at 0 V", "off_below_sink_ua"),
-        ("Source held at -0.3 V, VDDH at 0 V", "off_below_source_ua"),
+        ("Sink pin at VSS, supplies on", "own_rail_sink_0v_ua"),
+        ("Sink pin 0.1 V below VSS, supplies on", "own_rail_sink_0p1v_ua"),
+        ("Sink pin 0.2 V below VSS, supplies on", "own_rail_sink_0p2v_ua"),
+        ("Sink pin 0.3 V below VSS, supplies on", "own_rail_sink_0p3v_ua"),
+        ("Source pin at VDDH, supplies on", "own_rail_source_0v_ua"),
+        ("Source pin 0.1 V above VDDH, supplies on", "own_rail_source_0p1v_ua"),
+        ("Source pin 0.2 V above VDDH, supplies on", "own_rail_source_0p2v_ua"),
+        ("Source pin 0.3 V above VDDH, supplies on", "own_rail_source_0p3v_ua"),
+        ("Sink pin 0.3 V above VDDH, supplies on", "other_rail_sink_ua"),
+        ("Source pin 0.3 V below VSS, supplies on", "other_rail_source_ua"),
+        ("Sink pin at +0.3 V, VDDH at 0 V", "off_above_sink_ua"),
+        ("Source pin at +0.3 V, VDDH at 0 V", "off_above_source_ua"),
+        ("Current into VDDH from the macro, every pin at +0.3 V, VDDH at 0 V", "off_above_high_return_ua"),
+        ("Sink pin at -0.3 V, VDDH at 0 V", "off_below_sink_ua"),
+        ("Source pin at -0.3 V, VDDH at 0 V", "off_below_source_ua"),
     ]
     for label, name in cases:
         least, typical, greatest = spread(datasheet.get(f"overdrive.{name}"))
         rows.append([label, "uA", cell(least, 3), text(typical, 3), cell(greatest, 3)])
-    note = ("Currents into the output pin through the predriver's 1 k, from "
-            f"{DATASHEET} (overdrive), transistors with the drawn cells extracted. A sink normally reads "
-            "+20 uA and a source -20 uA.\n\n")
+    _, _, offset = spread(datasheet.get("overdrive.off_pin_offset_mv"))
+    note = (f"Currents into the output pin from {DATASHEET} (overdrive), {view()}. Each is read where the pin "
+            "itself reaches the named voltage, with the predriver's 1 k between the pin and its setting. "
+            "A sink normally reads +20 uA and a source -20 uA. With VDDH at 0 V every pin sat within "
+            f"{text(offset[0], 2)} mV of its setting ({offset[1]}).\n\n")
     return note + list_table(["Case", "Unit", "Least", "Typical", "Greatest"], rows)
+
+
+def supply_rejection(datasheet):
+    rows = []
+    designs = [("supply_rejection", view()), ("plain_supply_rejection", view(None, PLAIN_CONFIG, PLAIN_TOP))]
+    for bank, output in (("sink", "Sink 1"), ("source", "Source 1")):
+        for supply, pin in (("high", "VDDH"), ("core", "VDD")):
+            for point, frequency in (("1khz", "1 kHz"), ("10mhz", "10 MHz")):
+                line = [f"{output}, ripple on {pin}, {frequency}"]
+                for design, _ in designs:
+                    for unit, digits in (("ua_per_v", 3), ("db", 3)):
+                        values = dict(datasheet.get(f"{design}.{bank}_{supply}_{point}_{unit}"))
+                        if TYPICAL not in values:
+                            raise InputError(f"{design}.{bank}_{supply}_{point}_{unit} has no value at {TYPICAL}")
+                        line.append(text(values[TYPICAL], digits))
+                rows.append(line)
+    note = (f"Small-signal current into the output pin per volt of ripple at the supply pin, at {TYPICAL} with every "
+            f"output at mid-domain, from {DATASHEET} (supply_rejection on ``benches/datasheet.toml`` and on "
+            "``benches/datasheet_plain.toml``). The figure in dB is relative to the output's own DC current per "
+            f"volt. Bootstrapped: {designs[0][1]}. Plain cascode: {designs[1][1]}.\n\n")
+    headers = ["Output and ripple", "Bootstrapped (uA/V)", "Bootstrapped (dB)", "Plain (uA/V)", "Plain (dB)"]
+    return note + list_table(headers, rows)
 
 
 def gate_areas():
@@ -207,7 +325,8 @@ def gate_areas():
 
 
 def comparison(ci, plain, datasheet):
-    rows = []
+    product_view, plain_view = view(), view(None, PLAIN_CONFIG, PLAIN_TOP)
+    rows = [["Netlist", product_view, product_view, plain_view, plain_view]]
 
     def worst(values, name, magnitude=False):
         least, typical, greatest = spread(values.get(name), magnitude=magnitude)
@@ -239,8 +358,8 @@ def comparison(ci, plain, datasheet):
     rows.append(["Quiescent current (uA)", text(product, 4), "", text(compared, 4), ""])
     areas = gate_areas()
     rows.append(["Total gate area (um2)", f"{areas[0]:.0f}", "", f"{areas[1]:.0f}", ""])
-    note = (f"Bootstrapped figures from {CI} (drawn cells extracted, sources on schematic), plain cascode "
-            f"figures from {PLAIN} (every block on its schematic). Output resistance is from {DATASHEET} "
+    note = (f"Bootstrapped figures from {CI}, plain cascode figures from {PLAIN}, each on the netlist that "
+            f"the first line names. Output resistance is from {DATASHEET} "
             "(compliance) at tt on both designs, and the gate areas from ``python3 sizing/area.py``, "
             "summed over every MOSFET of each top level, dummies included. Worst is the largest value over "
             "the five corners, or over tt and ss_cold for mismatch.\n\n")
@@ -248,27 +367,51 @@ def comparison(ci, plain, datasheet):
                              rows)
 
 
-def main():
+# each page, the runs that it reads and how it is made
+PAGES = {
+    "characteristics": (("ci", "datasheet", "sweeps"), characteristics),
+    "absolute_maximum": (("datasheet",), absolute_maximum),
+    "comparison": (("ci", "plain", "datasheet"), comparison),
+    "supply_rejection": (("datasheet",), supply_rejection),
+}
+SOURCES = {
+    "ci": (CI, lambda: signoff_rows(BUILD / "signoff/stoic_bias/spec/values.csv")),
+    "plain": (PLAIN, lambda: signoff_rows(BUILD / "signoff/plain_cascode/spec/values.csv")),
+    "datasheet": (DATASHEET, lambda: bench_figures(BUILD / "datasheet/figures.csv", ["bench"])),
+    "sweeps": (SWEEPS, lambda: bench_figures(BUILD / "sweeps/figures.csv", [])),
+}
+
+
+def describe_sources(names):
+    runs = [SOURCES[name][0] for name in names]
+    text = ", ".join(runs[:-1]) + (" and " if len(runs) > 1 else "") + runs[-1]
+    runs_file = BUILD / "datasheet/run.txt"
+    if "datasheet" in names and runs_file.exists():
+        text += f" (make datasheet: {runs_file.read_text().strip()})"
+    return text
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--only", nargs="+", choices=sorted(PAGES), help="these pages alone")
+    arguments = parser.parse_args(argv)
+    wanted = arguments.only or list(PAGES)
+
+    # every page is made before any is written, so a bad input leaves the old set whole
+    loaded, pages = {}, {}
     try:
-        ci = signoff_rows(BUILD / "signoff/stoic_bias/spec/values.csv")
-        plain = signoff_rows(BUILD / "signoff/plain_cascode/spec/values.csv")
-        datasheet = bench_figures(BUILD / "datasheet/figures.csv", ["bench"])
-        sweeps = bench_figures(BUILD / "sweeps/figures.csv", [])
-        pages = {
-            "characteristics.rst": characteristics(ci, datasheet, sweeps),
-            "absolute_maximum.rst": absolute_maximum(datasheet),
-            "comparison.rst": comparison(ci, plain, datasheet),
-        }
+        for name in wanted:
+            sources, make = PAGES[name]
+            for source in sources:
+                if source not in loaded:
+                    loaded[source] = SOURCES[source][1]()
+            pages[name] = HEADER.format(runs=describe_sources(sources)) + make(*(loaded[s] for s in sources))
     except InputError as error:
         print(f"characteristics.py: {error}", file=sys.stderr)
         return 1
-    runs_file = BUILD / "datasheet/run.txt"
-    runs = f"{CI}, {PLAIN}, {DATASHEET} and {SWEEPS}"
-    if runs_file.exists():
-        runs += f" (make datasheet: {runs_file.read_text().strip()})"
     for name, body in pages.items():
-        (DOC / name).write_text(HEADER.format(runs=runs) + body)
-        print(f"wrote doc/{name}")
+        (DOC / f"{name}.rst").write_text(body)
+        print(f"wrote doc/{name}.rst")
     return 0
 
 

@@ -17,9 +17,12 @@ block diagram and the list of blocks.
 
 Every figure below names the run that made it and says whether it comes from the
 transistors on their schematic, from the drawn cells' extraction, or from the model. All
-errors are untrimmed. The generated tables and plots come from one CI run (``.ci/run`` on a
-fresh clone at commit ba78a9d, 2026-12-23, every configuration SIGNOFF PASS), and from
-``make datasheet`` and ``make sweeps`` at the same commit.
+errors are untrimmed. The electrical characteristics, the comparison table and most plots come
+from one CI run (``.ci/run`` on a fresh clone at commit ba78a9d, 2026-12-23, every configuration
+SIGNOFF PASS), and from ``make datasheet`` and ``make sweeps`` at the same commit. The absolute
+maximum ratings and the supply rejection come from a later run of those two benches alone
+(``python3 benches/datasheet.py --benches overdrive supply_rejection``), whose commit the tables
+name.
 
 Ports
 -----
@@ -66,7 +69,7 @@ and a source delivers its 20 uA into a node between 0.5 V and VDDH - 0.7 V. Belo
 compliance point near its own rail an output leaves regulation smoothly (see the compliance
 figures and the plot of current against output voltage). An unused sink can be tied to
 VDDH and an unused source to VSS, where each stays in regulation (the overdrive run holds
-each output 0.3 V past the other rail, and its current does not change). A floating output
+each pin 0.3 V past the other rail, and its current does not change). A floating output
 was not run.
 
 Either supply may come up first. The outputs settle within a few microseconds of the later
@@ -106,10 +109,16 @@ Absolute maximum ratings
 ------------------------
 
 Every output must stay between VSS - 0.3 V and VDDH + 0.3 V, and this holds while the high
-supply is off too, when it means between -0.3 V and +0.3 V. Beyond that a drain junction
-conducts. With VDDH at 0 V and a source output held at 2.5 V through 1 k, the source
-cascode's drain junction draws 0.91 mA into VDDH at tt, and only the load limits it. Inside
-the rating the currents stay small, as the overdrive run shows:
+supply is off too, when it means between -0.3 V and +0.3 V. Past its own rail (below VSS for a
+sink, above VDDH for a source) an output conducts backwards through its output stack, and the
+node that drives it there must take that current. At the rating it reaches 237 uA out of a sink
+and 170 uA into a source (sf_cold), against 20 uA of output current, and 0.1 V past the rail it
+is still up to 46 uA. Only within a few tens of millivolts of its own rail does an output carry
+less than its regulated current. Past the other rail an output keeps its regulated current, and
+with the high supply off every pin draws under 0.1 uA inside the rating. Beyond the rating the
+reverse current keeps growing, and with the high supply off a drain junction conducts: with VDDH
+at 0 V and a source output held at 2.5 V through 1 k, the source cascode's drain junction draws
+0.91 mA into VDDH at tt, and only the load limits it.
 
 .. include:: absolute_maximum.rst
 
@@ -134,11 +143,22 @@ contributes noise, because a resistor model without noise would make the estimat
 Plain cascode comparison
 ------------------------
 
-To record what the bootstrap buys, a plain cascode distribution of equal area and current
-runs on the same benches at the same corners (``signoff/plain_cascode.toml``, every row a
-stretch row that gates nothing). It keeps the reference and the cross-domain chain, and each
-output branch is a cascoded mirror whose cascode gate comes from a fixed bias stack. The
-OTA's gate area and tail current went to the branch's mirror and bias devices.
+To record what the bootstrap buys, a plain cascode distribution of about equal gate area and
+equal quiescent current runs on the same benches at the same corners
+(``signoff/plain_cascode.toml``, every row a stretch row that gates nothing). It keeps the
+reference, the master array, the cross-domain chain and each branch's mirror device (M1, M1p)
+unchanged, since each ratio rests on M1 matching its domain's reference unit. Each output branch
+is M1 under a cascode whose gate comes from a bias generator (``plain_bias``) shared by all eight
+branches. The plain branches have no OTA and wider cascodes: 1900 um2 of gate per sink and
+3600 um2 per source, against 2760 um2 and 3894 um2 in the bootstrapped branches. The shared bias
+generator holds another 6325 um2, so the plain design has 45961 um2 of gate against 44252 um2
+(``python3 sizing/area.py``).
+
+The table names the netlist of each column. The bootstrapped columns come from the CI run with
+the master array and the sink branches extracted, the plain columns from the schematic of every
+block. A drawn plain design would need its own layout, DRC, LVS and extraction for a comparison
+only, which is not cheap, so it was not made. The extraction is capacitance only, so it changes
+the DC rows on which the comparison rests (ratio shift, ratio error, output resistance) little.
 
 .. include:: comparison.rst
 
@@ -149,12 +169,25 @@ same within the spread of 30 samples, because both designs use the same mirror d
 that the plain cascode also meets every limit of the specification at these corners on its
 schematic, so the comparison records a margin, not a rescue.
 
+Supply rejection
+----------------
+
+A supply ripple reaches the outputs through the mirror chain and, at high frequency, through
+the capacitance of the output stacks. The table gives the small-signal current into sink 1 and
+source 1 per volt of ripple on each supply, at tt with every output at mid-domain, for both
+designs. At 1 kHz the VDD ripple is the larger term on both designs alike, because the
+reference itself follows VDD (about 1.1%/V at tt). The bootstraps do not change it.
+
+.. include:: supply_rejection.rst
+
 Model
 -----
 
 ``model/stoic_bias.va`` is a Verilog-A model of the whole macro with the same pins, fitted
-at each corner from block simulations and compared with the transistors on every output over
-its range. ``doc/model.rst`` gives its equations and fit, and ``doc/model_sweeps.rst`` the
+at each corner from block simulations and compared with the whole macro on transistors at
+supplies, temperatures and output voltages between the fitted points. It holds from each
+output's own rail to 0.3 V past the other rail, and says nothing about an output driven past its
+own rail. ``doc/model.rst`` gives its equations and fit, and ``doc/model_sweeps.rst`` the
 long sweeps made on it over supply, temperature and load.
 
 Plots
@@ -172,6 +205,13 @@ Plots
 
    The same change from mid-domain for the bootstrapped outputs and the plain cascode
    comparison at tt (``make datasheet``, compliance on ``benches/datasheet.toml`` and on
+   ``benches/datasheet_plain.toml``).
+
+.. figure:: supply_rejection.png
+
+   Small-signal output current per volt of ripple on VDDH and on VDD, sink 1 and source 1 of the
+   bootstrapped and the plain cascode designs at tt (``python3 benches/datasheet.py --benches
+   overdrive supply_rejection``, supply_rejection on ``benches/datasheet.toml`` and on
    ``benches/datasheet_plain.toml``).
 
 .. figure:: model_sweeps.png

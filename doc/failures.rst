@@ -136,3 +136,45 @@ Every point of a DC sweep of the whole macro falls back to gmin stepping under s
 start-up file (see the block decks above), about 0.3 s a point at tt and 1 s at the cold
 corners. The first compliance deck swept the whole domain in 5 mV steps and took 8.5 minutes at
 tt. Fix: 5 mV steps only over the volt next to each bank's own rail, 50 mV elsewhere.
+
+Model comparison that could not fail
+------------------------------------
+
+The first comparison of the model with the macro ran the macro at the corner's own supplies and
+temperature, at output settings that the fit's sweep already held, with the same loads. The
+shared bias lines carry no DC current, so the four branches of a bank in the macro sat at
+exactly the operating point of the one branch in the fit deck. At ff_hot SINK1 differed from the
+fit data by 8e-6 % at every shared point, and ``iout_error_pct`` (0.0269%) was the fit's own
+residual (0.0270%). No supply or temperature term was ever compared with transistors. Fix:
+``model/conditions.py`` places the comparison between the fit's points, at three combinations of
+core supply, high supply and temperature near the corner and five settings that move both banks
+together, and ``tests/test_model_conditions.py`` fails if any of them lies on a fitted value.
+The model met 0.5% there without change (0.059% at ff_hot, the worst corner).
+
+Overdrive figures read at the setting instead of the pin
+---------------------------------------------------------
+
+The overdrive bench set its ideal source 0.3 V past a rail behind the predriver's 1 k. The reversed
+current then dropped a tenth of a volt across the resistor, so the pin reached only about -0.2 V
+(sink) and VDDH + 0.21 V (source), where 96 to 114 uA already flowed, and the datasheet said that
+the currents inside the rating stay small. Fix: the bench sweeps the setting well past the rail
+and reads each current where the pin itself reaches 0, 0.1, 0.2 and 0.3 V past it. The rating
+stays at 0.3 V past either rail, and the datasheet now quotes the current there (up to 237 uA out
+of a sink at sf_cold).
+
+Model reversal past its own rail taken as modelled
+--------------------------------------------------
+
+The model's compliance term is odd in u, and its description said that an output pulled past its
+own rail reverses smoothly. The transistors conduct far harder there: at tt a sink 0.2 V below VSS
+gives -93 uA, the model -19 uA. Fix: the model's valid range is stated as the own rail to 0.3 V
+past the other rail, ``tests/test_model_range.py`` checks both edges against the overdrive run,
+and ``model/sweeps.py`` refuses a load sweep outside it.
+
+Source rows labelled as extracted
+---------------------------------
+
+The characteristics generator gave every transistor row the label "drawn cells extracted",
+including the source rows, whose branches were simulated from their schematics. Fix:
+``doc/characteristics.py`` builds each label from the configuration and the top level, naming
+the extracted and the schematic blocks that the row's outputs see.

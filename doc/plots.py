@@ -106,7 +106,7 @@ class Data:
                 if key in self.figures:
                     raise InputError(f"{where} is given twice")
                 self.figures[key] = value
-        self.rows = read_table(self.folder / "rows.csv", ["bench", "corner", "row", "where", "value", "unit"])
+        self._rows = None
 
     def figure(self, bench, name, corner=TYPICAL):
         try:
@@ -119,6 +119,13 @@ class Data:
         if sorted(values) != list(range(1, count + 1)):
             raise InputError(f"figures.csv holds {len(values)} of the {count} samples of {bench}.{name} at {corner}")
         return [values[sample] for sample in sorted(values)]
+
+    @property
+    def rows(self):
+        # a run of datasheet benches alone holds no rows, so they are read only where a plot needs them
+        if self._rows is None:
+            self._rows = read_table(self.folder / "rows.csv", ["bench", "corner", "row", "where", "value", "unit"])
+        return self._rows
 
     def row(self, bench, corner, name):
         found = [line for line in self.rows
@@ -342,6 +349,29 @@ def plain_iv(data):
         axis.legend(fontsize=8)
     axes[0].set_ylabel("Change from mid-domain (%)")
     figure.suptitle(f"Bootstrapped against plain cascode outputs, {TYPICAL}")
+    figure.tight_layout()
+    return figure
+
+
+@plot("supply_rejection")
+def supply_rejection(data):
+    figure, axes = plt.subplots(1, 2, figsize=(9, 3.8), sharey=True)
+    for column, (supply, title) in enumerate([("high", "Ripple on VDDH"), ("core", "Ripple on VDD")]):
+        axis = axes[column]
+        for design, label, style in (("supply_rejection", "bootstrapped", "-"),
+                                     ("plain_supply_rejection", "plain cascode", "--")):
+            prefix = "" if design == "supply_rejection" else "plain_supply_rejection_"
+            curve = data.curve(TYPICAL, f"{prefix}supply_rejection_{supply}.txt",
+                               ["frequency", f"sink_{supply}", f"source_{supply}"])
+            for bank, color in (("sink", "C0"), ("source", "C1")):
+                axis.loglog(curve["frequency"], curve[f"{bank}_{supply}"], style, color=color,
+                            label=f"{label} {bank} 1")
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("Frequency (Hz)")
+        axis.grid(alpha=0.3, which="both")
+    axes[0].set_ylabel("Output current per volt of ripple (uA/V)")
+    axes[0].legend(fontsize=7)
+    figure.suptitle(f"Supply rejection of sink 1 and source 1 at mid-domain, {TYPICAL}")
     figure.tight_layout()
     return figure
 

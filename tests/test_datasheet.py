@@ -122,3 +122,24 @@ def test_missing_sample_is_void(tmp_path):
     (out / "spec/mismatch/tt_sample_2").rmdir()
     with pytest.raises(ValueError, match="2 of the 3 samples"):
         datasheet.collect(job, tmp_path / "short", tmp_path / "curves")
+
+
+def test_jobs_of_named_benches_alone():
+    corners = ["tt", "ss_cold", "ff_hot"]
+    tags = [job["tag"] for job in datasheet.jobs(corners, ["supply_rejection"])]
+    assert tags == ["supply_rejection.tt", "supply_rejection.ss_cold", "supply_rejection.ff_hot",
+                    "plain_supply_rejection.tt"]
+    plain = [job for job in datasheet.jobs(corners, ["supply_rejection"]) if "label" in job]
+    assert plain[0]["config"] == "benches/datasheet_plain.toml"
+    whole = [job["tag"] for job in datasheet.jobs(corners)]
+    assert "mismatch.ss_cold" in whole and "plain_compliance.tt" in whole and "overdrive.ff_hot" in whole
+    with pytest.raises(SystemExit):
+        list(datasheet.jobs(corners, ["supply_rejection", "no_such_bench"]))
+
+
+def test_every_bench_is_in_the_datasheet_configurations():
+    for config, benches in (("benches/datasheet.toml", [*datasheet.BENCHES, datasheet.MISMATCH[0]]),
+                            ("benches/datasheet_plain.toml", [bench for _, bench, _ in datasheet.PLAIN])):
+        text = (ROOT / config).read_text() + (ROOT / "signoff/stoic_bias.toml").read_text()
+        for bench in benches:
+            assert f'name = "{bench}"' in text, (config, bench)

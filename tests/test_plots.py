@@ -67,6 +67,10 @@ def synthetic(folder):
                         ["v-sweep", f"{bank}_voltage", f"{bank}_current"], domain)
         write_curve(curves / f"loop_wave_{bank}.txt", ["frequency", "gain_db", "phase_deg"],
                     [(10 ** (1 + k / 20), 48 - k, -k) for k in range(180)])
+    for prefix in ("", "plain_supply_rejection_"):
+        for supply in ("high", "core"):
+            write_curve(curves / f"{prefix}supply_rejection_{supply}.txt", ["frequency", f"sink_{supply}", f"source_{supply}"],
+                        [(1e3 * 10 ** (k / 10), 0.01 * 10 ** (k / 10), 0.02 * 10 ** (k / 10)) for k in range(41)])
     names = ["time", "core", "high", "iref"] + [f"sink{n}" for n in range(1, 5)] + [f"source{n}" for n in range(1, 5)]
     write_curve(curves / "startup_wave.txt", names,
                 [(k * 1e-7, 1.8, 5.0) + (20e-6 * min(1.0, k / 130),) * 9 for k in range(500)])
@@ -160,5 +164,24 @@ def test_bad_input_writes_nothing(tmp_path, damage):
         else:
             lines = [line for line in lines if "mismatch_source2" not in line or "ss_cold" not in line]
         (data / name).write_text("\n".join(lines) + "\n")
+    assert plots.main(arguments(data, tmp_path / "doc")) == 1
+    assert not (tmp_path / "doc").exists()
+
+
+def test_plots_without_rows_need_no_rows_file(tmp_path):
+    data = tmp_path / "data"
+    synthetic(data)
+    (data / "rows.csv").unlink()
+    arguments_only = arguments(data, tmp_path / "doc") + ["--only", "supply_rejection", "loop_gain"]
+    assert plots.main(arguments_only) == 0
+    assert sorted(path.name for path in (tmp_path / "doc").iterdir()) == ["loop_gain.png", "supply_rejection.png"]
+    # the mismatch plot reads signoff's rows, so it fails without them
+    assert plots.main(arguments(data, tmp_path / "other") + ["--only", "mismatch"]) == 1
+
+
+def test_missing_rejection_curve_writes_nothing(tmp_path):
+    data = tmp_path / "data"
+    synthetic(data)
+    (data / "curves/tt/plain_supply_rejection_supply_rejection_core.txt").unlink()
     assert plots.main(arguments(data, tmp_path / "doc")) == 1
     assert not (tmp_path / "doc").exists()

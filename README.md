@@ -134,17 +134,19 @@ While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml
 
 ## Model
 
-`model/stoic_bias.va` is a Verilog-A model of the whole macro with the same pins, for system simulations and for the long sweeps that are too slow on transistors. It is static: each output is I_REF times its bank's ratio, with a line in the output voltage inside the range, a smooth compliance roll-off near its own rail, and polynomial terms in each supply and in temperature. The `model` bench of `signoff/stoic_bias.toml` fits it at each corner from three block simulations (the reference chain, one sink branch and one source branch, through signoff's netlist with the drawn cells extracted), compiles it with OpenVAF under `build/`, and compares it with the whole macro on transistors. `doc/model.rst` gives its equations, fit and limits. `make sweeps` (outside CI) sweeps each corner's fitted model over VDDH, VDD, temperature and load and writes `doc/model_sweeps.rst`.
+`model/stoic_bias.va` is a Verilog-A model of the whole macro with the same pins, for system simulations and for the long sweeps that are too slow on transistors. It is static: each output is I_REF times its bank's ratio, with a line in the output voltage inside the range, a smooth compliance roll-off near its own rail, and polynomial terms in each supply and in temperature. It holds from each output's own rail to 0.3 V past the other rail. Past its own rail an output conducts backwards far harder than the model says (-35 uA against -15 uA for a sink 0.1 V below VSS at tt). The `model` bench of `signoff/stoic_bias.toml` fits it at each corner from three block simulations (the reference chain, one sink branch and one source branch, through signoff's netlist with the drawn cells extracted), compiles it with OpenVAF under `build/`, and compares it with the whole macro on transistors at points that the fit never used: three combinations of core supply, high supply and temperature near the corner, each between the fit's sweep points, with all eight outputs moved together across their ranges at five settings between the fit's output points. `tests/test_model_conditions.py` fails if any of them lies on a fitted value. The worst error was 0.059% (ff_hot, `signoff sim signoff/stoic_bias.toml model --corner ff_hot`). `doc/model.rst` gives its equations, fit, comparison and limits. `make sweeps` (outside CI) sweeps each corner's fitted model over VDDH, VDD, temperature and load and writes `doc/model_sweeps.rst`.
 
 A planted fault (`tests/faults/outputs_swapped.patch`) writes the fourth sink and source on each other's output nets in the top level. Every block still works, so only the comparison with the model sees it, and signoff's faults check confirms that it fails the model_agreement row.
 
 ## Plain cascode comparison
 
-A plain cascode distribution of equal gate area and quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and its master array is simulated from its schematic. `doc/datasheet.rst` puts the two designs side by side: at tt the plain cascode's ratio moves 0.064% (sinks) and 0.079% (sources) over the output range against 0.00037% and 0.0011% for the bootstrapped outputs, with 141.7 against 142.3 uA of quiescent current and 45961 against 44252 um2 of gate area (the CI run above, and `python3 sizing/area.py`).
+A plain cascode distribution of about equal gate area and equal quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. It keeps the reference, the master array, the cross-domain chain and each branch's mirror device M1 (M1p) unchanged. Each plain branch puts a wider cascode over M1 with no OTA, and a bias generator (`plain_bias`, 6325 um2 of gate) shared by all eight branches sets the cascode gates. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and every block of it, the master array included, is simulated from its schematic. A drawn plain design was not made, since it would need its own layout and sign-off for a comparison only. `doc/datasheet.rst` puts the two designs side by side and names the netlist of each column: at tt the plain cascode's ratio moves 0.064% (sinks) and 0.079% (sources) over the output range against 0.00037% and 0.0011% for the bootstrapped outputs (master array and sink branches extracted), with 141.7 against 142.3 uA of quiescent current and 45961 against 44252 um2 of gate area (the CI run above, and `python3 sizing/area.py`).
 
 ## Datasheet
 
-`doc/datasheet.rst` describes the pins, use, operating conditions, absolute maximum ratings and the electrical characteristics over the corners, each figure with its run. Its tables (`doc/characteristics.rst`, `doc/absolute_maximum.rst`, `doc/comparison.rst`) and plots are generated by `make plots` (`doc/characteristics.py` and `doc/plots.py`) from the last CI run, `make datasheet` (the benches of `benches/datasheet.toml` at the five corners and the mismatch samples, outside CI) and `make sweeps`.
+`doc/datasheet.rst` describes the pins, use, operating conditions, absolute maximum ratings, the electrical characteristics over the corners and the supply rejection of both designs, each figure with its run. Its tables (`doc/characteristics.rst`, `doc/absolute_maximum.rst`, `doc/comparison.rst`, `doc/supply_rejection.rst`) and plots are generated by `make plots` (`doc/characteristics.py` and `doc/plots.py`) from the last CI run, `make datasheet` (the benches of `benches/datasheet.toml` at the five corners, the mismatch samples and the plain design's compliance and supply rejection at tt, outside CI) and `make sweeps`. Each table row names its netlist, which the generator builds from the configuration and the top level. `python3 benches/datasheet.py --benches NAME...` runs some benches alone, and `python3 doc/characteristics.py --only PAGE...` and `python3 doc/plots.py --only PLOT...` then write only the pages and plots that those runs feed.
+
+The overdrive bench reads each output's current where the pin itself reaches 0, 0.1, 0.2 and 0.3 V past a rail. The supply rejection bench runs `.ac` on the whole macro with 1 V of ripple on one supply at a time and reads the small-signal current into sink 1 and source 1 through a meter at each pin.
 
 ## Documents
 
