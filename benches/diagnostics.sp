@@ -16,7 +16,7 @@ xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
 * Device probes name schematic instances, so this bench runs only in a configuration that keeps
 * every block on its schematic. The benches of the drawn cells read ports and nodes alone.
 .control
-save v(vddh) i(esk1) i(esr1) @m.xdut.xsink1.xstack.xm1a1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1a2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1a3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1a4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1b4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1c4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsink1.xstack.xm1d4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pa.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pb.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pc.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsrc1.xstack.xm1pd.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save v(vddh) i(esk1) i(esr1) @m.xdut.xsinkmirror.xsk1_1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 op
 
 * cascode drain current over the current that reaches the mirror devices below it
@@ -29,17 +29,17 @@ let cascode_master_b_pct = 100 * (drain_master_b / (abs(@m.xdut.xmaster.xb1.msky
 let drain_master_c = abs(@m.xdut.xcross.xmcc.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmcc.msky130_fd_pr__nfet_g5v0d10v5[isub])
 let cascode_master_c_pct = 100 * (drain_master_c / (abs(@m.xdut.xmaster.xc1.msky130_fd_pr__nfet_01v8[id])) - 1)
 let drain_source_reference = abs(@m.xdut.xcross.xmprc1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmprc1.msky130_fd_pr__pfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmprc2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmprc2.msky130_fd_pr__pfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmprc3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmprc3.msky130_fd_pr__pfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmprc4.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmprc4.msky130_fd_pr__pfet_g5v0d10v5[isub])
-let cascode_source_reference_pct = 100 * (drain_source_reference / (abs(@m.xdut.xcross.xmpr1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpr2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpr3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpr4.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
+let cascode_source_reference_pct = 100 * (drain_source_reference / (abs(@m.xdut.xsourcemirror.xmpr1a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr1b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr1c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr1d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr2a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr2b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr2c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr2d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr3c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr3d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr4a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr4b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr4c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xmpr4d.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
 let drain_transfer = abs(@m.xdut.xcross.xmptc1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmptc1.msky130_fd_pr__pfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmptc2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmptc2.msky130_fd_pr__pfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmptc3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmptc3.msky130_fd_pr__pfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmptc4.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmptc4.msky130_fd_pr__pfet_g5v0d10v5[isub])
-let cascode_transfer_pct = 100 * (drain_transfer / (abs(@m.xdut.xcross.xmpt1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt4.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
+let cascode_transfer_pct = 100 * (drain_transfer / (abs(@m.xdut.xcross.xmpt1a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt1b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt1c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt1d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt2a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt2b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt2c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt2d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt3c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt3d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt4a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt4b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt4c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpt4d.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
 let drain_vcn_copy = abs(@m.xdut.xcross.xmpqc.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpqc.msky130_fd_pr__pfet_g5v0d10v5[isub])
-let cascode_vcn_copy_pct = 100 * (drain_vcn_copy / (abs(@m.xdut.xcross.xmpq.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
+let cascode_vcn_copy_pct = 100 * (drain_vcn_copy / (abs(@m.xdut.xcross.xmpq1.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpq2.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpq3.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmpq4.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
 let drain_sink_reference = abs(@m.xdut.xcross.xmnrc1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnrc1.msky130_fd_pr__nfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmnrc2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnrc2.msky130_fd_pr__nfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmnrc3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnrc3.msky130_fd_pr__nfet_g5v0d10v5[isub]) + abs(@m.xdut.xcross.xmnrc4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnrc4.msky130_fd_pr__nfet_g5v0d10v5[isub])
-let cascode_sink_reference_pct = 100 * (drain_sink_reference / (abs(@m.xdut.xcross.xmnr1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr1d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr2d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr3d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xcross.xmnr4d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1)
+let cascode_sink_reference_pct = 100 * (drain_sink_reference / (abs(@m.xdut.xsinkmirror.xmnr1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr1d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr2a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr2b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr2c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr2d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr3a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr3b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr3c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr3d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr4a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr4b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr4c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xmnr4d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1)
 let drain_sink1 = abs(@m.xdut.xsink1.xstack.xmc.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xmc.msky130_fd_pr__nfet_g5v0d10v5[isub])
-let cascode_sink1_pct = 100 * (drain_sink1 / (abs(@m.xdut.xsink1.xstack.xm1a1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d4.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1)
+let cascode_sink1_pct = 100 * (drain_sink1 / (abs(@m.xdut.xsinkmirror.xsk1_1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1)
 let drain_source1 = abs(@m.xdut.xsrc1.xstack.xmcp.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xmcp.msky130_fd_pr__pfet_g5v0d10v5[isub])
-let cascode_source1_pct = 100 * (drain_source1 / (abs(@m.xdut.xsrc1.xstack.xm1pa.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pb.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pc.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pd.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
+let cascode_source1_pct = 100 * (drain_source1 / (abs(@m.xdut.xsourcemirror.xsr1_1a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4d.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1)
 print cascode_master_a_pct cascode_master_b_pct cascode_master_c_pct cascode_source_reference_pct cascode_transfer_pct cascode_vcn_copy_pct cascode_sink_reference_pct cascode_sink1_pct cascode_source1_pct
 
 * share of each cascode's drain current that is impact ionisation, returned by its body tie
@@ -75,7 +75,7 @@ set source_top = "$&v(vddh)"
 * stay saturated while it drives the MC gate.
 let sink_top = $sink_top - 0.5
 dc VSINKSET 0.7 $&sink_top 0.02
-let body = -i(esk1) / (abs(@m.xdut.xsink1.xstack.xm1a1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1a4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1b4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1c4.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d1.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d2.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d3.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsink1.xstack.xm1d4.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1
+let body = -i(esk1) / (abs(@m.xdut.xsinkmirror.xsk1_1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1
 let last = length(body) - 1
 let sink_body_low_pct = 100 * body[0]
 let sink_body_high_pct = 100 * body[last]
@@ -89,7 +89,7 @@ print sink_body_low_pct sink_body_high_pct sink_body_pct sink_headroom_low_v sin
 * source range, VDDH - 0.7 V down to 0.5 V
 let source_top = $source_top - 0.7
 dc VSRCSET 0.5 $&source_top 0.02
-let body = i(esr1) / (abs(@m.xdut.xsrc1.xstack.xm1pa.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pb.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pc.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsrc1.xstack.xm1pd.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1
+let body = i(esr1) / (abs(@m.xdut.xsourcemirror.xsr1_1a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4d.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1
 let last = length(body) - 1
 let source_body_low_pct = 100 * body[0]
 let source_body_high_pct = 100 * body[last]

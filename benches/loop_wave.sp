@@ -17,22 +17,35 @@ VGND VSS 0 0
 xbeta VDD VSS G IVCM beta_reference
 xmaster G DA DB DC VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
+xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
 
 xsinkota1 XN X1 ASINK VGP VDDH VSS sink_ota
 VPRSINK BSINK ASINK DC 0 AC 0
 IPRSINK 0 BSINK DC 0 AC 0
-xsinkstack1 SINK1 BSINK X1 VGN VDDH VSS sink_stack
-xsink2 SINK2 VGN XN VGP VDDH VSS sink_branch
-xsink3 SINK3 VGN XN VGP VDDH VSS sink_branch
-xsink4 SINK4 VGN XN VGP VDDH VSS sink_branch
+xsinkstack1 SINK1 BSINK X1 VDDH VSS sink_stack
+xsink2 SINK2 X2 XN VGP VDDH VSS sink_branch
+xsink3 SINK3 X3 XN VGP VDDH VSS sink_branch
+xsink4 SINK4 X4 XN VGP VDDH VSS sink_branch
 
 xsrcota1 XP XS1 ASOURCE VGN VDDH VSS source_ota
 VPRSOURCE BSOURCE ASOURCE DC 0 AC 0
 IPRSOURCE 0 BSOURCE DC 0 AC 0
-xsrcstack1 SRC1 BSOURCE XS1 VGP VDDH VSS source_stack
-xsrc2 SRC2 VGP XP VGN VDDH VSS source_branch
-xsrc3 SRC3 VGP XP VGN VDDH VSS source_branch
-xsrc4 SRC4 VGP XP VGN VDDH VSS source_branch
+xsrcstack1 SRC1 BSOURCE XS1 VDDH VSS source_stack
+xsrc2 SRC2 XS2 XP VGN VDDH VSS source_branch
+xsrc3 SRC3 XS3 XP VGN VDDH VSS source_branch
+xsrc4 SRC4 XS4 XP VGN VDDH VSS source_branch
+
+
+* the top's estimated X wire loads
+CWX1 X1 VSS 20f
+CWX2 X2 VSS 20f
+CWX3 X3 VSS 20f
+CWX4 X4 VSS 20f
+CWXS1 XS1 VSS 20f
+CWXS2 XS2 VSS 20f
+CWXS3 XS3 VSS 20f
+CWXS4 XS4 VSS 20f
 
 .control
 set wr_singlescale

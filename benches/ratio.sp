@@ -14,7 +14,7 @@ VGND VSS 0 0
 xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
 
 .control
-save v(xdut.xn) v(xdut.xp) v(xdut.xsink1.x) v(xdut.xsink2.x) v(xdut.xsink3.x) v(xdut.xsink4.x) v(xdut.xsrc1.xs) v(xdut.xsrc2.xs) v(xdut.xsrc3.xs) v(xdut.xsrc4.xs) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]
+save v(xdut.xn) v(xdut.xp) v(xdut.x1) v(xdut.x2) v(xdut.x3) v(xdut.x4) v(xdut.xs1) v(xdut.xs2) v(xdut.xs3) v(xdut.xs4) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]
 op
 let iref = (abs(@m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]))
 
@@ -43,15 +43,15 @@ let iref_ua = iref * 1e6
 print sink_error_pct source_error_pct iref_ua
 * bootstrap: each branch's mirror drain against its domain reference's drain, in mV
 let sink_x = vector(4)
-let sink_x[0] = 1000 * (v(xdut.xsink1.x) - v(xdut.xn))
-let sink_x[1] = 1000 * (v(xdut.xsink2.x) - v(xdut.xn))
-let sink_x[2] = 1000 * (v(xdut.xsink3.x) - v(xdut.xn))
-let sink_x[3] = 1000 * (v(xdut.xsink4.x) - v(xdut.xn))
+let sink_x[0] = 1000 * (v(xdut.x1) - v(xdut.xn))
+let sink_x[1] = 1000 * (v(xdut.x2) - v(xdut.xn))
+let sink_x[2] = 1000 * (v(xdut.x3) - v(xdut.xn))
+let sink_x[3] = 1000 * (v(xdut.x4) - v(xdut.xn))
 let source_x = vector(4)
-let source_x[0] = 1000 * (v(xdut.xsrc1.xs) - v(xdut.xp))
-let source_x[1] = 1000 * (v(xdut.xsrc2.xs) - v(xdut.xp))
-let source_x[2] = 1000 * (v(xdut.xsrc3.xs) - v(xdut.xp))
-let source_x[3] = 1000 * (v(xdut.xsrc4.xs) - v(xdut.xp))
+let source_x[0] = 1000 * (v(xdut.xs1) - v(xdut.xp))
+let source_x[1] = 1000 * (v(xdut.xs2) - v(xdut.xp))
+let source_x[2] = 1000 * (v(xdut.xs3) - v(xdut.xp))
+let source_x[3] = 1000 * (v(xdut.xs4) - v(xdut.xp))
 let sink_x_offset_mv = vecmax(abs(sink_x))
 let source_x_offset_mv = vecmax(abs(source_x))
 let xn_v = v(xdut.xn)

@@ -21,13 +21,8 @@ XMVCM IVCM IVCM VCMS VCMS sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1.5 nf=2 ad=5.8 as
 * 152 squares, about 50 k
 XRVCM VCMS VSS VSS sky130_fd_pr__res_high_po W=0.69 L=105
 
-* source-domain reference, unit W=80 L=10 nf=8 at 5 uA
-* sizing tables: gm/ID 10.0 (tt) and 11.2 (ss), V_SDsat 0.17 V, so it stays saturated at 0.3 V
-XMPR1 XP VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMPR2 XP VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMPR3 XP VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMPR4 XP VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-* its cascode, unit W=40 L=5 nf=4, n-wells on XP (gm/ID 10.2 at tt)
+* source-domain reference cascode, unit W=40 L=5 nf=4, n-wells on XP (gm/ID 10.2 at tt)
+* MPR itself sits in source_mirror, in one array with the source mirror devices.
 XMPRC1 VGP VCP XP XP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMPRC2 VGP VCP XP XP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMPRC3 VGP VCP XP XP sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
@@ -39,52 +34,48 @@ XRVCP VDDH XPS VSS sky130_fd_pr__res_high_po W=0.69 L=126.3
 XMVCP VCP VCP XPS XPS sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
 * transfer copy into the sink domain
-* Its cascode matches the reference's, so the copy sits at the V_SD of the reference.
-XMPT1 XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMPT2 XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMPT3 XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XMPT4 XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+* Its cascode matches the reference's, so the copy sits at the V_SD of the reference. It is
+* written in MPR's 20 um fingers, as the source mirror array extracts, so that the two match.
+XMPT1A XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT1B XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT1C XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT1D XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT2A XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT2B XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT2C XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT2D XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT3A XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT3B XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT3C XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT3D XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT4A XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT4B XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT4C XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPT4D XT VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XMPTC1 VGN VCP XT XT sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMPTC2 VGN VCP XT XT sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMPTC3 VGN VCP XT XT sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMPTC4 VGN VCP XT XT sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* sink-domain reference, unit W=40 L=10 at 5 uA, written finger by finger
-* sizing tables: gm/ID 10.7 (tt) and 13.4 (ss), V_DSsat 0.14 V at 0.3 V
-* The drawn M1 extracts as single 10 um fingers, and the kit's corner models give four such
-* fingers a current up to 1.7% away from one nf=4 device of the same size (sf and fs). Each unit
-* is therefore four nf=1 fingers here too, so that the reference and M1 stay like devices.
-XMNR1A XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR1B XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR1C XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR1D XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR2A XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR2B XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR2C XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR2D XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR3A XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR3B XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR3C XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR3D XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR4A XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR4B XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR4C XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XMNR4D XN VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-* its cascode, unit W=20 L=5 nf=2, p-wells on XN (gm/ID 11.1 at tt)
+* sink-domain reference cascode, unit W=20 L=5 nf=2, p-wells on XN (gm/ID 11.1 at tt)
+* MNR itself sits in sink_mirror, in one array with the sink mirror devices.
 XMNRC1 VGN VCN XN XN sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNRC2 VGN VCN XN XN sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNRC3 VGN VCN XN XN sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMNRC4 VGN VCN XN XN sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * VCN stack, a 5 uA copy into one cascode unit over 0.3 V
-XMPQ XQ VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XMPQ1 XQ VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPQ2 XQ VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPQ3 XQ VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMPQ4 XQ VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XMPQC VCN VCP XQ XQ sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XMVCN VCN VCN XNS XNS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 183 squares, about 60 k
 XRVCN XNS VSS VSS sky130_fd_pr__res_high_po W=0.69 L=126.3
 
 * wire loads, estimated
-* VGP, XP, VGN and XN run to all eight branches
+* VGP, XP, VGN and XN run to both arrays and all eight branches
 CWVGP VGP VSS 150f
 CWXP XP VSS 150f
 CWVGN VGN VSS 150f

@@ -5,6 +5,7 @@
 .include beta_reference.spice
 .include master_array.spice
 .include cross_domain.spice
+.include plain_reference.spice
 .include plain_bias.spice
 .include plain_sink_branch.spice
 .include plain_source_branch.spice
@@ -15,6 +16,7 @@
 xbeta VDD VSS G IVCM beta_reference
 xmaster G DA DB DC VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xreference VGP XP VGN XN VDDH VSS plain_reference
 
 * fixed cascode bias
 xbias VGP VGN VBP VBN VDDH VSS plain_bias

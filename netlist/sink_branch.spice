@@ -22,26 +22,7 @@ XDUMNB OUT VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.4
 XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 .ends sink_ota
 
-.subckt sink_stack OUT GATE X VGN VDDH VSS
-* sink mirror M1, four sink-domain units as in the reference, 20 uA
-* Each unit is four nf=1 fingers, as the reference writes it and as the drawing extracts.
-* L=10 for matching: sigma 0.27% for the 20 uA device at ss, where gm/ID is 13.4
-XM1A1 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1A2 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1A3 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1A4 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1B1 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1B2 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1B3 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1B4 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1C1 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1C2 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1C3 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1C4 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1D1 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1D2 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1D3 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XM1D4 X VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+.subckt sink_stack OUT GATE X VDDH VSS
 * cascode in its own p-well, gm/ID 13.7 and V_DSsat 0.10 V at 20 uA from the sizing tables
 XMC OUT GATE X X sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * The p-well to deep n-well junction under MC is not written here. Magic extracts the
@@ -49,7 +30,8 @@ XMC OUT GATE X X sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1.5 nf=4 ad=5.8 as=8.7 pd=4
 * extracted netlist counts it once and the schematic leaves it out.
 .ends sink_stack
 
-.subckt sink_branch OUT VGN XN VGP VDDH VSS
+* X is the drain of this sink's mirror device in sink_mirror
+.subckt sink_branch OUT X XN VGP VDDH VSS
 XOTA XN X GATE VGP VDDH VSS sink_ota
-XSTACK OUT GATE X VGN VDDH VSS sink_stack
+XSTACK OUT GATE X VDDH VSS sink_stack
 .ends sink_branch

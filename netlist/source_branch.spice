@@ -15,13 +15,7 @@ XLOADO OUT MIRROR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=2.9 as
 XCC OUT VDDH sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 .ends source_ota
 
-.subckt source_stack OUT GATE XS VGP VDDH VSS
-* source mirror M1p, four source-domain units as in the reference, 20 uA
-* L=10 for matching: sigma 0.24% for the 20 uA device at ss, where gm/ID is 11.2
-XM1PA XS VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XM1PB XS VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XM1PC XS VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
-XM1PD XS VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=11.6 pd=82.32 ps=82.32
+.subckt source_stack OUT GATE XS VDDH VSS
 * cascode in its own n-well, wide for a low V_SG (gm/ID 17.0, V_SDsat 0.074 V at tt)
 * L below 1.2 um because the 1.2 um to 3.8 um bins give a large substrate current at high V_SD
 XMCP OUT GATE XS XS sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.9 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
@@ -34,7 +28,8 @@ CWXS XS VSS 5f
 CWGATE GATE VSS 5f
 .ends source_stack
 
-.subckt source_branch OUT VGP XP VGN VDDH VSS
+* XS is the drain of this source's mirror device in source_mirror
+.subckt source_branch OUT XS XP VGN VDDH VSS
 XOTA XP XS GATE VGN VDDH VSS source_ota
-XSTACK OUT GATE XS VGP VDDH VSS source_stack
+XSTACK OUT GATE XS VDDH VSS source_stack
 .ends source_branch

@@ -2,6 +2,8 @@
 .include beta_reference.spice
 .include master_array.spice
 .include cross_domain.spice
+.include sink_mirror.spice
+.include source_mirror.spice
 .include sink_branch.spice
 .include source_branch.spice
 
@@ -12,16 +14,31 @@ xbeta VDD VSS G IVCM beta_reference
 xmaster G DA DB DC VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
 
+* each domain's reference and its outputs' mirror devices, one array a domain
+xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
+xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
+
 * sinks
-xsink1 SINK1 VGN XN VGP VDDH VSS sink_branch
-xsink2 SINK2 VGN XN VGP VDDH VSS sink_branch
-xsink3 SINK3 VGN XN VGP VDDH VSS sink_branch
-xsink4 SINK4 VGN XN VGP VDDH VSS sink_branch
+xsink1 SINK1 X1 XN VGP VDDH VSS sink_branch
+xsink2 SINK2 X2 XN VGP VDDH VSS sink_branch
+xsink3 SINK3 X3 XN VGP VDDH VSS sink_branch
+xsink4 SINK4 X4 XN VGP VDDH VSS sink_branch
 
 * sources
-xsrc1 SRC1 VGP XP VGN VDDH VSS source_branch
-xsrc2 SRC2 VGP XP VGN VDDH VSS source_branch
-xsrc3 SRC3 VGP XP VGN VDDH VSS source_branch
-xsrc4 SRC4 VGP XP VGN VDDH VSS source_branch
+xsrc1 SRC1 XS1 XP VGN VDDH VSS source_branch
+xsrc2 SRC2 XS2 XP VGN VDDH VSS source_branch
+xsrc3 SRC3 XS3 XP VGN VDDH VSS source_branch
+xsrc4 SRC4 XS4 XP VGN VDDH VSS source_branch
+
+* wire loads, estimated until the top is drawn
+* Each X net runs about 150 um of 0.5 um met2 from its array to its branch (area and fringe).
+CWX1 X1 VSS 20f
+CWX2 X2 VSS 20f
+CWX3 X3 VSS 20f
+CWX4 X4 VSS 20f
+CWXS1 XS1 VSS 20f
+CWXS2 XS2 VSS 20f
+CWXS3 XS3 VSS 20f
+CWXS4 XS4 VSS 20f
 
 .ends stoic_bias

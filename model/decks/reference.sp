@@ -14,6 +14,8 @@ xbeta VDD VSS IREF IVCM beta_reference
 VIREF IREF G 0
 xmaster G DA DB DC VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
+xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
 
 .control
 set num_threads=1
