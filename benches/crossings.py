@@ -20,7 +20,7 @@ WORKERS = 4
 # configuration, bench, its block, the ramps it runs at, and the figures without a row that go in the table
 BENCHES = [
     (MACRO, "startup", "beta_reference", [10, 1000], ["final_ua"]),
-    (MACRO, "ratio", "master_array, cross_domain", [None], ["iref_ua", "sink_x_offset_mv", "source_x_offset_mv"]),
+    (MACRO, "ratio", "master_array, cross_domain, sink_mirror, source_mirror", [None], ["iref_ua", "sink_x_offset_mv", "source_x_offset_mv"]),
     (MACRO, "sink_swing", "sink_branch", [None], []),
     (MACRO, "source_swing", "source_branch", [None], []),
     (MACRO, "sink_loop", "sink_branch", [None], []),
