@@ -136,3 +136,33 @@ Every point of a DC sweep of the whole macro falls back to gmin stepping under s
 start-up file (see the block decks above), about 0.3 s a point at tt and 1 s at the cold
 corners. The first compliance deck swept the whole domain in 5 mV steps and took 8.5 minutes at
 tt. Fix: 5 mV steps only over the volt next to each bank's own rail, 50 mV elsewhere.
+
+Source return of the mirror arrays (L2)
+---------------------------------------
+
+When M1 was drawn inside each sink branch, all of its source current returned through the p-tap
+ring's 0.34 um met1 to a 2 um VSS pin a third of the way along the ring, and the OTA's 5 uA
+returned into the same ring. At 0.125 ohm/sq that gives a current-weighted source rise of 127 to
+169 uV, and 225 to 324 uV at the far end, which is -0.14 to -0.23% of ratio at tt and ss. The
+extraction is capacitance only, so no bench saw it. The figures are the hand estimate of the
+review of the signed-off macro, row L2.
+
+Fix: the references and the mirror devices now sit in two common-centroid arrays
+(``sink_mirror`` and ``source_mirror``). Every source strip has a via stack into one met3 plane
+(0.047 ohm/sq) over the whole array, and the plane's only supply point is a met4 pad at the
+array's centre, where the cell's VSS (VDDH) pin sits. No other block returns current through it.
+By hand, with 20 uA a device, the largest difference between two units' sources is about 4.3 uV
+in ``sink_mirror`` (230.7 um x 49.3 um of plane) and 3.6 uV in ``source_mirror`` (230.7 um x
+89.3 um), against 10 uV allowed. The working is written beside the code that draws the plane in
+``layout/core.py``. The extraction is still capacitance only, so the ratio rows of
+``signoff run signoff/sink_mirror.toml`` and ``signoff run signoff/source_mirror.toml`` do not
+see this drop either.
+
+Mirror arrays too far from a tap (LU.2)
+---------------------------------------
+
+The first drawing of ``sink_mirror`` had its four rows inside one p-tap ring and nothing between
+them. Magic reported 38 places on the two middle rows where the n-diffusion lay 15 um or more from
+a p-tap (LU.2). A tap strip now runs between every two rows, 0.85 um from each, and the source
+array has the same n-tap strips. Every row therefore sees a tap on both sides, as the outer rows
+see the ring.
