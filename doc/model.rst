@@ -161,11 +161,14 @@ at every corner. The bench also prints the fit's own residual inside the range f
      - SINK1 at 1.68 V, 4.65 V, 102.5 C, node 0.75 V
      - 0.28%
 
-These come from ``signoff sim signoff/stoic_bias.toml model --corner CORNER`` at each corner,
-with the master array and the sink branch extracted and the other blocks on their schematics.
-The planted fault ``tests/faults/outputs_swapped.patch`` reads 200.09% at tt in the same
-command on a patched copy, because the swapped SINK4 pin then delivers 18.5 uA where the model
-draws it.
+These come from ``signoff sim signoff/stoic_bias.toml model --corner CORNER`` at each corner at
+commit a89f325, with the master array and the sink branch extracted and the other blocks on
+their schematics. After each domain's reference and mirror devices moved into the mirror arrays,
+the drawn sink branch no longer matched its schematic's ports, so the same command was run with
+``--schematic`` at tt, ss_cold and ff_hot. It gave the same ``iout_error_pct`` to four digits.
+With SINK4 and SRC4 swapped in the top level, as the planted fault
+``tests/faults/outputs_swapped.patch`` does, the same command on a patched copy reads 200.09% at
+tt, because the swapped SINK4 pin then delivers 18.5 uA where the model draws it.
 
 The fitted set of a corner is left in the run folder as ``model_card.spice`` (a ``.model``
 card) and ``parameters.txt``. For a system simulation, compile the model once and load it
