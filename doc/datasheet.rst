@@ -176,7 +176,10 @@ A supply ripple reaches the outputs through the mirror chain and, at high freque
 the capacitance of the output stacks. The table gives the small-signal current into sink 1 and
 source 1 per volt of ripple on each supply, at tt with every output at mid-domain, for both
 designs. At 1 kHz the VDD ripple is the larger term on both designs alike, because the
-reference itself follows VDD (about 1.1%/V at tt). The bootstraps do not change it.
+reference itself follows VDD (about 1.1%/V at tt). The bootstraps do not change it. The VDDH
+term rises by about 20 dB a decade from a few kilohertz, and between 10 kHz and 1 MHz the
+bootstrapped sink carries about twice the plain sink's current. At 10 MHz both designs give
+5 to 10 uA/V on VDDH.
 
 .. include:: supply_rejection.rst
 
