@@ -112,10 +112,10 @@ Every output must stay between VSS - 0.3 V and VDDH + 0.3 V, and this holds whil
 supply is off too, when it means between -0.3 V and +0.3 V. Past its own rail (below VSS for a
 sink, above VDDH for a source) an output conducts backwards through its output stack, and the
 node that drives it there must take that current. At the rating it reaches 237 uA out of a sink
-and 170 uA into a source (sf_cold), against 20 uA of output current, and 0.1 V past the rail it
-is still up to 46 uA. Only within a few tens of millivolts of its own rail does an output carry
-less than its regulated current. Past the other rail an output keeps its regulated current, and
-with the high supply off every pin draws under 0.1 uA inside the rating. Beyond the rating the
+and 170 uA into a source (sf_cold), against 20 uA of output current. Already 0.1 V past the
+rail it is 26 to 46 uA, so the reverse current stays below the regulated 20 uA only within less
+than 0.1 V of the rail. Past the other rail an output keeps its regulated current, and with the
+high supply off every pin draws under 0.1 uA inside the rating. Beyond the rating the
 reverse current keeps growing, and with the high supply off a drain junction conducts: with VDDH
 at 0 V and a source output held at 2.5 V through 1 k, the source cascode's drain junction draws
 0.91 mA into VDDH at tt, and only the load limits it.
