@@ -66,6 +66,12 @@ With the drawn sink branch in the whole macro, the ratio bench gave sink errors 
 
 Fix: the sink-domain reference and the schematic of M1 are written finger by finger (W=10 L=10 nf=1, four fingers a unit), as the extraction sees M1. The ratio bench with the drawn cells is back to +0.057% to +0.093% over the five corners. LVS still matches, since parallel fingers are merged before sizes are compared.
 
+The source side was written the same way before its array was drawn. In a deck of three
+pfet_g5v0d10v5 forms at one bias (V_SG 1.3 V, V_SD 0.3 V, 27 C), one W=80 nf=8 device and eight
+W=10 nf=1 fingers differ by 0.45% at sf and 0.14% at ff, and four W=20 fingers differ from both by
+0.6 to 1%. The source-domain reference, every source mirror device and the transfer and VCN copies
+on VGP are therefore all written and drawn as W=20 L=10 nf=1 fingers, four a unit.
+
 Tap ring corners in the sink OTA
 --------------------------------
 
