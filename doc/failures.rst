@@ -10,30 +10,44 @@ The first operating point of the whole macro gave 12.4 uA from every sink while 
 
 The failure needs the diode on a node that only transistor channels hold, as X is. ``tests/cases/well_diode_kcl.sp`` is one sink stack with ideal bias and the diode written as the kit asks (``XDW X VDDH sky130_fd_pr__model__parasitic__diode_pw2dn area=400 pj=80``). Its operating point puts X at 3.18 V instead of 0.40 V and breaks KCL by 56 uA, while the same deck with a 90 fF capacitor in its place is exact. A copy of the model with its series resistance set to zero gives the right answer as well. ngspice shows the model's rs as 9e-10 ohm and no value for its minr parameter, so nothing holds the series resistance at the 1 mohm floor that the model card asks for. We take the ill-conditioned internal node to be what breaks the solution. ``tests/test_well_diode.py`` runs the case both ways.
 
-Fix: the well junctions under the cascodes are capacitors of the value the kit's diode model gives at 4.7 V reverse bias, written into the source stack (``CDW``, 150 fF for the 480 um2 n-well). The sink stack is drawn, so its schematic holds kit devices only and its junction comes from the extraction (see below). The leakage that is left out is 0.25 nA for the sink's pocket at 125 C by the same case with the series resistance removed, which is 0.0013% of the output current.
+Fix: the well junctions under the cascodes were written as capacitors of the value the kit's diode model gives at 4.7 V reverse bias. Both stacks are now drawn, so their schematics hold kit devices only and their junctions come from the extraction (see below). The leakage that is left out is 0.25 nA for the sink's pocket at 125 C by the same case with the series resistance removed, which is 0.0013% of the output current.
 
 Well junctions counted once
 ---------------------------
 
-Magic extracts the p-well to deep n-well overlap under MC as a fixed capacitance of 120 aF/um2, and the deep n-well to substrate as another, with no diode and no leakage. Each junction is therefore counted once, and only in one place:
+Magic extracts the p-well to deep n-well overlap under MC as a fixed capacitance of 120 aF/um2, the deep n-well and MCp's n-well to the substrate the same way, all with no diode and no leakage. Each junction is therefore counted once, and only in one place:
 
 .. list-table::
    :header-rows: 1
 
    * - Junction
      - On the schematic
-     - With the drawn sink branch
+     - With the drawn branches
    * - MC p-well to deep n-well (X to VDDH)
-     - not simulated on the schematic since the sink stack was drawn; the diagnostics bench, which runs on the schematic, reads DC figures only
-     - Magic's fixed capacitance in the extraction of ``sink_stack``, which the swing, ratio and loop benches all use
+     - not simulated on the schematic; the diagnostics bench, which runs on the schematic, reads DC figures only
+     - Magic's fixed capacitance in the extraction of ``sink_stack`` (14.9 fF), which the swing, ratio and loop benches all use
    * - Deep n-well to substrate (VDDH to VSS)
      - not written (it sits on a supply)
      - Magic's fixed capacitance in the extraction
    * - MCp n-well to substrate (XS to VSS)
-     - ``CDW`` in ``source_stack``
-     - the same, since the source branch is not drawn
+     - not simulated on the schematic
+     - Magic's fixed capacitance in the extraction of ``source_stack`` (32.0 fF for 267 um2)
+   * - Deep n-well tie's source and drain (X to VDDH)
+     - ``XTIE`` with the junctions of its own p+ (1.0 fF at 4.7 V)
+     - ``XTIE`` with the area and perimeter of all the p+ on X (10.7 fF)
 
-Leakage of the pocket is in no netlist. Its size at 125 C is given above.
+Magic's fixed figure is low for the pocket. The kit's pw2dn diode gives 32.3 fF at 4.7 V for the pocket's area and perimeter (123.9 um2, 44.9 um), against the 14.9 fF that Magic extracts. Magic also hands the tie's source the area and perimeter of MC's p-tap body ring (12.2 um2, 85.5 um), which forms no junction, so the extraction carries 9.7 fF more than the drawn tie. On balance the extracted X is about 8 fF short. With 20 fF more from each X to VDDH in a copy of the sink_loop deck, the sink phase margin moved from 81.70 to 81.61 degrees at tt and from 79.85 to 79.76 degrees at sf_cold (``signoff sim signoff/stoic_bias.toml sink_loop`` at each corner, then ngspice on the copy). That agrees with a hand estimate of the X pole: MC's 274 uS against 20 fF costs about 0.08 degrees at the 3.1 MHz unity-gain frequency. For MCp's n-well, Magic's 32.0 fF agrees with the kit's pd2nw parasitic diode at 4.7 V (31.2 fF).
+
+Leakage of the wells is in no netlist. Its size at 125 C is given above.
+
+Deep n-well tie that LVS did not see
+------------------------------------
+
+In the first drawn ``sink_stack``, VDDH reached no schematic device. LVS therefore matched the pocket's n-well ring and deep n-well to anything, and with the strap between the OTA's n-well ring and the pocket's ring removed it still passed, while the extraction showed the deep n-well floating under MC's high-voltage drain.
+
+We first tried the kit's p+ diode in an n-well (``sky130_fd_pr__diode_pd2nw_11v0``, which Magic extracts for an ``mvpdiode``) in the pocket's n-well ring with its anode on X. ``tests/cases/well_tie_kcl.sp`` puts it on X of one sink stack, where it breaks KCL by 0.027 uA at 5 uA of output (0.5%), like the pw2dn diode above. Its subcircuit sets the series resistance to 6e-10 ohm.
+
+Fix: the tie is a small pfet (``XTIE``, W=1 L=1) in a bay of the pocket's n-well ring, held off with its gate and body on VDDH and its source and drain on X. Its p+ forms the same junction as the diode, the transistor keeps KCL exact in the same case, and LVS now compares the ring's net with VDDH. The planted fault ``tests/faults/sink_dnwell_strap_missing.patch`` leaves the strap out of the placed branch, and LVS of ``sink_branch`` fails on the tie's gate and body, which land on a net of their own.
 
 Reference stuck at zero after power-up
 --------------------------------------
@@ -72,6 +86,11 @@ Tap ring corners in the sink OTA
 Magic reported licon.7 (p-tap overlap of a p-tap contact under 0.12 um in one direction) eight times at the corners of the OTA load's tap ring, in ``sink_ota`` and again in ``sink_branch``. The ring rows' contacts started 0.10 um from the ring's ends. They now start at 0.15 um.
 
 A short between a load dummy's gate bar and its neighbour was found by reading the drawing code before any check ran. The met1 that tied the dummy's bar to its outer strip also covered the next strip, which would have shorted MIRROR to VSS. Each dummy bar now joins its own outer strip only.
+
+Branch layout DRC
+-----------------
+
+The first drawing of both branches had two findings. KLayout reported via2.1a at the sink OTA's output, where the placed branch put a via stack from met2 up to met4 over the via2 array that already took the output to the capacitor's met3 island. The two arrays overlapped and made cuts that were not squares. The branch now adds only a via3 there. Magic reported LU.3 in ``sink_ota``, because the middle of the tail's 20 um fingers was more than 15 um from the nearest n-tap. A tap row now runs across the input devices' ring between the pair and the tail, in both OTAs.
 
 Bench faults
 ------------

@@ -402,42 +402,156 @@ def draw_master_array(lib):
     return cell, pins
 
 
-POCKET = (176.0, 16.0)
-STACK_X = (177.5, 178.1)
+# OTA input pair and mirror load, finger by finger dummy A B B A dummy, so that both halves
+# share one centroid
+PAIR_GATES = [(0, 0, "b"), (1, 1, "t"), (2, 3, "b"), (4, 4, "t"), (5, 5, "b")]
+LOAD_GATES = [(0, 0, "b"), (1, 4, "t"), (5, 5, "b")]
+RING_GAP = 1.1  # p-tap to n-tap rings, over the 0.76 um of diff/tap.20
+TIE = (1.0, 1.0)  # width and length of the deep n-well tie
+
+
+def opposite(kind):
+    return "p" if kind == "n" else "n"
+
+
+def tap_row(cell, x0, x1, y, kind):
+    """Tap strip across a ring, contacted on li only, its ends merging with the ring's sides."""
+    box(cell, "tap", x0, y, x1, y + TAP)
+    box(cell, "li", x0, y, x1, y + TAP)
+    box(cell, "psdm" if kind == "p" else "nsdm", x0, y - 0.125, x1, y + TAP + 0.125)
+    cuts(cell, "licon", x0 + 0.15, y + 0.06, x1 - 0.15, y + TAP - 0.06)
+
+
+def ring_via(cell, side, y, upper="met3"):
+    """Via stack from the met1 of a vertical ring side up to upper, 0.6 um square."""
+    middle = (side[0] + side[2]) / 2
+    area = (middle - 0.3, y - 0.3, middle + 0.3, y + 0.3)
+    via_stack(cell, "met1", upper, *area)
+    return area
+
+
+def draw_ota(lib, name, kind, tail_width, pair_width, load_width):
+    """Five-transistor OTA with its tail, input pair of kind, mirror load and MIM capacitor."""
+    cell = lib.new_cell(name)
+    pins = {}
+    load_kind = opposite(kind)
+    rail = {"p": "VDDH", "n": "VSS"}
+    input_rail, load_rail = rail[kind], rail[load_kind]
+
+    # mirror load, dummy A B B A dummy
+    load = mosfet(cell, 0, 0, load_width, 5, 6, load_kind, LOAD_GATES)
+    load_ring = tap_ring(cell, load.x - 0.4, load.y - 0.85, load.x1 + 0.4, load.y1 + 0.85, opposite(load_kind))
+    for index in (0, 2, 4, 6):
+        x0, _, x1, _ = load.strip(index)
+        box(cell, "met1", x0, load.y - 0.85, x1, load.y)
+    box(cell, "met1", load.strip(0)[0], load.y - 0.53, load.bar(0, 0, "b")[0] + 0.1, load.y - 0.24)
+    box(cell, "met1", load.bar(5, 5, "b")[2] - 0.1, load.y - 0.53, load.strip(6)[2], load.y - 0.24)
+    bar = load.bar(1, 4, "t")
+    box(cell, "met1", load.strip(1)[0], load.y1 - 0.1, bar[0] + 0.1, bar[3])
+    box(cell, "met1", bar[2] - 0.1, load.y1 - 0.1, load.strip(5)[2], bar[3])
+
+    # input pair, dummy A B B A dummy, on the same finger pitch as the load
+    gap = (load_ring[3], load_ring[3] + RING_GAP)
+    pair = mosfet(cell, 0, gap[1] + TAP + 2.0, pair_width, 5, 6, kind, PAIR_GATES)
+    box(cell, "met1", pair.strip(0)[0], pair.y - 0.53, pair.bar(0, 0, "b")[0] + 0.1, pair.y)
+    box(cell, "met1", pair.bar(5, 5, "b")[2] - 0.1, pair.y - 0.53, pair.strip(6)[2], pair.y)
+
+    # tail, four fingers, with a tap row between it and the pair for latch-up (LU.3)
+    tail = mosfet(cell, 0, pair.y1 + 2.6, tail_width, 10, 4, kind, [(0, 3, "t")])
+    input_ring = tap_ring(cell, -2.0, pair.y - 2.0, tail.x1 + 0.4, tail.y1 + 0.85, opposite(kind))
+    tap_row(cell, -2.0, tail.x1 + 0.4, pair.y1 + 1.15, opposite(kind))
+    well = input_ring if kind == "p" else load_ring
+    box(cell, "nwell", *grow(well, 0.33))
+    pins["input_ring"], pins["load_ring"] = input_ring, load_ring
+
+    # rails: end strips to the ring sides, the tail's middle source on a bus
+    for device, last in ((pair, 6), (tail, 4)):
+        middle = device.y + device.width / 2
+        box(cell, "met1", -2.0, middle - 0.25, device.strip(0)[2], middle + 0.25)
+        box(cell, "met1", device.strip(last)[0], middle - 0.25, tail.x1 + 0.4, middle + 0.25)
+    for index in (0, 2, 4):
+        x0, _, x1, _ = tail.strip(index)
+        via(cell, "met1", x0, tail.y1 - 1.0, x1, tail.y1 - 0.5)
+    box(cell, "met2", tail.strip(0)[0], tail.y1 - 1.0, tail.strip(4)[2], tail.y1 - 0.5)
+
+    # COMMON: tail drains down to the pair's middle strips
+    for index in (1, 3):
+        x0, _, x1, _ = tail.strip(index)
+        via(cell, "met1", x0, tail.y + 0.5, x1, tail.y + 1.0)
+    box(cell, "met2", tail.strip(1)[0], tail.y + 0.5, tail.strip(3)[2], tail.y + 1.0)
+    for index in (2, 4):
+        x0, _, x1, _ = pair.strip(index)
+        via(cell, "met1", x0, pair.y1 - 1.0, x1, pair.y1 - 0.5)
+        box(cell, "met2", x0, pair.y1 - 1.0, x1, tail.y + 1.0)
+
+    # MIRROR and OUT straight down to the load
+    for index in (1, 3, 5):
+        top, bottom = pair.strip(index), load.strip(index)
+        via(cell, "met1", top[0], pair.y + 0.5, top[2], pair.y + 1.0)
+        via(cell, "met1", bottom[0], load.y + 0.5, bottom[2], load.y + 1.0)
+        box(cell, "met2", top[0], load.y + 0.5, top[2], pair.y + 1.0)
+
+    # INP on the outer fingers, out to the left
+    first, last = pair.bar(1, 1, "t"), pair.bar(4, 4, "t")
+    box(cell, "met1", -1.5, first[1], last[2], first[3])
+    via(cell, "met1", -1.5, first[1] - 0.09, -0.9, first[3] + 0.09)
+    port(cell, pins, "INP", "met2", -1.5, first[1] - 0.09, -0.9, first[3] + 0.09)
+
+    # INN on the inner fingers, out under the pair to the right
+    bar = pair.bar(2, 3, "b")
+    inn_x = pair.x1 + 1.0
+    box(cell, "met1", bar[0], pair.y - 1.2, bar[2], bar[3])
+    box(cell, "met1", bar[0], pair.y - 1.2, inn_x + 0.6, pair.y - 0.9)
+    via(cell, "met1", inn_x, pair.y - 1.29, inn_x + 0.6, pair.y - 0.81)
+    port(cell, pins, "INN", "met2", inn_x, pair.y - 1.29, inn_x + 0.6, pair.y - 0.81)
+
+    # tail gate
+    bar = tail.bar(0, 3, "t")
+    middle = (tail.x + tail.x1) / 2
+    via(cell, "met1", middle - 0.3, bar[1], middle + 0.3, bar[3])
+    port(cell, pins, "TAIL", "met2", middle - 0.3, bar[1] - 0.08, middle + 0.3, bar[3] + 0.08)
+
+    # OUT pad between the rings
+    out = load.strip(3)
+    level = (gap[0] + gap[1]) / 2
+    port(cell, pins, "OUT", "met2", out[0] - 0.14, level - 0.3, out[2] + 0.14, level + 0.3)
+
+    # compensation capacitor, top plate on OUT through a met3 island
+    plate, top = mim_cap(cell, -24.5, load.y - 1.0, 20, 20)
+    island = (plate[2] + 1.3, level - 0.4, plate[2] + 2.1, level + 1.2)
+    via(cell, "met2", out[0] - 0.14, level - 0.4, out[2] + 0.14, level + 0.4)
+    box(cell, "met3", island[0], level - 0.4, out[2] + 0.14, level + 0.4)
+    box(cell, "met3", *island)
+    via(cell, "met3", island[0], level + 0.4, island[2], level + 1.2)
+    box(cell, "met4", top[2] - 0.6, level + 0.4, island[2], level + 1.2)
+
+    # bottom plate to the load ring, so to the load's rail
+    link = load.y + load.width / 2
+    box(cell, "met3", plate[2] - 0.6, link - 0.3, load_ring[0], link + 0.3)
+    ring_via(cell, (load_ring[0], 0, load.x - 0.4, 0), link)
+
+    # rails
+    port(cell, pins, input_rail, "met1", 0.0, input_ring[3] - TAP - 0.025, 2.0, input_ring[3] + 0.025)
+    port(cell, pins, load_rail, "met1", 8.0, load_ring[1] - 0.025, 10.0, load_ring[1] + TAP + 0.025)
+
+    cover_hvi(cell)
+    return cell, pins
+
+
+def draw_sink_ota(lib):
+    return draw_ota(lib, "sink_ota", "p", 20.0, 5.0, 2.5)
+
+
+def draw_source_ota(lib):
+    return draw_ota(lib, "source_ota", "n", 10.0, 2.5, 5.0)
 
 
 def draw_sink_stack(lib):
     cell = lib.new_cell("sink_stack")
     pins = {}
 
-    # M1: four units of four fingers, one dummy at each end
-    m1 = mosfet(cell, 0, 0, 10, 10, 18, "n", [(0, 0, "b"), (1, 16, "t"), (17, 17, "b")])
-    ring = tap_ring(cell, m1.x - 0.4, m1.y - 0.85, m1.x1 + 0.4, m1.y1 + 0.85, "p")
-    port(cell, pins, "VSS", "met1", 60, ring[1] - 0.025, 62, m1.y - 0.875)
-
-    # sources and dummies to the ring
-    sources = [0, 18] + list(range(1, 18, 2))
-    for index in sources:
-        x0, _, x1, _ = m1.strip(index)
-        box(cell, "met1", x0, m1.y - 0.85, x1, m1.y)
-    for left, right in ((0, 1), (17, 18)):
-        box(cell, "met1", m1.strip(left)[0], m1.y - 0.53, m1.strip(right)[2], m1.y - 0.24)
-
-    # drains on the X bus
-    drains = list(range(2, 17, 2))
-    for index in drains:
-        x0, _, x1, _ = m1.strip(index)
-        via(cell, "met1", x0, 3.0, x1, 3.5)
-    box(cell, "met2", m1.strip(drains[0])[0], 3.0, STACK_X[1], 3.5)
-
-    # VGN pad on the gate bar
-    bar = m1.bar(1, 16, "t")
-    via(cell, "met1", 20.0, bar[1], 20.6, bar[3])
-    port(cell, pins, "VGN", "met2", 20.0, bar[1] - 0.08, 20.6, bar[3] + 0.08)
-
-    # MC in its own p-well over deep n-well
-    px, py = POCKET
-    mc = mosfet(cell, px, py, 10, 1.5, 4, "n", [(0, 3, "t")])
+    # MC in its own p-well, body ring on X
+    mc = mosfet(cell, 0, 0, 10, 1.5, 4, "n", [(0, 3, "t")])
     body = tap_ring(cell, mc.x - 0.4, mc.y - 0.4, mc.x1 + 0.4, mc.y1 + 0.85, "p")
     for index in (0, 2, 4):
         x0, _, x1, _ = mc.strip(index)
@@ -453,182 +567,162 @@ def draw_sink_stack(lib):
         (hole[2], hole[1], well[2], hole[3]),
     ):
         box(cell, "nwell", x0, y0, x1, y1)
-    inner = grow(body, 0.80)
-    guard = tap_ring(cell, *inner, "n")
-    pins["guard_ring"], pins["ring"] = guard, ring
-    port(cell, pins, "VDDH", "met1", px + 2.0, inner[3] - 0.025, px + 4.0, guard[3] + 0.025)
+    guard = tap_ring(cell, *grow(body, 0.80), "n")
 
-    # X from the M1 drains into the p-well tap
-    box(cell, "met2", STACK_X[0], 3.0, STACK_X[1], body[1] + 0.29)
-    via(cell, "met1", STACK_X[0], body[1], STACK_X[1], body[1] + 0.29)
-    port(cell, pins, "X", "met2", STACK_X[0], 12.4, STACK_X[1], 13.0)
+    # deep n-well tie: a pfet held off in a bay of the n-well ring below the deep n-well
+    tie_x, tie_y = 4.5, well[1] - 1.66
+    tie = mosfet(cell, tie_x, tie_y, *TIE, 1, "p", [(0, 0, "t")])
+    bay = box(cell, "nwell", tie.x - 0.5, tie.y - 0.5, tie.x1 + 0.52, well[1])
+    bar = tie.bar(0, 0, "t")
+    box(cell, "met1", bar[0], bar[1], bar[2], guard[1] + 0.1)
+
+    # substrate ring
+    ring = tap_ring(cell, well[0] - 0.3, bay[1] - 0.5, well[2] + 0.3, well[3] + 0.3, "p")
+    port(cell, pins, "VSS", "met1", 6.5, ring[1] - 0.025, 8.5, ring[1] + TAP + 0.025)
+    port(cell, pins, "VDDH", "met1", 6.0, guard[3] - TAP - 0.025, 8.0, guard[3] + 0.025)
+
+    # X: body ring and tie out through the bottom
+    x_left = 3.2
+    via(cell, "met1", x_left, body[1], x_left + 0.6, body[1] + TAP)
+    box(cell, "met2", x_left, ring[1], x_left + 0.6, body[1] + TAP)
+    for index in (0, 1):
+        x0, _, x1, _ = tie.strip(index)
+        via(cell, "met1", x0, tie.y + 0.25, x1, tie.y + 0.75)
+    box(cell, "met2", x_left, tie.y + 0.25, tie.strip(1)[2], tie.y + 0.75)
+    port(cell, pins, "X", "met2", x_left, ring[1], x_left + 0.6, ring[1] + 0.6)
 
     # MC drains out to the right
     for index in (1, 3):
         x0, _, x1, _ = mc.strip(index)
-        via(cell, "met1", x0, py + 6.0, x1, py + 6.5)
-    box(cell, "met2", mc.strip(1)[0], py + 6.0, well[2] + 0.5, py + 6.5)
-    port(cell, pins, "OUT", "met2", well[2] + 0.5, py + 5.9, well[2] + 1.1, py + 6.6)
+        via(cell, "met1", x0, mc.y + 6.0, x1, mc.y + 6.5)
+    box(cell, "met2", mc.strip(1)[0], mc.y + 6.0, ring[2], mc.y + 6.5)
+    port(cell, pins, "OUT", "met2", ring[2] - 0.6, mc.y + 5.9, ring[2], mc.y + 6.6)
 
     # MC gate out through the top
     bar = mc.bar(0, 3, "t")
-    gate_x = px + 3.4
+    gate_x = 3.4
     via(cell, "met1", gate_x, bar[1], gate_x + 0.6, bar[3])
-    box(cell, "met2", gate_x, bar[1] - 0.08, gate_x + 0.6, well[3] + 0.3)
-    port(cell, pins, "GATE", "met2", gate_x, well[3] + 0.3, gate_x + 0.6, well[3] + 0.9)
+    box(cell, "met2", gate_x, bar[1] - 0.08, gate_x + 0.6, ring[3])
+    port(cell, pins, "GATE", "met2", gate_x, ring[3] - 0.6, gate_x + 0.6, ring[3])
 
+    pins["x_ring"], pins["guard"], pins["ring"] = body, guard, ring
     cover_hvi(cell)
     return cell, pins
 
 
-def draw_sink_ota(lib):
-    cell = lib.new_cell("sink_ota")
+def draw_source_stack(lib):
+    cell = lib.new_cell("source_stack")
     pins = {}
-    pair_y = 8.5
-    tail_x, tail_y = -30.58, pair_y + 12.0
 
-    # mirror load with held-off end dummies
-    load = mosfet(cell, 0, 0, 5, 5, 4, "n", [(0, 0, "b"), (1, 2, "t"), (3, 3, "b")])
-    load_ring = tap_ring(cell, load.x - 0.4, load.y - 0.85, load.x1 + 0.4, load.y1 + 0.85, "p")
-    port(cell, pins, "VSS", "met1", 8.0, load_ring[1] - 0.025, 10.0, load.y - 0.875)
-    for index in (0, 2, 4):
-        x0, _, x1, _ = load.strip(index)
-        box(cell, "met1", x0, load.y - 0.85, x1, load.y)
-    box(cell, "met1", load.strip(0)[0], load.y - 0.53, load.bar(0, 0, "b")[0] + 0.1, load.y - 0.24)
-    box(cell, "met1", load.bar(3, 3, "b")[2] - 0.1, load.y - 0.53, load.strip(4)[2], load.y - 0.24)
-    bar = load.bar(1, 2, "t")
-    box(cell, "met1", load.strip(1)[0], load.y1 - 0.1, bar[0] + 0.1, bar[3])
-
-    # input pair, interdigitated between held-off dummies
-    pair = mosfet(cell, 0, pair_y, 10, 5, 4, "p", [(0, 0, "b"), (1, 1, "t"), (2, 2, "b"), (3, 3, "t")])
-    box(cell, "met1", pair.strip(0)[0], pair.y - 0.53, pair.bar(0, 0, "b")[0] + 0.1, pair.y)
-    box(cell, "met1", pair.bar(3, 3, "t")[2] - 0.1, pair.y1, pair.strip(4)[2], pair.y1 + 0.53)
-
-    # tail
-    tail = mosfet(cell, tail_x, tail_y, 10, 10, 8, "p", [(0, 7, "t")])
-    well_ring = tap_ring(cell, tail.x - 0.4, pair.y - 0.85, tail.x1 + 0.4, tail.y1 + 0.85, "n")
-    pins["well_ring"], pins["load_ring"] = well_ring, load_ring
+    # MCp in its own n-well, whose n-tap ring is XS
+    mcp = mosfet(cell, 0, 0, 10, 0.9, 16, "p", [(0, 15, "t")])
+    well_ring = tap_ring(cell, mcp.x - 0.4, mcp.y - 0.4, mcp.x1 + 0.4, mcp.y1 + 0.85, "n")
     box(cell, "nwell", *grow(well_ring, 0.33))
-    port(cell, pins, "VDDH", "met1", 0.0, tail.y1 + 0.825, 2.0, well_ring[3] + 0.025)
+    for index in range(0, 17, 2):
+        x0, _, x1, _ = mcp.strip(index)
+        box(cell, "met1", x0, mcp.y - 0.4, x1, mcp.y)
 
-    # VDDH: end strips to the ring, tail sources on a bus
-    for device, row in ((pair, (0, 4)), (tail, (0, 8))):
-        middle = device.y + device.width / 2
-        left, right = device.strip(row[0]), device.strip(row[1])
-        box(cell, "met1", tail.x - 0.4, middle - 0.25, left[2], middle + 0.25)
-        box(cell, "met1", right[0], middle - 0.25, tail.x1 + 0.4, middle + 0.25)
-    for index in range(0, 9, 2):
-        x0, _, x1, _ = tail.strip(index)
-        via(cell, "met1", x0, tail.y + 7.0, x1, tail.y + 7.5)
-    box(cell, "met2", tail.strip(0)[0], tail.y + 7.0, tail.strip(8)[2], tail.y + 7.5)
+    # substrate ring
+    ring = tap_ring(cell, *grow(well_ring, 0.8), "p")
+    port(cell, pins, "VSS", "met1", 14.0, ring[1] - 0.025, 16.0, ring[1] + TAP + 0.025)
 
-    # COMMON: tail drains down to the pair
-    for index in range(1, 9, 2):
-        x0, _, x1, _ = tail.strip(index)
-        via(cell, "met1", x0, tail.y + 2.5, x1, tail.y + 3.0)
-    box(cell, "met2", tail.strip(1)[0], tail.y + 2.5, tail.strip(7)[2], tail.y + 3.0)
-    x0, _, x1, _ = pair.strip(2)
-    via(cell, "met1", x0, pair.y + 8.5, x1, pair.y + 9.0)
-    box(cell, "met2", x0, pair.y + 8.5, x1, tail.y + 3.0)
+    # XS out through the bottom
+    xs_left = 9.4
+    via(cell, "met1", xs_left, well_ring[1], xs_left + 0.6, well_ring[1] + TAP)
+    box(cell, "met2", xs_left, ring[1], xs_left + 0.6, well_ring[1] + TAP)
+    port(cell, pins, "XS", "met2", xs_left, ring[1], xs_left + 0.6, ring[1] + 0.6)
 
-    # MIRROR and OUT down to the load
-    for index in (1, 3):
-        top, bottom = pair.strip(index), load.strip(index)
-        via(cell, "met1", top[0], pair.y + 1.0, top[2], pair.y + 1.5)
-        via(cell, "met1", bottom[0], 2.0, bottom[2], 2.5)
-        box(cell, "met2", top[0], 2.0, top[2], pair.y + 1.5)
+    # MCp drains out to the right
+    for index in range(1, 17, 2):
+        x0, _, x1, _ = mcp.strip(index)
+        via(cell, "met1", x0, mcp.y + 6.0, x1, mcp.y + 6.5)
+    box(cell, "met2", mcp.strip(1)[0], mcp.y + 6.0, ring[2], mcp.y + 6.5)
+    port(cell, pins, "OUT", "met2", ring[2] - 0.6, mcp.y + 5.9, ring[2], mcp.y + 6.6)
 
-    # inputs
-    bar = pair.bar(1, 1, "t")
-    box(cell, "met1", -1.6, bar[1], bar[0] + 0.1, bar[3])
-    via(cell, "met1", -1.6, bar[1] - 0.09, -1.0, bar[3] + 0.09)
-    port(cell, pins, "INP", "met2", -1.6, bar[1] - 0.09, -1.0, bar[3] + 0.09)
-    bar = pair.bar(2, 2, "b")
-    box(cell, "met1", bar[2] - 0.1, bar[1], 23.0, bar[3])
-    via(cell, "met1", 22.4, bar[1] - 0.09, 23.0, bar[3] + 0.09)
-    port(cell, pins, "INN", "met2", 22.4, bar[1] - 0.09, 23.0, bar[3] + 0.09)
+    # MCp gate out through the top
+    bar = mcp.bar(0, 15, "t")
+    gate_x = 9.4
+    via(cell, "met1", gate_x, bar[1], gate_x + 0.6, bar[3])
+    box(cell, "met2", gate_x, bar[1] - 0.08, gate_x + 0.6, ring[3])
+    port(cell, pins, "GATE", "met2", gate_x, ring[3] - 0.6, gate_x + 0.6, ring[3])
 
-    # tail gate
-    bar = tail.bar(0, 7, "t")
-    middle = (tail.x + tail.x1) / 2
-    via(cell, "met1", middle - 0.3, bar[1], middle + 0.3, bar[3])
-    port(cell, pins, "TAIL", "met2", middle - 0.3, bar[1] - 0.08, middle + 0.3, bar[3] + 0.08)
+    # VDDH reaches no device here, so its pin is a pad for the branch to join
+    port(cell, pins, "VDDH", "met2", ring[0] - 1.2, 0.4, ring[0] - 0.6, 1.0)
 
-    # output pad for the level above
-    out = load.strip(3)
-    port(cell, pins, "OUT", "met2", out[0] - 0.14, 6.5, out[2] + 0.14, 7.1)
-
-    # compensation capacitor, top plate on OUT through a met3 island
-    cap_x, cap_y = -24.0, -0.8
-    plate, top = mim_cap(cell, cap_x, cap_y, 20, 20)
-    island = (plate[2] + 1.3, 3.3, plate[2] + 2.1, 4.9)
-    via(cell, "met2", out[0] - 0.14, 3.3, out[2] + 0.14, 4.1)
-    box(cell, "met3", island[0], 3.3, out[2] + 0.14, 4.1)
-    box(cell, "met3", *island)
-    via(cell, "met3", island[0], 4.1, island[2], 4.9)
-    box(cell, "met4", top[2] - 0.6, 4.1, island[2], 4.9)
-
-    # bottom plate to the load ring
-    box(cell, "met3", plate[2] - 0.6, plate[1], load_ring[0] - 0.3, plate[1] + 0.6)
-    via(cell, "met2", load_ring[0] - 1.2, plate[1], load_ring[0] - 0.3, plate[1] + 0.6)
-    box(cell, "met2", load_ring[0] - 1.2, plate[1], load_ring[0] + 0.29, plate[1] + 0.6)
-    via(cell, "met1", load_ring[0] - 0.025, plate[1], load_ring[0] + 0.315, plate[1] + 0.6)
-
+    pins["x_ring"], pins["ring"] = well_ring, ring
     cover_hvi(cell)
     return cell, pins
 
 
-OTA_ORIGIN = (116.0, 13.0)
+# stack origins in the branches, right of the OTA, with the deep n-well 4.5 um from the OTA's
+# n-well (nwell.7) and the source stack's n-well well over 2 um from the OTA's (nwell.8)
+STACK_ORIGIN = {"sink_branch": (50.0, 4.4), "source_branch": (46.0, 0.6)}
+BRANCH_PORTS = {
+    "sink_branch": {"X": "X", "INP": "XN", "TAIL": "VGP"},
+    "source_branch": {"XS": "XS", "INP": "XP", "TAIL": "VGN"},
+}
 
 
-def draw_sink_branch(lib, ota, stack):
-    cell = lib.new_cell("sink_branch")
+def draw_branch(lib, name, ota, stack):
+    cell = lib.new_cell(name)
     pins = {}
     ota_cell, ota_pins = ota
     stack_cell, stack_pins = stack
-    ox, oy = OTA_ORIGIN
-    cell.add(gdstk.Reference(stack_cell))
-    cell.add(gdstk.Reference(ota_cell, (ox, oy)))
+    sx, sy = STACK_ORIGIN[name]
+    cell.add(gdstk.Reference(ota_cell))
+    cell.add(gdstk.Reference(stack_cell, (sx, sy)))
 
     def placed(name):
-        x0, y0, x1, y1 = ota_pins[name]
-        return (x0 + ox, y0 + oy, x1 + ox, y1 + oy)
+        x0, y0, x1, y1 = stack_pins[name]
+        return (x0 + sx, y0 + sy, x1 + sx, y1 + sy)
 
-    # X: stack tap to the OTA's inverting input, on met3
-    inn, tap = placed("INN"), stack_pins["X"]
+    # X: the OTA's inverting input to the stack's X ring, on met3
+    inn, x_ring = ota_pins["INN"], placed("x_ring")
+    level = (inn[1] + inn[3]) / 2
     via(cell, "met2", *inn)
-    box(cell, "met3", inn[0], inn[1] - 0.1, tap[2], inn[3] + 0.1)
-    box(cell, "met3", tap[0], tap[1], tap[2], inn[3] + 0.1)
-    via(cell, "met2", *tap)
+    landing = ring_via(cell, (x_ring[0], 0, x_ring[0] + TAP, 0), level)
+    box(cell, "met3", inn[0], inn[1], landing[2], inn[3])
 
-    # GATE: OTA output to the MC gate, on met4
-    out, gate = placed("OUT"), stack_pins["GATE"]
-    via_stack(cell, "met2", "met4", *out)
+    # GATE: the OTA's output to the cascode gate, on met4
+    out, gate = ota_pins["OUT"], placed("GATE")
+    via(cell, "met3", *out)
     via_stack(cell, "met2", "met4", *gate)
     box(cell, "met4", out[0], out[1], gate[2], out[3])
     box(cell, "met4", gate[0], out[1], gate[2], gate[3])
 
-    # supplies between the two leaves
-    well, guard = placed("well_ring"), stack_pins["guard_ring"]
-    middle = (max(well[1], guard[1]) + min(well[3], guard[3])) / 2
-    box(cell, "met1", well[2] - TAP, middle - 0.3, guard[0] + TAP, middle + 0.3)
-    load, ring = placed("load_ring"), stack_pins["ring"]
-    box(cell, "met1", load[0] + 4.0, ring[3] - TAP, load[0] + 5.0, load[1] + TAP)
+    # substrate rings joined on met1
+    load, ring = ota_pins["load_ring" if name == "sink_branch" else "input_ring"], placed("ring")
+    bottom = max(load[1], ring[1]) + 1.0
+    box(cell, "met1", load[2] - TAP, bottom, ring[0] + TAP, bottom + 0.6)
+
+    # VDDH strap to the stack, on met2
+    if name == "sink_branch":
+        well, guard = ota_pins["input_ring"], placed("guard")
+        level = (max(well[1], guard[1]) + min(well[3], guard[3])) / 2
+        left = ring_via(cell, (well[2] - TAP, 0, well[2], 0), level, "met2")
+        right = ring_via(cell, (guard[0], 0, guard[0] + TAP, 0), level, "met2")
+        box(cell, "met2", left[0], left[1], right[2], left[3])
+    else:
+        well, pad = ota_pins["load_ring"], placed("VDDH")
+        level = (pad[1] + pad[3]) / 2
+        left = ring_via(cell, (well[2] - TAP, 0, well[2], 0), level, "met2")
+        box(cell, "met2", left[0], left[1], pad[2], left[3])
 
     # ports
-    port(cell, pins, "OUT", "met2", *stack_pins["OUT"])
-    port(cell, pins, "VGN", "met2", *stack_pins["VGN"])
-    port(cell, pins, "XN", "met2", *placed("INP"))
-    port(cell, pins, "VGP", "met2", *placed("TAIL"))
-    port(cell, pins, "VDDH", "met1", *placed("VDDH"))
-    port(cell, pins, "VSS", "met1", *stack_pins["VSS"])
+    for pin, net in BRANCH_PORTS[name].items():
+        area = placed(pin) if pin in stack_pins else ota_pins[pin]
+        port(cell, pins, net, "met2", *area)
+    port(cell, pins, "OUT", "met2", *placed("OUT"))
+    port(cell, pins, "VDDH", "met1", *ota_pins["VDDH"])
+    port(cell, pins, "VSS", "met1", *ota_pins["VSS"])
 
     cover_hvi(cell, margin=0.0)
     return cell, pins
 
 
 PNG_SOFTWARE = "stoic-bias layout/core.py (gdstk drawing, KLayout LayoutView rendering)"
-PNG_WIDTH = {"master_array": 1400, "sink_branch": 1400, "sink_ota": 900, "sink_stack": 1400}
+PNG_WIDTH = {"master_array": 1400, "sink_branch": 1400, "sink_ota": 900, "sink_stack": 700,
+             "source_branch": 1400, "source_ota": 900, "source_stack": 700}
 
 
 def render(gds, png, width):
@@ -665,17 +759,20 @@ def main():
     parser.add_argument("--png", metavar="DIR", help="also render each cell to DIR/CELL.png")
     args = parser.parse_args()
 
-    # one library per leaf, and the placed branch with its own copies of the leaves
+    # one library per leaf, and each placed branch with its own copies of its leaves
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     for name, draw in (("master_array", draw_master_array), ("sink_ota", draw_sink_ota),
-                       ("sink_stack", draw_sink_stack)):
+                       ("sink_stack", draw_sink_stack), ("source_ota", draw_source_ota),
+                       ("source_stack", draw_source_stack)):
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         draw(lib)
         lib.write_gds(out / f"{name}.gds")
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    draw_sink_branch(lib, draw_sink_ota(lib), draw_sink_stack(lib))
-    lib.write_gds(out / "sink_branch.gds")
+    for name, ota, stack in (("sink_branch", draw_sink_ota, draw_sink_stack),
+                             ("source_branch", draw_source_ota, draw_source_stack)):
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        draw_branch(lib, name, ota(lib), stack(lib))
+        lib.write_gds(out / f"{name}.gds")
     print(f"wrote {', '.join(PNG_WIDTH)} to {out}")
 
     if args.png:

@@ -1,22 +1,29 @@
 * Bootstrapped sink branch
 
 .subckt sink_ota INP INN OUT TAIL VDDH VSS
-* tail, one source-domain unit at 5 uA
-XTAIL COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=80 L=10 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-* input pair
+* tail, one source-domain unit at 5 uA, in the reference's four 20 um fingers
+XTAIL1 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+XTAIL2 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XTAIL3 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XTAIL4 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
+* input pair, W=10 L=5 a side in two 5 um fingers, drawn ABBA
 * strong inversion on purpose, so that V_SG exceeds V_GS(MC) and the output reaches the MC gate
-XINP MIRROR INP COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XINN OUT INN COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XINP MIRROR INP COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XINN OUT INN COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XINN2 OUT INN COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XINP2 MIRROR INP COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 * end dummies, held off
-XDUMPA MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
-XDUMPB OUT VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
-* mirror load, its V_GS (1.02 V) near the output's 1.19 V at tt, so the systematic offset at X
-* stays at 0.7 mV
-XLOADD MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XLOADO OUT MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XDUMPA MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XDUMPB MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
+* mirror load, W=5 L=5 a side in two 2.5 um fingers, drawn ABBA
+* its V_GS (1.02 V) is near the output's 1.19 V at tt, so the systematic offset at X stays under 1 mV
+XLOADD MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XLOADO OUT MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XLOADO2 OUT MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
+XLOADD2 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 * end dummies, held off
-XDUMNA MIRROR VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
-XDUMNB OUT VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XDUMNA MIRROR VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58
+XDUMNB MIRROR VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58
 * compensation, about 0.8 pF, which puts the loop's unity gain near 3.3 MHz at tt,
 * a quarter or less of the X-node and OTA mirror poles (82 degrees of margin)
 XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
@@ -25,9 +32,16 @@ XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 .subckt sink_stack OUT GATE X VDDH VSS
 * cascode in its own p-well, gm/ID 13.7 and V_DSsat 0.10 V at 20 uA from the sizing tables
 XMC OUT GATE X X sky130_fd_pr__nfet_g5v0d10v5 W=40 L=1.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* The p-well to deep n-well junction under MC is not written here. Magic extracts the
-* pocket's overlap as a fixed capacitance from X to VDDH (120 aF/um2, no diode), so the
-* extracted netlist counts it once and the schematic leaves it out.
+* deep n-well tie, a pfet in a bay of the pocket's n-well ring, held off, source and drain on X
+* It gives VDDH a device here, so LVS sees the ring's strap. The kit's p+ diode (pd2nw_11v0)
+* would do the same but breaks KCL on X in ngspice.
+XTIE X VDDH X VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The p-well to deep n-well junction under MC is not written here. Magic extracts the pocket's
+* overlap as a fixed 120 aF/um2 from X to VDDH with no diode (14.9 fF), so the extracted netlist
+* counts it once. The kit's pw2dn gives 32.3 fF for the same area and perimeter at 4.7 V. Magic
+* also gives the tie's source the p-tap ring's area, 9.7 fF too much, so the extracted X is about
+* 8 fF short. 20 fF more on X moves the loop's phase margin by 0.1 degrees (Design failures,
+* Well junctions counted once).
 .ends sink_stack
 
 * X is the drain of this sink's mirror device in sink_mirror
