@@ -128,7 +128,7 @@ A reading of the layout plan, signoff's drawn checks and the kit's Magic and net
      - A parent listed without its own layout is simulated from its schematic and hides its drawn leaves.
      - medium
      - Every listed parent over drawn leaves has its own layout.
-     - Each run names the cells it simulates on their schematic. For ``signoff/stoic_bias.toml`` these are beta_reference, cross_domain and source_branch, and the master array, sink_ota, sink_stack and sink_branch are extracted.
+     - Each run names the cells it simulates on their schematic. For ``signoff/stoic_bias.toml`` these are now beta_reference and cross_domain, and the master array, both mirror arrays and both branches with their leaves are extracted.
    * - D5
      - An end dummy that shares a diffusion with the OTA pair's output or mirror node keeps that net, so LVS counts it as an extra device.
      - medium
@@ -136,3 +136,70 @@ A reading of the layout plan, signoff's drawn checks and the kit's Magic and net
      - LVS of ``sink_ota`` matches 10 devices and 6 ports.
 
 A planted fault guards the pocket: ``tests/faults/sink_pocket_missing.patch`` leaves the deep n-well under MC out of ``layout/core.py``. MC's body then lands on the substrate, and LVS of ``sink_stack`` fails with X and VSS shorted, which signoff's faults check confirms.
+
+Review of the signed-off macro
+------------------------------
+
+Two readings of the drawn core and its extraction, the model, the plain cascode comparison and the datasheet, made after every configuration had ended in SIGNOFF PASS on a clean clone. The L rows concern the layout and the M rows the model and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 35
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - L1
+     - Each sink's ratio is M1 against the sink-domain reference MNR, but MNR sat in the undrawn ``cross_domain`` and each M1 was one 186 um row inside its own branch, 47 to 190 um from MNR. A gradient then became a fixed branch-to-branch error that no mismatch run sees; at gm/ID 10.7 to 13.4 every 0.1 mV costs 0.11 to 0.13% of ratio. The source side was the same.
+     - high
+     - MNR and the four M1 are one common-centroid array, ``sink_mirror`` (four rows of ten drain-sharing finger pairs, shared end dummies, p-tap ring and tap strips between the rows). MPR and the four M1p are the same placement in one n-well on VDDH, ``source_mirror``. The cascodes and OTAs stay in ``cross_domain`` and the branches. Each row's order is one string in ``layout/core.py``, which prints and checks every device's centroid and unit count.
+     - The layout script prints a centroid of (+0.000, +0.000) um and 8 pairs (16 fingers) for each of MNR, M1 of SINK1..4, MPR and M1p of SRC1..4, and ``tests/test_mirror_centroid.py`` checks the order strings. DRC and LVS of both arrays pass in ``signoff run signoff/sink_mirror.toml`` and ``signoff run signoff/source_mirror.toml``, whose ratio rows, with the array extracted, read +0.054% to +0.089% (sinks) and +0.031% to +0.060% (sources) over the five corners, the largest at ff_hot.
+   * - L2
+     - All of M1's source current reached VSS through the p-tap ring's 0.34 um met1 to a 2 um pin a third of the way along, with the OTA's 5 uA returned into the same ring: 127 to 324 uV of source rise, -0.14 to -0.23% of ratio, which the capacitance-only extraction cannot see.
+     - medium
+     - Every source strip of both arrays has a via stack into one met3 plane over the array, fed only by a met4 pad at the array's centre, which is the cell's supply pin. No OTA returns current into either array.
+     - Hand estimate beside the code that draws the plane in ``layout/core.py`` and in ``doc/failures.rst`` (Source return of the mirror arrays): at 20 uA a device the largest difference between two units' sources is about 4.3 uV in ``sink_mirror`` and 3.6 uV in ``source_mirror``, against 10 uV. The extraction is capacitance only, so no bench sees the drop; the OTAs' returns at the top level are not routed yet, since the top level is not drawn.
+   * - L3
+     - In ``sink_stack`` VDDH touched no schematic device, so LVS passed with the strap from the OTA's n-well ring to the pocket's ring removed, and the extraction held the deep n-well as a floating node under MC's high-voltage drain.
+     - medium
+     - A held-off pfet ``XTIE`` (W=1 L=1, gate and body on VDDH, source and drain on X) in a bay of the pocket's n-well ring, so LVS compares the ring's net with VDDH. The kit's pd2nw diode in that place broke KCL, as the pw2dn diode had (``doc/failures.rst``, Deep n-well tie that LVS did not see).
+     - The planted fault ``tests/faults/sink_dnwell_strap_missing.patch`` leaves the strap out of the placed branch; LVS of ``sink_branch`` then fails on the tie's gate and body, which signoff's faults check confirms. ``tests/test_well_tie.py`` runs ``tests/cases/well_tie_kcl.sp`` with the diode and with the pfet.
+   * - L4
+     - Magic puts a fixed 120 aF/um2 on the pocket (14.9 fF), while the kit's pw2dn gives about 33 fF at 4.7 V for its area and perimeter, so the X node's capacitance is short and no leakage is counted.
+     - low
+     - Written where the junctions are described (``doc/failures.rst``, Well junctions counted once): 32.3 fF from the kit's diode against 14.9 fF extracted, with 9.7 fF extracted on the tie's source beyond its drawn junction, so the extracted X is about 8 fF short. The leakage left out is 0.25 nA at 125 C.
+     - sink_loop at tt and sf_cold with 20 fF more from X to VDDH in a copy of the deck: 81.70 to 81.61 degrees at tt and 79.85 to 79.76 degrees at sf_cold. The locked sink_loop row on the extracted leaves judges the drawn X node.
+   * - L5
+     - The README said that the OTA's input pair and load were interdigitated, while the script drew dummy-A-B-dummy with centroids 5.3 um apart; 1 mV of offset gives 0.016% through M1's g_ds.
+     - low
+     - Both OTAs draw their input pair and their mirror load A B B A between held-off dummies, so each pair shares one centroid, and the README says so.
+     - Reading the order strings of ``sink_ota`` and ``source_ota`` in ``layout/core.py``; LVS of both OTAs matches. The X offset read by the ratio bench is given with the README's results.
+   * - M1
+     - The model_agreement row was met by construction: the comparison ran the macro at the corner's own supplies and temperature, at output settings of the fit's own sweep, with the same loads, so it matched the fit's data to 8e-6% and no supply or temperature term was ever compared with transistors.
+     - high
+     - ``model/conditions.py`` places the comparison between the fit's points: three combinations of core supply, high supply and temperature near each corner, and five settings that move all eight outputs together across their ranges. ``doc/model.rst`` was corrected.
+     - ``tests/test_model_conditions.py`` fails if any comparison condition lies on a fitted value. The model row of ``signoff run signoff/stoic_bias.toml`` at the five corners reads 0.037% to 0.059% (ff_hot the largest). The planted fault ``tests/faults/outputs_swapped.patch`` still fails the row, which signoff's faults check confirms.
+   * - M2
+     - The overdrive bench set an ideal source 0.3 V past the rail behind 1 k, so the pin reached only -0.2 V and VDDH + 0.21 V, where 96 to 114 uA already flowed, and the datasheet called the currents inside the rating small.
+     - medium
+     - The bench reads each current where the pin itself is 0, 0.1, 0.2 and 0.3 V past the rail. The rating stays at 0.3 V past either rail and the datasheet quotes the current there.
+     - ``python3 benches/datasheet.py --benches overdrive`` at the five corners, in ``doc/absolute_maximum.rst``: at the rating up to 237 uA out of a sink and 170 uA into a source, at sf_cold; 26 to 46 uA at 0.1 V past.
+   * - M3
+     - Past its own rail the model gave about -19 uA where the transistors give -96 uA, while ``doc/model.rst`` called the reversal modelled and the load sweeps ran from 0 to VDDH.
+     - medium
+     - The model's valid output range, from its own rail to 0.3 V past the other, is stated in ``doc/model.rst`` and in the Verilog-A file's header, and ``model/sweeps.py`` refuses a load sweep outside it.
+     - ``tests/test_model_range.py`` checks the model at both edges of the range against the overdrive run's figures.
+   * - M4
+     - The datasheet said that the OTA's area went to the plain branch's mirror and bias devices, but the plain branch keeps M1 and 6325 um2 sits in a bias generator shared by all eight branches, and the comparison table did not say which view each column was.
+     - low
+     - The sentence was corrected, and each column of the comparison table names its view: the bootstrapped macro with its drawn cells extracted, the plain design on its schematic. A drawn plain design was not made, since it would need its own layout and sign-off for a comparison only.
+     - Reading ``doc/comparison.rst`` and ``doc/datasheet.rst`` after ``make plots``.
+   * - M5
+     - The source compliance rows in the characteristics were labelled "drawn cells extracted" when the sources were not drawn.
+     - low
+     - ``doc/characteristics.py`` builds each row's label from the configuration and the top level, naming the extracted and the schematic blocks that the row's outputs see.
+     - ``tests/test_characteristics.py`` and reading ``doc/characteristics.rst`` after ``make plots``.
+
+The review also asked for the supply rejection, which the datasheet lacked. ``benches/supply_rejection.sp`` runs ``.ac`` on the whole macro with 1 V of ripple on VDDH or VDD from 1 kHz to 10 MHz, for the bootstrapped macro with its drawn cells extracted and for the plain design on its schematic, at tt (``python3 benches/datasheet.py --benches supply_rejection``, outside CI). It is kept in ``doc/supply_rejection.rst`` with its plot.

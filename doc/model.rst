@@ -143,32 +143,32 @@ at every corner. The bench also prints the fit's own residual inside the range f
    * - tt
      - 0.042%
      - SINK1 at 1.72 V, 4.85 V, -2.5 C, node 0.75 V
-     - 0.036%
+     - 0.037%
    * - ss_cold
      - 0.037%
      - SINK1 at 1.68 V, 4.65 V, -17.5 C, node 0.75 V
-     - 0.15%
+     - 0.13%
    * - ff_hot
      - 0.059%
      - SINK1 at 1.92 V, 5.35 V, 102.5 C, node 0.75 V
-     - 0.034%
+     - 0.030%
    * - sf_cold
      - 0.041%
      - SINK1 at 1.68 V, 4.65 V, -17.5 C, node 0.75 V
-     - 0.094%
+     - 0.12%
    * - fs_hot
      - 0.039%
      - SINK1 at 1.68 V, 4.65 V, 102.5 C, node 0.75 V
-     - 0.28%
+     - 0.27%
 
-These come from ``signoff sim signoff/stoic_bias.toml model --corner CORNER`` at each corner at
-commit a89f325, with the master array and the sink branch extracted and the other blocks on
-their schematics. After each domain's reference and mirror devices moved into the mirror arrays,
-the drawn sink branch no longer matched its schematic's ports, so the same command was run with
-``--schematic`` at tt, ss_cold and ff_hot. It gave the same ``iout_error_pct`` to four digits.
+These come from the model bench in ``signoff run signoff/stoic_bias.toml`` at commit abf6193,
+with the master array, both mirror arrays and both branches extracted and the reference and the
+cross-domain chain on their schematics.
+
 With SINK4 and SRC4 swapped in the top level, as the planted fault
-``tests/faults/outputs_swapped.patch`` does, the same command on a patched copy reads 200.09% at
-tt, because the swapped SINK4 pin then delivers 18.5 uA where the model draws it.
+``tests/faults/outputs_swapped.patch`` does, signoff's faults check in the same run reads 200.06%
+to 200.09% over the five corners, because the SINK4 pin then carries a source's current, which
+flows the other way from the sink current that the model draws there.
 
 The fitted set of a corner is left in the run folder as ``model_card.spice`` (a ``.model``
 card) and ``parameters.txt``. For a system simulation, compile the model once and load it

@@ -47,71 +47,88 @@ Each output's ratio is set by its mirror device against its domain's reference d
 
 ## Results
 
-Every figure below was made on 2026-12-23 by `.ci/run` (that is, `make test`) on a fresh clone, which ran `signoff run` on each configuration in `signoff/`. The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
+Every figure below was made on 2026-12-23 at commit abf6193 (the drawn arrays and branches) by `signoff run` on each configuration in `signoff/`, the same runs that `make test` makes, and each run ended in SIGNOFF PASS. The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
 
-- macro, drawn extracted: `signoff run signoff/stoic_bias.toml`, the whole macro with the master array and the sink branches from their extraction and the other blocks from their schematics. signoff's row lines for this mixed run read "met on the schematic", and its notes name the blocks simulated from their schematics (beta_reference, cross_domain, source_branch).
-- extracted: `signoff run signoff/master_array.toml` or `signoff run signoff/sink_branch.toml`, with the drawn block from its extraction (SIGNOFF PASS in both).
+- macro, drawn extracted: `signoff run signoff/stoic_bias.toml`, the whole macro with the master array, both mirror arrays and both branches from their extraction and beta_reference and cross_domain from their schematics. signoff's row lines for this mixed run read "met on the schematic", and its notes name the blocks simulated from their schematics.
+- extracted: `signoff run signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` or `signoff/source_branch.toml`, the named block from its extraction and the rest of the macro from its schematics.
 - schematic: `signoff run signoff/diagnostics.toml`, every block on its schematic, for figures that probe devices by name.
 
 | Figure | Limit | Result | Where | Netlist | Bench |
 |---|---|---|---|---|---|
 | Smallest output current after power-up, typical | at least 19 uA | 19.977 uA | tt | macro, drawn extracted | function |
-| Largest output current after power-up, typical | at most 21 uA | 19.985 uA | tt | macro, drawn extracted | function |
+| Largest output current after power-up, typical | at most 21 uA | 19.984 uA | tt | macro, drawn extracted | function |
 | Smallest output current, every corner | at least 10 uA | 14.515 uA | ss_cold | macro, drawn extracted | function |
-| Largest output current, every corner | at most 40 uA | 28.975 uA | ff_hot | macro, drawn extracted | function |
-| Sink ratio shift over the output range | at most 0.2% | 0.00071% | ff_hot | extracted sink branch, and macro, drawn extracted | sink_swing |
-| Source ratio shift over the output range | at most 0.2% | 0.0026% | sf_cold | macro, drawn extracted (sources on schematic) | source_swing |
-| Sink systematic ratio error | within 0.5% | +0.093% | ff_hot | extracted master array, and macro, drawn extracted | ratio |
-| Source systematic ratio error | within 0.5% | +0.061% | ff_hot | extracted master array, and macro, drawn extracted | ratio |
-| Branch-to-branch sigma, sinks | at most 1.0% | 0.46% | ss_cold | macro, drawn extracted | mismatch |
-| Branch-to-branch sigma, sources | at most 1.0% | 0.39% | ss_cold | macro, drawn extracted | mismatch |
+| Largest output current, every corner | at most 40 uA | 28.973 uA | ff_hot | macro, drawn extracted | function |
+| Sink ratio shift over the output range | at most 0.2% | 0.00098% | ff_hot | extracted sink branch, and macro, drawn extracted | sink_swing |
+| Source ratio shift over the output range | at most 0.2% | 0.0035% | sf_cold | extracted source branch, and macro, drawn extracted | source_swing |
+| Sink systematic ratio error | within 0.5% | +0.089% | ff_hot | extracted master array and sink mirror array, and macro, drawn extracted | ratio |
+| Source systematic ratio error | within 0.5% | +0.060% | ff_hot | extracted master array and source mirror array, and macro, drawn extracted | ratio |
+| Branch-to-branch sigma, sinks | at most 1.0% | 0.48% | ss_cold | macro, drawn extracted | mismatch |
+| Branch-to-branch sigma, sources | at most 1.0% | 0.44% | ss_cold | macro, drawn extracted | mismatch |
 | Output change over the core supply range | at most 2% | 0.48% | ss_cold | macro, drawn extracted | supply |
 | Reference settling after 10 us and 1 ms ramps | at most 20 us | 0 us | every corner | macro, drawn extracted | startup |
-| Phase margin, sink loops, 2 pF on the output | at least 55 deg | 80.1 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | sink_loop |
-| Phase margin, source loops, 2 pF on the output | at least 55 deg | 75.9 deg | sf_cold | macro, drawn extracted | source_loop |
+| Phase margin, sink loops, 2 pF on the output | at least 55 deg | 78.3 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | sink_loop |
+| Phase margin, source loops, 2 pF on the output | at least 55 deg | 73.9 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | source_loop |
 | Quiescent current, both supplies, less outputs | at most 300 uA | 142.3 uA | tt | macro, drawn extracted | quiescent |
 | Absolute output current at 27 C (stretch) | 14 to 26 uA | 17.40 to 23.59 uA | fs_hot, sf_cold | macro, drawn extracted | function |
-| Model against transistors, every output over its range | at most 0.5% | 0.027% | ff_hot | model against macro, drawn extracted | model |
+| Model against transistors, every output over its range | at most 0.5% | 0.059% | ff_hot | model against macro, drawn extracted | model |
+
+The ratio rows of the arrays alone read the same to within 0.0004%: sinks +0.054% (fs_hot) to +0.089% (ff_hot) in `signoff/sink_mirror.toml`, sources +0.031% (sf_cold) to +0.060% (ff_hot) in `signoff/source_mirror.toml`. The kit's mismatch models give each device a random local variation with no term for where it sits, so the mismatch run does not see the placement; the arrays' common centroid is there for gradients across the die, which no run models.
 
 The project's own rows, with limits that it set itself:
 
 | Figure | Limit | Result | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Outputs settled after the later supply, either supply 50 us first | at most 20 us | 2.91 us | ss_cold, high supply first | macro, drawn extracted | sequencing |
-| Outputs settled after 10 us and 1 ms ramps | at most 20 us | 2.92 us | ss_cold, 10 us ramp | macro, drawn extracted | startup |
-| Recovery after an output is held 0.1 V from its own rail | at most 2.0 us | 0.66 us | fs_hot | macro, drawn extracted | recovery |
+| Outputs settled after the later supply, either supply 50 us first | at most 20 us | 3.08 us | ss_cold, high supply first | macro, drawn extracted | sequencing |
+| Outputs settled after 10 us and 1 ms ramps | at most 20 us | 3.10 us | ss_cold, 10 us ramp | macro, drawn extracted | startup |
+| Recovery after an output is held 0.1 V from its own rail | at most 2.0 us | 0.65 us | fs_hot | macro, drawn extracted | recovery |
 | 5 V cascode current against its mirror device | at most 0.05% | 0.0010% | fs_hot | schematic | diagnostics |
 | Sink output current against its mirror device (body tie) | at most 0.05% | 0.0014% | fs_hot | schematic | diagnostics |
 | Source output current against its mirror device (body tie) | at most 0.05% | 0.00011% | fs_hot | schematic | diagnostics |
-| Sink OTA saturation margin over the output range | at least 0.1 V | 0.48 V | fs_hot | schematic | diagnostics |
+| Sink OTA saturation margin over the output range | at least 0.1 V | 0.47 V | fs_hot | schematic | diagnostics |
 | Source OTA saturation margin over the output range | at least 0.1 V | 0.27 V | sf_cold | schematic | diagnostics |
 
-At tt the bootstrap loops hold every sink's X within 0.69 mV of XN (0.299 V) and every source's XS within 0.15 mV of XP (4.701 V). These are `sink_x_offset_mv` and `source_x_offset_mv` of the ratio bench in the same run of `signoff/stoic_bias.toml`, read as node voltages of the extracted sink branches.
+At tt the bootstrap loops hold every sink's X within 0.90 mV of XN (0.299 V) and every source's XS within 0.24 mV of XP (4.701 V); the largest over the corners are 1.60 mV (sinks) and 0.39 mV (sources), both at fs_hot. These are `sink_x_offset_mv` and `source_x_offset_mv` of the ratio bench in the same run of `signoff/stoic_bias.toml`, read as node voltages of the extracted arrays and branches. The offset is systematic and is included in the ratio rows above.
 
 With the high supply at 0 V the core supply draws 50.4 uA at tt, and with the core supply at 0 V the high supply draws 1.7 nA (`signoff sim benches/datasheet.toml absent_supply --corner tt`, a bench with no row that `make typical` runs outside CI). A source output held at 2.5 V while VDDH is at 0 V forward-biases its cascode's drain junction and draws 0.91 mA, so every output must stay within the rails when the high supply is off.
 
-The model row is judged by the `model` bench of the same run: `model/bench.py` fits the Verilog-A model at each corner from block simulations and compares it with the whole macro on every output over its range (see Model below).
+The model row is judged by the `model` bench of the same run: `model/bench.py` fits the Verilog-A model at each corner from block simulations and compares it with the whole macro at points that the fit never used (see Model below).
 
 ## Layout
 
-`layout/core.py` draws the master array and the sink branch with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml` and `signoff/sink_branch.toml` named above. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells.
+`layout/core.py` draws the master array, the two mirror arrays and both output branches with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` and `signoff/source_branch.toml`. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells. The top level is not drawn yet: its netlist puts an estimated 20 fF on each X and XS wire between an array and its branch, and the OTAs' supply returns, which must reach the supply apart from the arrays' centre pads, are still to be routed there.
 
 | Cell | Area | Extracted wiring and well capacitance |
 |---|---|---|
 | master_array | 1267 um2 (96.7 um x 13.1 um) | 82.8 fF |
-| sink_ota | 2908 um2 | 389.9 fF |
-| sink_stack | 6052 um2 | 172.4 fF |
-| sink_branch (both leaves, placed and joined) | 8880 um2 | 573.9 fF |
+| sink_mirror | 12057 um2 (239.5 um x 50.4 um) | 2038 fF, about 291 fF on each drain net |
+| source_mirror | 21734 um2 (239.5 um x 90.8 um) | 4604 fF |
+| sink_ota | 2594 um2 | 284.2 fF |
+| sink_stack | 304 um2 | 61.1 fF |
+| sink_branch (both leaves, placed and joined) | 3298 um2 | 351.0 fF |
+| source_ota | 1909 um2 | 142.4 fF |
+| source_stack | 377 um2 | 73.3 fF |
+| source_branch (both leaves, placed and joined) | 2612 um2 | 221.7 fF |
+
+Areas are the cells' bounding boxes and capacitances the sums over each cell's C-only extraction, from the runs named above.
 
 The master array is one row, D A B A B C B A B A D, with a common centroid for A and B, dummies at both ends and equal drain wiring and contacts on DA and DB (the script checks the counts).
 
 ![master_array](doc/master_array.png)
 
-The sink branch places M1's sixteen fingers in one row between end dummies, MC in a p-well over deep n-well with its p-tap ring on X and an n-well ring on VDDH, and the OTA above it with its input pair and its load each interdigitated between held-off dummies and the MIM capacitor beside the load.
+Each mirror array holds its domain's reference and the four mirror devices, 80 active fingers of W=10 um (sinks) or W=20 um (sources) and L=10 um in four rows of ten drain-sharing pairs between shared end dummies. The rows read 2134RR4312, R41322314R, 41R3223R14 and 32R1441R23 (R the reference, 1 to 4 the outputs), so every device has four pairs in each half and its centroid at the array's centre in both directions; the script prints each device's centroid and unit count and stops if one is off, and `tests/test_mirror_centroid.py` checks the check. Each drain net has 16 via1 and 8 via2 cuts. Every source strip has a via stack into one met3 plane over the array, and the plane's only supply point is a met4 pad at the centre, which is the cell's VSS (VDDH) pin: by hand the largest drop between two units' sources is 4.3 uV (sinks) and 3.6 uV (sources) at 20 uA a device, written beside the code that draws the plane. A p-tap ring (sinks) or an n-tap ring in one n-well on VDDH (sources) surrounds the rows, with a tap strip between every two rows. The source array's n-well has no substrate tap of its own in the cell (2.26 pF from VDDH to the substrate in its extraction); the substrate is tied at the top level, which is not drawn.
+
+![sink_mirror](doc/sink_mirror.png)
+
+![source_mirror](doc/source_mirror.png)
+
+Each branch is its OTA and its stack, placed and joined. The sink stack is MC in a p-well over deep n-well with its p-tap ring on X and an n-well ring on VDDH; a held-off pfet (W=1 L=1) in a bay of that ring ties the deep n-well to VDDH through a device that LVS compares. The source stack is MCp in its own n-well on XS. In both OTAs the input pair and the mirror load are each drawn A B B A finger by finger between held-off dummies, so each pair shares one centroid, and the tail is written and drawn in the finger form of the domain's reference that biases it (W=20 um pfet fingers in the sink OTA, W=10 um nfet fingers in the source OTA), as the extraction sees it; the MIM compensation capacitor sits beside the load.
 
 ![sink_branch](doc/sink_branch.png)
 
-A planted fault (`tests/faults/sink_pocket_missing.patch`) leaves the deep n-well out of the drawing, and signoff's faults check confirms that LVS of `sink_stack` catches it.
+![source_branch](doc/source_branch.png)
+
+Two planted faults guard the sink stack's wells, and signoff's faults check confirms that LVS catches each: `tests/faults/sink_pocket_missing.patch` leaves the deep n-well out of the drawing (LVS of `sink_stack` fails with X and VSS shorted), and `tests/faults/sink_dnwell_strap_missing.patch` leaves out the strap from the OTA's n-well ring to the pocket's ring (LVS of `sink_branch` fails on the tie's gate and body).
 
 ## Getting started
 
@@ -139,13 +156,13 @@ While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml
 
 ## Model
 
-`model/stoic_bias.va` is a Verilog-A model of the whole macro with the same pins, for system simulations and for the long sweeps that are too slow on transistors. It is static: each output is I_REF times its bank's ratio, with a line in the output voltage inside the range, a smooth compliance roll-off near its own rail, and polynomial terms in each supply and in temperature. It holds from each output's own rail to 0.3 V past the other rail. Past its own rail an output conducts backwards far harder than the model says (-35 uA against -15 uA for a sink 0.1 V below VSS at tt). The `model` bench of `signoff/stoic_bias.toml` fits it at each corner from three block simulations (the reference chain, one sink branch and one source branch, through signoff's netlist with the drawn cells extracted), compiles it with OpenVAF under `build/`, and compares it with the whole macro on transistors at points that the fit never used: three combinations of core supply, high supply and temperature near the corner, each between the fit's sweep points, with all eight outputs moved together across their ranges at five settings between the fit's output points. `tests/test_model_conditions.py` fails if any of them lies on a fitted value. The worst error was 0.059% (ff_hot, `signoff sim signoff/stoic_bias.toml model --corner ff_hot`). `doc/model.rst` gives its equations, fit, comparison and limits. `make sweeps` (outside CI) sweeps each corner's fitted model over VDDH, VDD, temperature and load and writes `doc/model_sweeps.rst`.
+`model/stoic_bias.va` is a Verilog-A model of the whole macro with the same pins, for system simulations and for the long sweeps that are too slow on transistors. It is static: each output is I_REF times its bank's ratio, with a line in the output voltage inside the range, a smooth compliance roll-off near its own rail, and polynomial terms in each supply and in temperature. It holds from each output's own rail to 0.3 V past the other rail. Past its own rail an output conducts backwards far harder than the model says (-35 uA against -15 uA for a sink 0.1 V below VSS at tt). The `model` bench of `signoff/stoic_bias.toml` fits it at each corner from three block simulations (the reference chain, one sink branch and one source branch, through signoff's netlist with the drawn cells extracted), compiles it with OpenVAF under `build/`, and compares it with the whole macro on transistors at points that the fit never used: three combinations of core supply, high supply and temperature near the corner, each between the fit's sweep points, with all eight outputs moved together across their ranges at five settings between the fit's output points. `tests/test_model_conditions.py` fails if any of them lies on a fitted value. The worst error was 0.059%, at ff_hot, in the run of `signoff/stoic_bias.toml` above, and the other corners read 0.037% to 0.042%. `doc/model.rst` gives its equations, fit, comparison and limits. `make sweeps` (outside CI) sweeps each corner's fitted model over VDDH, VDD, temperature and load and writes `doc/model_sweeps.rst`.
 
 A planted fault (`tests/faults/outputs_swapped.patch`) writes the fourth sink and source on each other's output nets in the top level. Every block still works, so only the comparison with the model sees it, and signoff's faults check confirms that it fails the model_agreement row.
 
 ## Plain cascode comparison
 
-A plain cascode distribution of about equal gate area and equal quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. It keeps the reference, the master array, the cross-domain chain and each branch's mirror device M1 (M1p) unchanged. Each plain branch puts a wider cascode over M1 with no OTA, and a bias generator (`plain_bias`, 6325 um2 of gate) shared by all eight branches sets the cascode gates. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and every block of it, the master array included, is simulated from its schematic. A drawn plain design was not made, since it would need its own layout and sign-off for a comparison only. `doc/datasheet.rst` puts the two designs side by side and names the netlist of each column: at tt the plain cascode's ratio moves 0.064% (sinks) and 0.079% (sources) over the output range against 0.00037% and 0.0011% for the bootstrapped outputs (master array and sink branches extracted), with 141.7 against 142.3 uA of quiescent current and 45961 against 44252 um2 of gate area (the CI run above, and `python3 sizing/area.py`).
+A plain cascode distribution of about equal gate area and equal quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. It keeps the reference, the master array, the cross-domain chain and each branch's mirror device M1 (M1p) unchanged. Each plain branch puts a wider cascode over M1 with no OTA, and a bias generator (`plain_bias`, 6325 um2 of gate) shared by all eight branches sets the cascode gates. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and every block of it, the master array included, is simulated from its schematic. A drawn plain design was not made, since it would need its own layout and sign-off for a comparison only. `doc/datasheet.rst` puts the two designs side by side and names the netlist of each column: at tt the plain cascode's ratio moves 0.061% (sinks) and 0.079% (sources) over the output range against 0.00051% and 0.0016% for the bootstrapped outputs (every drawn cell extracted), with 141.9 against 142.3 uA of quiescent current and 45961 against 46656 um2 of gate area (the runs of `signoff/plain_cascode.toml` and `signoff/stoic_bias.toml` above, and `python3 sizing/area.py`).
 
 ## Datasheet
 
@@ -155,7 +172,7 @@ The overdrive bench reads each output's current where the pin itself reaches 0, 
 
 ## Documents
 
-- `doc/design_review.rst` keeps the faults found in the plan, in the first circuit and in the drawn-core plan, with the run that covers each and what it showed.
+- `doc/design_review.rst` keeps the faults found in the plan, in the first circuit, in the drawn-core plan and in the signed-off macro, with the run that covers each and what it showed.
 - `doc/crossings.rst` keeps the last crossings run (generated by `benches/crossings.py`).
 - `doc/failures.rst` keeps each design failure met so far, with its cause and fix.
 - `doc/datasheet.rst` is the datasheet, `doc/model.rst` describes the model and `doc/model_sweeps.rst` keeps the last model sweeps (generated by `model/sweeps.py`).
