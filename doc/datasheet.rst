@@ -18,11 +18,9 @@ block diagram and the list of blocks.
 Every figure below names the run that made it and says whether it comes from the
 transistors on their schematic, from the drawn cells' extraction, or from the model. All
 errors are untrimmed. The electrical characteristics, the comparison table and most plots come
-from one CI run (``.ci/run`` on a fresh clone at commit ba78a9d, 2026-12-23, every configuration
-SIGNOFF PASS), and from ``make datasheet`` and ``make sweeps`` at the same commit. The absolute
-maximum ratings and the supply rejection come from a later run of those two benches alone
-(``python3 benches/datasheet.py --benches overdrive supply_rejection``), whose commit the tables
-name.
+from ``signoff run`` on every configuration in ``signoff/`` at commit abf6193 (2026-12-23, each
+SIGNOFF PASS, the same runs that CI makes), and from ``make datasheet`` and ``make sweeps`` at
+the same commit. Each generated table names its runs in its first line.
 
 Ports
 -----
@@ -150,13 +148,14 @@ reference, the master array, the cross-domain chain and each branch's mirror dev
 unchanged, since each ratio rests on M1 matching its domain's reference unit. Each output branch
 is M1 under a cascode whose gate comes from a bias generator (``plain_bias``) shared by all eight
 branches. The plain branches have no OTA and wider cascodes: 1900 um2 of gate per sink and
-3600 um2 per source, against 2760 um2 and 3894 um2 in the bootstrapped branches. The shared bias
-generator holds another 6325 um2, so the plain design has 45961 um2 of gate against 44252 um2
-(``python3 sizing/area.py``).
+3600 um2 per source, mirror device included. In the bootstrapped design the mirror devices
+(1600 um2 and 3200 um2) sit in the two mirror arrays and each branch holds its OTA and cascode
+(1086 um2 per sink, 769 um2 per source), so an output has 2686 um2 (sink) or 3969 um2 (source).
+The arrays' end dummies add 800 um2 and 1600 um2. The plain design's shared bias generator holds
+another 6325 um2, so it has 45961 um2 of gate against 46656 um2 (``python3 sizing/area.py``).
 
-The table names the netlist of each column. The bootstrapped columns come from the CI run with
-the master array and the sink branches extracted, the plain columns from the schematic of every
-block. A drawn plain design would need its own layout, DRC, LVS and extraction for a comparison
+The table names the netlist of each column. The bootstrapped columns come from the runs with
+every drawn cell extracted, the plain columns from the schematic of every block. A drawn plain design would need its own layout, DRC, LVS and extraction for a comparison
 only, which is not cheap, so it was not made. The extraction is capacitance only, so it changes
 the DC rows on which the comparison rests (ratio shift, ratio error, output resistance) little.
 
@@ -200,7 +199,7 @@ Plots
 
 .. figure:: output_iv.png
 
-   Output current against output voltage at tt, the extracted sink 1 and the schematic source 1,
+   Output current against output voltage at tt, sink 1 and source 1 with every drawn cell extracted,
    across the whole domain and as the change from mid-domain inside the specified range
    (``make datasheet``, compliance).
 
@@ -240,8 +239,10 @@ Plots
 Layout
 ------
 
-The master array and the sink branch are drawn by ``layout/core.py`` and signed off from
-their extraction (``signoff/master_array.toml``, ``signoff/sink_branch.toml``). The README
-shows the cells and their areas. The reference, the cross-domain chain and the source
-branches are not drawn yet, so no total area is given for the macro. The gate areas in the
+The master array, the two mirror arrays and both output branches are drawn by
+``layout/core.py`` and signed off from their extraction (``signoff/master_array.toml``,
+``signoff/sink_mirror.toml``, ``signoff/source_mirror.toml``, ``signoff/sink_branch.toml``,
+``signoff/source_branch.toml``). The README shows the cells and their areas. The reference, the
+cross-domain chain and the top level are not drawn yet, so no total area is given for the
+macro. The gate areas in the
 comparison table compare the two designs.

@@ -177,7 +177,7 @@ def output_iv(data):
     banks = [
         ("sink", "Sink 1 (extracted)", OWN_RAIL_V, high - OTHER_RAIL_V,
          data.figure("compliance", "sink_compliance_1pct_v")),
-        ("source", "Source 1 (schematic)", OTHER_RAIL_V, high - OWN_RAIL_V,
+        ("source", "Source 1 (extracted)", OTHER_RAIL_V, high - OWN_RAIL_V,
          high - data.figure("compliance", "source_compliance_1pct_v")),
     ]
     for column, (bank, title, low, top, knee) in enumerate(banks):
@@ -331,7 +331,8 @@ def plain_iv(data):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.8))
     for column, (bank, own_low) in enumerate([("sink", True), ("source", False)]):
         axis = axes[column]
-        for design, label, style in (("compliance", "bootstrapped", "-"), ("plain_compliance", "plain cascode", "--")):
+        for design, label, style in (("compliance", "bootstrapped, extracted", "-"),
+                                      ("plain_compliance", "plain cascode, schematic", "--")):
             prefix = "" if design == "compliance" else "plain_compliance_"
             high = data.figure(design, "high_supply_v")
             low, top = (OWN_RAIL_V, high - OTHER_RAIL_V) if own_low else (OTHER_RAIL_V, high - OWN_RAIL_V)
@@ -343,7 +344,7 @@ def plain_iv(data):
             volts, ppm = change_ppm(voltage, current, middle, low, top)
             axis.plot(volts, [value / 1e4 for value in ppm], style, label=label)
         axis.set_xlabel("Output voltage (V)")
-        axis.set_title(f"{'Sink 1 (bootstrapped extracted)' if own_low else 'Source 1'} over the specified range",
+        axis.set_title(f"{'Sink 1' if own_low else 'Source 1'} over the specified range",
                        fontsize=9)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
@@ -358,8 +359,8 @@ def supply_rejection(data):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.8), sharey=True)
     for column, (supply, title) in enumerate([("high", "Ripple on VDDH"), ("core", "Ripple on VDD")]):
         axis = axes[column]
-        for design, label, style in (("supply_rejection", "bootstrapped", "-"),
-                                     ("plain_supply_rejection", "plain cascode", "--")):
+        for design, label, style in (("supply_rejection", "bootstrapped, extracted", "-"),
+                                     ("plain_supply_rejection", "plain cascode, schematic", "--")):
             prefix = "" if design == "supply_rejection" else "plain_supply_rejection_"
             curve = data.curve(TYPICAL, f"{prefix}supply_rejection_{supply}.txt",
                                ["frequency", f"sink_{supply}", f"source_{supply}"])
