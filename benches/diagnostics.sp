@@ -16,7 +16,7 @@ xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
 * Device probes name schematic instances, so this bench runs only in a configuration that keeps
 * every block on its schematic. The benches of the drawn cells read ports and nodes alone.
 .control
-save v(vddh) i(esk1) i(esr1) @m.xdut.xsinkmirror.xsk1_1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+save v(vddh) v(sinkset) v(srcset) i(esk1) i(esr1) @m.xdut.xsinkmirror.xsk1_1a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_1d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_2d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_3d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4a.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4b.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4c.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsinkmirror.xsk1_4d.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_1d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_2d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_3d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4a.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4b.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4c.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsourcemirror.xsr1_4d.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vds] @m.xdut.xsink1.xota.xinn.msky130_fd_pr__pfet_g5v0d10v5[vdsat] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vds] @m.xdut.xsrc1.xota.xinn.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 op
 
 * cascode drain current over the current that reaches the mirror devices below it
@@ -69,12 +69,23 @@ let cascode_worst_pct = vecmax(abs(cascode))
 print cascode_worst_pct
 set sink_top = "$&v(vddh)"
 set source_top = "$&v(vddh)"
+set sink_middle = "$&v(sinkset)"
 
 * sink range, 0.7 V to VDDH - 0.5 V
 * All of OUT must pass through M1 at both ends, and the OTA's output-side input device must
 * stay saturated while it drives the MC gate.
 let sink_top = $sink_top - 0.5
-dc VSINKSET 0.7 $&sink_top 0.02
+* Under signoff's HSPICE compatibility mode a .dc sweep solves every point from scratch with gmin
+* stepping, so each range is swept as a slow ramp instead: 100 s a volt, in steps of at most 20 mV.
+* The load capacitors then carry 2 pF x 10 mV/s, 1e-9 of the output current.
+set sweep_end = "$&sink_top"
+let ramp = 100 * abs($&sink_top - 0.7)
+alter @vsinkset[pwl] = [ 0 0.7 $&ramp $&sink_top ]
+option method=gear
+tran 2 $&ramp 0 2
+if abs(v(sinkset)[length(v(sinkset)) - 1] - $sweep_end) > 1e-3
+  echo "Error: the ramp of vsinkset ended short of the range"
+end
 let body = -i(esk1) / (abs(@m.xdut.xsinkmirror.xsk1_1a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_1d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_2d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_3d.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4a.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4b.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4c.msky130_fd_pr__nfet_g5v0d10v5[id]) + abs(@m.xdut.xsinkmirror.xsk1_4d.msky130_fd_pr__nfet_g5v0d10v5[id])) - 1
 let last = length(body) - 1
 let sink_body_low_pct = 100 * body[0]
@@ -88,7 +99,17 @@ print sink_body_low_pct sink_body_high_pct sink_body_pct sink_headroom_low_v sin
 
 * source range, VDDH - 0.7 V down to 0.5 V
 let source_top = $source_top - 0.7
-dc VSRCSET 0.5 $&source_top 0.02
+alter @vsinkset[pwl] = [ 0 $sink_middle 1 $sink_middle ]
+set sweep_end = "$&source_top"
+let ramp = 100 * abs($&source_top - 0.5)
+alter @vsrcset[pwl] = [ 0 0.5 $&ramp $&source_top ]
+tran 2 $&ramp 0 2
+if abs(v(srcset)[length(v(srcset)) - 1] - $sweep_end) > 1e-3
+  echo "Error: the ramp of vsrcset ended short of the range"
+end
+if abs(v(sinkset)[0] - $sink_middle) > 1e-3
+  echo "Error: the sinks did not return to mid-domain for the source range"
+end
 let body = i(esr1) / (abs(@m.xdut.xsourcemirror.xsr1_1a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_1d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_2d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_3d.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4a.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4b.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4c.msky130_fd_pr__pfet_g5v0d10v5[id]) + abs(@m.xdut.xsourcemirror.xsr1_4d.msky130_fd_pr__pfet_g5v0d10v5[id])) - 1
 let last = length(body) - 1
 let source_body_low_pct = 100 * body[0]

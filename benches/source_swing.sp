@@ -14,10 +14,20 @@ VGND VSS 0 0
 xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
 
 .control
-save v(vddh) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]
+save v(vddh) v(srcset) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]
 op
 let top = v(vddh) - 0.7
-dc VSRCSET 0.5 $&top 0.02
+* Under signoff's HSPICE compatibility mode a .dc sweep solves every point from scratch with gmin
+* stepping, so the range is swept as a slow ramp instead: 100 s a volt, in steps of at most 20 mV.
+* The load capacitors then carry 2 pF x 10 mV/s, 1e-9 of the output current.
+set sweep_end = "$&top"
+let ramp = 100 * abs($&top - 0.5)
+alter @vsrcset[pwl] = [ 0 0.5 $&ramp $&top ]
+option method=gear
+tran 2 $&ramp 0 2
+if abs(v(srcset)[length(v(srcset)) - 1] - $sweep_end) > 1e-3
+  echo "Error: the ramp of vsrcset ended short of the range"
+end
 
 * ratio spread of each source over the range, in percent of its mean
 let iref = (abs(@m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]))

@@ -233,3 +233,24 @@ The characteristics generator gave every transistor row the label "drawn cells e
 including the source rows, whose branches were simulated from their schematics. Fix:
 ``doc/characteristics.py`` builds each label from the configuration and the top level, naming
 the extracted and the schematic blocks that the row's outputs see.
+
+Swing sweeps of seven minutes a corner
+--------------------------------------
+
+With the mirror arrays written finger by finger and extracted, the macro holds about three times
+as many transistors as before, and a run of every configuration took about three quarters of an
+hour on 8 cores. Most of it went to the sink_swing, source_swing and diagnostics benches (up to
+420 s a corner for sink_swing at ss_cold). Under signoff's start-up file ngspice runs in HSPICE
+compatibility mode, in which a ``.dc`` sweep solves every point from scratch with gmin stepping
+instead of starting from the last point. Raising the iteration limit (``itl2`` up to 1000)
+changed nothing.
+
+Fix: the three benches sweep their ranges as a slow transient ramp of the same setting source
+(100 s a volt, a step of at most 20 mV, Gear integration), in which each point starts from the
+last. The 2 pF loads then carry 1e-9 of the output current. Each ramp checks that it reached the
+end of its range and prints an error otherwise. At tt the sink figure moved from 0.000505% to
+0.000512% and the source figure from 0.00164% to 0.00166%, well inside the solver's own
+tolerance (reltol 1e-5, that is 0.001%), and ramps of 10 and 1000 s a volt gave the sink
+0.000513% and 0.000512%. sink_swing at tt now takes 4 s of simulation instead of about five
+minutes. The compliance and overdrive benches of the datasheet still use ``.dc`` with the
+sweeps thinned as described above.
