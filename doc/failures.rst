@@ -251,6 +251,6 @@ last. The 2 pF loads then carry 1e-9 of the output current. Each ramp checks tha
 end of its range and prints an error otherwise. At tt the sink figure moved from 0.000505% to
 0.000512% and the source figure from 0.00164% to 0.00166%, well inside the solver's own
 tolerance (reltol 1e-5, that is 0.001%), and ramps of 10 and 1000 s a volt gave the sink
-0.000513% and 0.000512%. sink_swing at tt now takes 4 s instead of 239 s, in the
-same full run. The compliance and overdrive benches of the datasheet still use ``.dc`` with the
+0.000513% and 0.000512%. sink_swing at tt took 239 s in a full run of
+``signoff/stoic_bias.toml`` and now takes 4 s (``signoff sim`` at tt). The compliance and overdrive benches of the datasheet still use ``.dc`` with the
 sweeps thinned as described above.
