@@ -47,7 +47,7 @@ Each output's ratio is set by its mirror device against its domain's reference d
 
 ## Results
 
-Every figure below was made on 2026-12-23 at commit abf6193 (the drawn arrays and branches) by `signoff run` on each configuration in `signoff/`, the same runs that `make test` makes, and each run ended in SIGNOFF PASS. The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
+Every figure below was made on 2026-12-23 by `make signoff` at commit 0a98b8b, that is `signoff run` on each configuration in `signoff/`, the same runs that `make test` makes, and each run ended in SIGNOFF PASS. Later commits changed only documents and the open list. The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
 
 - macro, drawn extracted: `signoff run signoff/stoic_bias.toml`, the whole macro with the master array, both mirror arrays and both branches from their extraction and beta_reference and cross_domain from their schematics. signoff's row lines for this mixed run read "met on the schematic", and its notes name the blocks simulated from their schematics.
 - extracted: `signoff run signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` or `signoff/source_branch.toml`, the named block from its extraction and the rest of the macro from its schematics.
@@ -59,8 +59,8 @@ Every figure below was made on 2026-12-23 at commit abf6193 (the drawn arrays an
 | Largest output current after power-up, typical | at most 21 uA | 19.984 uA | tt | macro, drawn extracted | function |
 | Smallest output current, every corner | at least 10 uA | 14.515 uA | ss_cold | macro, drawn extracted | function |
 | Largest output current, every corner | at most 40 uA | 28.973 uA | ff_hot | macro, drawn extracted | function |
-| Sink ratio shift over the output range | at most 0.2% | 0.00098% | ff_hot | extracted sink branch, and macro, drawn extracted | sink_swing |
-| Source ratio shift over the output range | at most 0.2% | 0.0035% | sf_cold | extracted source branch, and macro, drawn extracted | source_swing |
+| Sink ratio shift over the output range | at most 0.2% | 0.00099% | ff_hot | extracted sink branch, and macro, drawn extracted | sink_swing |
+| Source ratio shift over the output range | at most 0.2% | 0.0036% | sf_cold | extracted source branch, and macro, drawn extracted | source_swing |
 | Sink systematic ratio error | within 0.5% | +0.089% | ff_hot | extracted master array and sink mirror array, and macro, drawn extracted | ratio |
 | Source systematic ratio error | within 0.5% | +0.060% | ff_hot | extracted master array and source mirror array, and macro, drawn extracted | ratio |
 | Branch-to-branch sigma, sinks | at most 1.0% | 0.48% | ss_cold | macro, drawn extracted | mismatch |
@@ -162,7 +162,7 @@ A planted fault (`tests/faults/outputs_swapped.patch`) writes the fourth sink an
 
 ## Plain cascode comparison
 
-A plain cascode distribution of about equal gate area and equal quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. It keeps the reference, the master array, the cross-domain chain and each branch's mirror device M1 (M1p) unchanged. Each plain branch puts a wider cascode over M1 with no OTA, and a bias generator (`plain_bias`, 6325 um2 of gate) shared by all eight branches sets the cascode gates. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and every block of it, the master array included, is simulated from its schematic. A drawn plain design was not made, since it would need its own layout and sign-off for a comparison only. `doc/datasheet.rst` puts the two designs side by side and names the netlist of each column: at tt the plain cascode's ratio moves 0.061% (sinks) and 0.079% (sources) over the output range against 0.00051% and 0.0016% for the bootstrapped outputs (every drawn cell extracted), with 141.9 against 142.3 uA of quiescent current and 45961 against 46656 um2 of gate area (the runs of `signoff/plain_cascode.toml` and `signoff/stoic_bias.toml` above, and `python3 sizing/area.py`).
+A plain cascode distribution of about equal gate area and equal quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. It keeps the reference, the master array, the cross-domain chain and each branch's mirror device M1 (M1p) unchanged. Each plain branch puts a wider cascode over M1 with no OTA, and a bias generator (`plain_bias`, 6325 um2 of gate) shared by all eight branches sets the cascode gates. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and every block of it, the master array included, is simulated from its schematic. A drawn plain design was not made, since it would need its own layout and sign-off for a comparison only. `doc/datasheet.rst` puts the two designs side by side and names the netlist of each column: at tt the plain cascode's ratio moves 0.062% (sinks) and 0.081% (sources) over the output range against 0.00051% and 0.0017% for the bootstrapped outputs (every drawn cell extracted), with 141.9 against 142.3 uA of quiescent current and 45961 against 46656 um2 of gate area (the runs of `signoff/plain_cascode.toml` and `signoff/stoic_bias.toml` above, and `python3 sizing/area.py`).
 
 ## Datasheet
 
