@@ -22,15 +22,15 @@ xreference VGP XP VGN XN VDDH VSS plain_reference
 xbias VGP VGN VBP VBN VDDH VSS plain_bias
 
 * sinks
-xsink1 SINK1 VGN VBN VDDH VSS plain_sink_branch
-xsink2 SINK2 VGN VBN VDDH VSS plain_sink_branch
-xsink3 SINK3 VGN VBN VDDH VSS plain_sink_branch
-xsink4 SINK4 VGN VBN VDDH VSS plain_sink_branch
+xsink1 SINK1 X1 VGN VBN VDDH VSS plain_sink_branch
+xsink2 SINK2 X2 VGN VBN VDDH VSS plain_sink_branch
+xsink3 SINK3 X3 VGN VBN VDDH VSS plain_sink_branch
+xsink4 SINK4 X4 VGN VBN VDDH VSS plain_sink_branch
 
 * sources
-xsrc1 SRC1 VGP VBP VDDH VSS plain_source_branch
-xsrc2 SRC2 VGP VBP VDDH VSS plain_source_branch
-xsrc3 SRC3 VGP VBP VDDH VSS plain_source_branch
-xsrc4 SRC4 VGP VBP VDDH VSS plain_source_branch
+xsrc1 SRC1 XS1 VGP VBP VDDH VSS plain_source_branch
+xsrc2 SRC2 XS2 VGP VBP VDDH VSS plain_source_branch
+xsrc3 SRC3 XS3 VGP VBP VDDH VSS plain_source_branch
+xsrc4 SRC4 XS4 VGP VBP VDDH VSS plain_source_branch
 
 .ends stoic_bias

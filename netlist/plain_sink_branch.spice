@@ -1,5 +1,5 @@
 * Plain cascode sink branch
-.subckt plain_sink_branch OUT VGN VBN VDDH VSS
+.subckt plain_sink_branch OUT X VGN VBN VDDH VSS
 
 * mirror M1, four sink-domain units of four 10 um fingers
 * M1 must be the sink-domain reference's own unit to hold the ratio, so it stays as in the product

@@ -1,5 +1,5 @@
 * Plain cascode source branch
-.subckt plain_source_branch OUT VGP VBP VDDH VSS
+.subckt plain_source_branch OUT XS VGP VBP VDDH VSS
 
 * mirror M1p, four source-domain units of four 20 um fingers, as the reference in plain_reference
 XM1PA1 XS VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
