@@ -243,6 +243,7 @@ def main(argv=None):
     shutil.rmtree(OUTPUT, ignore_errors=True)
     runs.mkdir(parents=True)
     started = datetime.datetime.now(datetime.timezone.utc)
+    state = describe_run(started)
     clock = time.monotonic()
 
     # One output folder a job, so no two runs of a bench share one.
@@ -270,7 +271,7 @@ def main(argv=None):
     write_csv(OUTPUT / "summary.csv", summary,
               ["bench", "figure", "least", "least_corner", "typical", "greatest", "greatest_corner"])
     only = f", benches {' '.join(arguments.benches)} alone" if arguments.benches else ""
-    (OUTPUT / "run.txt").write_text(f"{describe_run(started)}, {elapsed / 60:.1f} minutes for {len(todo)} "
+    (OUTPUT / "run.txt").write_text(f"{state}, {elapsed / 60:.1f} minutes for {len(todo)} "
                                     f"signoff sim calls, {WORKERS} at a time{only}\n")
 
     width = max(len(f"{line['bench']}.{line['figure']}") for line in summary)

@@ -18,9 +18,10 @@ block diagram and the list of blocks.
 Every figure below names the run that made it and says whether it comes from the
 transistors on their schematic, from the drawn cells' extraction, or from the model. All
 errors are untrimmed. The electrical characteristics, the comparison table and most plots come
-from ``signoff run`` on every configuration in ``signoff/`` at commit abf6193 (2026-12-23, each
-SIGNOFF PASS, the same runs that CI makes), and from ``make datasheet`` and ``make sweeps`` at
-the same commit. Each generated table names its runs in its first line.
+from ``signoff run`` on every configuration in ``signoff/`` (``make signoff``, the same runs
+that CI makes, each SIGNOFF PASS, 2026-12-23), from ``make datasheet`` at commit abf6193 and
+from ``make sweeps``. The benches and circuits that ``make datasheet`` runs have not changed
+since, apart from the plain branches' drain ports, which join no new node. Each generated table names its runs in its first line.
 
 Ports
 -----
@@ -161,9 +162,10 @@ the DC rows on which the comparison rests (ratio shift, ratio error, output resi
 
 .. include:: comparison.rst
 
-The bootstrap buys 50 to 170 times less ratio shift over the output range at the same area
-and current, and about 0.03% less systematic error. Its output resistance at mid-domain is
-about 100 Gohm for a sink against 0.65 Gohm for the plain cascode at tt. Mismatch is the
+The bootstrap buys 40 to 120 times less ratio shift over the output range at the same area
+and current, and 0.03% (sources) to 0.09% (sinks) less systematic error at tt. Its output
+resistance at mid-domain is about 77 Gohm for a sink against 0.68 Gohm for the plain cascode
+at tt. Mismatch is the
 same within the spread of 30 samples, because both designs use the same mirror devices. Note
 that the plain cascode also meets every limit of the specification at these corners on its
 schematic, so the comparison records a margin, not a rescue.
@@ -176,9 +178,9 @@ the capacitance of the output stacks. The table gives the small-signal current i
 source 1 per volt of ripple on each supply, at tt with every output at mid-domain, for both
 designs. At 1 kHz the VDD ripple is the larger term on both designs alike, because the
 reference itself follows VDD (about 1.1%/V at tt). The bootstraps do not change it. The VDDH
-term rises by about 20 dB a decade from a few kilohertz, and between 10 kHz and 1 MHz the
-bootstrapped sink carries about twice the plain sink's current. At 10 MHz both designs give
-5 to 10 uA/V on VDDH.
+term rises by about 20 dB a decade from a few kilohertz, and between 10 kHz and 1 MHz each
+bootstrapped output carries about twice the plain output's current. At 10 MHz both designs
+give 5 to 6.3 uA/V on VDDH.
 
 .. include:: supply_rejection.rst
 
@@ -212,8 +214,7 @@ Plots
 .. figure:: supply_rejection.png
 
    Small-signal output current per volt of ripple on VDDH and on VDD, sink 1 and source 1 of the
-   bootstrapped and the plain cascode designs at tt (``python3 benches/datasheet.py --benches
-   overdrive supply_rejection``, supply_rejection on ``benches/datasheet.toml`` and on
+   bootstrapped and the plain cascode designs at tt (``make datasheet``, supply_rejection on ``benches/datasheet.toml`` and on
    ``benches/datasheet_plain.toml``).
 
 .. figure:: model_sweeps.png

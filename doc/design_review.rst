@@ -185,7 +185,7 @@ Two readings of the drawn core and its extraction, the model, the plain cascode 
      - The overdrive bench set an ideal source 0.3 V past the rail behind 1 k, so the pin reached only -0.2 V and VDDH + 0.21 V, where 96 to 114 uA already flowed, and the datasheet called the currents inside the rating small.
      - medium
      - The bench reads each current where the pin itself is 0, 0.1, 0.2 and 0.3 V past the rail. The rating stays at 0.3 V past either rail and the datasheet quotes the current there.
-     - ``python3 benches/datasheet.py --benches overdrive`` at the five corners, in ``doc/absolute_maximum.rst``: at the rating up to 237 uA out of a sink and 170 uA into a source, at sf_cold; 26 to 46 uA at 0.1 V past.
+     - The overdrive bench of ``make datasheet`` at the five corners, in ``doc/absolute_maximum.rst``: at the rating up to 237 uA out of a sink and 170 uA into a source, at sf_cold; 26 to 46 uA at 0.1 V past.
    * - M3
      - Past its own rail the model gave about -19 uA where the transistors give -96 uA, while ``doc/model.rst`` called the reversal modelled and the load sweeps ran from 0 to VDDH.
      - medium
@@ -202,4 +202,4 @@ Two readings of the drawn core and its extraction, the model, the plain cascode 
      - ``doc/characteristics.py`` builds each row's label from the configuration and the top level, naming the extracted and the schematic blocks that the row's outputs see.
      - ``tests/test_characteristics.py`` and reading ``doc/characteristics.rst`` after ``make plots``.
 
-The review also asked for the supply rejection, which the datasheet lacked. ``benches/supply_rejection.sp`` runs ``.ac`` on the whole macro with 1 V of ripple on VDDH or VDD from 1 kHz to 10 MHz, for the bootstrapped macro with its drawn cells extracted and for the plain design on its schematic, at tt (``python3 benches/datasheet.py --benches supply_rejection``, outside CI). It is kept in ``doc/supply_rejection.rst`` with its plot.
+The review also asked for the supply rejection, which the datasheet lacked. ``benches/supply_rejection.sp`` runs ``.ac`` on the whole macro with 1 V of ripple on VDDH or VDD from 1 kHz to 10 MHz, for the bootstrapped macro with its drawn cells extracted and for the plain design on its schematic, at tt (``make datasheet``, outside CI). It is kept in ``doc/supply_rejection.rst`` with its plot: at 1 kHz a sink changes by 0.008 uA and a source by 0.005 uA per volt on VDDH, and both by 0.22 uA per volt on VDD, in both designs alike; between 10 kHz and 1 MHz the bootstrapped outputs carry about twice the plain outputs' current.

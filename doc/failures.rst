@@ -111,6 +111,7 @@ These stopped a bench rather than the circuit and are kept here because each one
 * The ratio, sink_swing and sink_loop benches probed devices inside the master array and the sink stack by name (``@m.xdut.xmaster.xa1...``). Once those cells are simulated from their extraction, whose devices are renumbered, ngspice reports no such device and the run is void. The benches of drawn cells now read port currents and node voltages only. The device figures (cascode currents, body ties, OTA headroom) are in ``benches/diagnostics.sp``, which runs in its own configuration with every block on its schematic.
 * The absent-supply bench built its figures from vectors of an earlier transient, which the next transient had replaced ("vector ... is not available or has zero length"). Each case now prints its figures right after its own transient.
 * Once the ratio bench read each branch's X and XS against XN and XP, the plain cascode's top had no such nets, and its sink_ratio and source_ratio rows read "not measured" at every corner. Those rows are stretch rows, so the run still ended in SIGNOFF PASS, and the datasheet's generator was the first to stop on the missing figure. The plain branches now take M1's and M1p's drains as ports, wired to X1..X4 and XS1..XS4 in the plain top as in the product, so the bench reads the plain design's drain offsets too (5.1 mV and 3.4 mV at tt).
+* ``benches/datasheet.py`` read the commit for its record when the runs ended, so a run that started at abf6193 and ended an hour later was filed under a later commit. It now reads the commit when the runs start. The record of that run was corrected by hand in ``build/datasheet/run.txt``, since none of the benches or circuits that it runs changed in between.
 
 Model line tilted by its own roll-off
 -------------------------------------
