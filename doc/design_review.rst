@@ -202,4 +202,4 @@ Two readings of the drawn core and its extraction, the model, the plain cascode 
      - ``doc/characteristics.py`` builds each row's label from the configuration and the top level, naming the extracted and the schematic blocks that the row's outputs see.
      - ``tests/test_characteristics.py`` and reading ``doc/characteristics.rst`` after ``make plots``.
 
-The review also asked for the supply rejection, which the datasheet lacked. ``benches/supply_rejection.sp`` runs ``.ac`` on the whole macro with 1 V of ripple on VDDH or VDD from 1 kHz to 10 MHz, for the bootstrapped macro with its drawn cells extracted and for the plain design on its schematic, at tt (``make datasheet``, outside CI). It is kept in ``doc/supply_rejection.rst`` with its plot: at 1 kHz a sink changes by 0.008 uA and a source by 0.005 uA per volt on VDDH, and both by 0.22 uA per volt on VDD, in both designs alike; between 10 kHz and 1 MHz the bootstrapped outputs carry about twice the plain outputs' current.
+The review also asked for the supply rejection, which the datasheet lacked. ``benches/supply_rejection.sp`` runs ``.ac`` on the whole macro with 1 V of ripple on VDDH or VDD from 1 kHz to 10 MHz, for the bootstrapped macro with its drawn cells extracted and for the plain design on its schematic, at tt (``make datasheet``, outside CI). It is kept in ``doc/supply_rejection.rst`` with its plot: at 1 kHz a bootstrapped sink changes by 0.008 uA and a source by 0.005 uA per volt on VDDH (0.007 uA for both plain outputs), and every output by 0.22 uA per volt on VDD in both designs; between 10 kHz and 1 MHz the bootstrapped outputs carry about twice the plain outputs' current.
