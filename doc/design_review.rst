@@ -93,7 +93,7 @@ The whole macro on the schematic was then read block by block and run at the fiv
      - With VDDH at 0 V and the source outputs held at 2.5 V by the bench's loads, milliamperes flow through the source cascodes' drain junctions into VDDH. This is the usual clamp of a PMOS drain, and users must be told.
      - low
      - Absolute maximum ratings in the datasheet: each output within 0.3 V of the rails, also while the high supply is off.
-     - The datasheet is not written yet and stands in ``signoff/pending``.
+     - The absolute maximum ratings of ``doc/datasheet.rst``, with the currents at the rating from the overdrive bench of ``make datasheet`` (see M2 below).
 
 Review of the drawn-core plan
 -----------------------------
