@@ -546,6 +546,19 @@ def draw_source_ota(lib):
     return draw_ota(lib, "source_ota", "n", 10.0, 2.5, 5.0)
 
 
+def cascode_pins(cell, pins, device, drains, bar, gate_x, ring):
+    """A stack's cascode: drains out to the right on met2 as OUT, gate out through the top as GATE."""
+    for index in drains:
+        x0, _, x1, _ = device.strip(index)
+        via(cell, "met1", x0, device.y + 6.0, x1, device.y + 6.5)
+    box(cell, "met2", device.strip(1)[0], device.y + 6.0, ring[2], device.y + 6.5)
+    port(cell, pins, "OUT", "met2", ring[2] - 0.6, device.y + 5.9, ring[2], device.y + 6.6)
+
+    via(cell, "met1", gate_x, bar[1], gate_x + 0.6, bar[3])
+    box(cell, "met2", gate_x, bar[1] - 0.08, gate_x + 0.6, ring[3])
+    port(cell, pins, "GATE", "met2", gate_x, ring[3] - 0.6, gate_x + 0.6, ring[3])
+
+
 def draw_sink_stack(lib):
     cell = lib.new_cell("sink_stack")
     pins = {}
@@ -591,19 +604,7 @@ def draw_sink_stack(lib):
     box(cell, "met2", x_left, tie.y + 0.25, tie.strip(1)[2], tie.y + 0.75)
     port(cell, pins, "X", "met2", x_left, ring[1], x_left + 0.6, ring[1] + 0.6)
 
-    # MC drains out to the right
-    for index in (1, 3):
-        x0, _, x1, _ = mc.strip(index)
-        via(cell, "met1", x0, mc.y + 6.0, x1, mc.y + 6.5)
-    box(cell, "met2", mc.strip(1)[0], mc.y + 6.0, ring[2], mc.y + 6.5)
-    port(cell, pins, "OUT", "met2", ring[2] - 0.6, mc.y + 5.9, ring[2], mc.y + 6.6)
-
-    # MC gate out through the top
-    bar = mc.bar(0, 3, "t")
-    gate_x = 3.4
-    via(cell, "met1", gate_x, bar[1], gate_x + 0.6, bar[3])
-    box(cell, "met2", gate_x, bar[1] - 0.08, gate_x + 0.6, ring[3])
-    port(cell, pins, "GATE", "met2", gate_x, ring[3] - 0.6, gate_x + 0.6, ring[3])
+    cascode_pins(cell, pins, mc, (1, 3), mc.bar(0, 3, "t"), 3.4, ring)
 
     pins["x_ring"], pins["guard"], pins["ring"] = body, guard, ring
     cover_hvi(cell)
@@ -632,19 +633,7 @@ def draw_source_stack(lib):
     box(cell, "met2", xs_left, ring[1], xs_left + 0.6, well_ring[1] + TAP)
     port(cell, pins, "XS", "met2", xs_left, ring[1], xs_left + 0.6, ring[1] + 0.6)
 
-    # MCp drains out to the right
-    for index in range(1, 17, 2):
-        x0, _, x1, _ = mcp.strip(index)
-        via(cell, "met1", x0, mcp.y + 6.0, x1, mcp.y + 6.5)
-    box(cell, "met2", mcp.strip(1)[0], mcp.y + 6.0, ring[2], mcp.y + 6.5)
-    port(cell, pins, "OUT", "met2", ring[2] - 0.6, mcp.y + 5.9, ring[2], mcp.y + 6.6)
-
-    # MCp gate out through the top
-    bar = mcp.bar(0, 15, "t")
-    gate_x = 9.4
-    via(cell, "met1", gate_x, bar[1], gate_x + 0.6, bar[3])
-    box(cell, "met2", gate_x, bar[1] - 0.08, gate_x + 0.6, ring[3])
-    port(cell, pins, "GATE", "met2", gate_x, ring[3] - 0.6, gate_x + 0.6, ring[3])
+    cascode_pins(cell, pins, mcp, range(1, 17, 2), mcp.bar(0, 15, "t"), 9.4, ring)
 
     # VDDH reaches no device here, so its pin is a pad for the branch to join
     port(cell, pins, "VDDH", "met2", ring[0] - 1.2, 0.4, ring[0] - 0.6, 1.0)
