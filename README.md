@@ -47,7 +47,7 @@ Each output's ratio is set by its mirror device against its domain's reference d
 
 ## Results
 
-Every figure below was made on 2026-12-23 by `make signoff` at commit 0a98b8b, that is `signoff run` on each configuration in `signoff/`, the same runs that `make test` makes, and each run ended in SIGNOFF PASS. Later commits changed only documents, the open list and the layout script's code without changing its output, and `.ci/run` on a fresh clone at commit a62d41d gave the same figures to the last digit printed. The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
+Every figure below was made on 2026-12-23 by `.ci/run` (that is, `make test`) on a fresh clone at commit a62d41d, which ran `signoff run` on each configuration in `signoff/`, and each run ended in SIGNOFF PASS. The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
 
 - macro, drawn extracted: `signoff run signoff/stoic_bias.toml`, the whole macro with the master array, both mirror arrays and both branches from their extraction and beta_reference and cross_domain from their schematics. signoff's row lines for this mixed run read "met on the schematic", and its notes name the blocks simulated from their schematics.
 - extracted: `signoff run signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` or `signoff/source_branch.toml`, the named block from its extraction and the rest of the macro from its schematics.
