@@ -42,7 +42,6 @@ xsrc2 SRC2 XS2 XP VGN VDDH VSS source_branch
 xsrc3 SRC3 XS3 XP VGN VDDH VSS source_branch
 xsrc4 SRC4 XS4 XP VGN VDDH VSS source_branch
 
-
 * the top's estimated X wire loads
 CWX1 X1 VSS 20f
 CWX2 X2 VSS 20f

@@ -42,7 +42,6 @@ VPR4 B4 A4 DC 0 AC 0
 IPR4 0 B4 DC 0 AC 0
 xstack4 SRC4 B4 XS4 VDDH VSS source_stack
 
-
 * the top's estimated X wire loads
 CWX1 X1 VSS 20f
 CWX2 X2 VSS 20f
