@@ -16,25 +16,25 @@ VGND VSS 0 0
 * stack with a probe between them, as in the sink_loop and source_loop benches.
 xbeta VDD VSS G IVCM beta_reference
 xmaster G DA DB DC VSS master_array
-xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN cross_domain
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
 xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
 
-xsinkota1 XN X1 ASINK VGP VDDH VSS sink_ota
+xsinkota1 XN X1 ASINK VTP VWN VDDH VSS sink_ota
 VPRSINK BSINK ASINK DC 0 AC 0
 IPRSINK 0 BSINK DC 0 AC 0
 xsinkstack1 SINK1 BSINK X1 VDDH VSS sink_stack
-xsink2 SINK2 X2 XN VGP VDDH VSS sink_branch
-xsink3 SINK3 X3 XN VGP VDDH VSS sink_branch
-xsink4 SINK4 X4 XN VGP VDDH VSS sink_branch
+xsink2 SINK2 X2 XN VTP VWN VDDH VSS sink_branch
+xsink3 SINK3 X3 XN VTP VWN VDDH VSS sink_branch
+xsink4 SINK4 X4 XN VTP VWN VDDH VSS sink_branch
 
-xsrcota1 XP XS1 ASOURCE VGN VDDH VSS source_ota
+xsrcota1 XP XS1 ASOURCE VTN VDDH VSS source_ota
 VPRSOURCE BSOURCE ASOURCE DC 0 AC 0
 IPRSOURCE 0 BSOURCE DC 0 AC 0
 xsrcstack1 SRC1 BSOURCE XS1 VDDH VSS source_stack
-xsrc2 SRC2 XS2 XP VGN VDDH VSS source_branch
-xsrc3 SRC3 XS3 XP VGN VDDH VSS source_branch
-xsrc4 SRC4 XS4 XP VGN VDDH VSS source_branch
+xsrc2 SRC2 XS2 XP VTN VDDH VSS source_branch
+xsrc3 SRC3 XS3 XP VTN VDDH VSS source_branch
+xsrc4 SRC4 XS4 XP VTN VDDH VSS source_branch
 
 * the top's estimated X wire loads
 CWX1 X1 VSS 20f

@@ -16,31 +16,31 @@ VGND VSS 0 0
 * stack with a probe between them (Tian's method), so no loop is broken at DC.
 xbeta VDD VSS G IVCM beta_reference
 xmaster G DA DB DC VSS master_array
-xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN cross_domain
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
 xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
 
-xota1 XN X1 A1 VGP VDDH VSS sink_ota
+xota1 XN X1 A1 VTP VWN VDDH VSS sink_ota
 VPR1 B1 A1 DC 0 AC 0
 IPR1 0 B1 DC 0 AC 0
 xstack1 SINK1 B1 X1 VDDH VSS sink_stack
-xota2 XN X2 A2 VGP VDDH VSS sink_ota
+xota2 XN X2 A2 VTP VWN VDDH VSS sink_ota
 VPR2 B2 A2 DC 0 AC 0
 IPR2 0 B2 DC 0 AC 0
 xstack2 SINK2 B2 X2 VDDH VSS sink_stack
-xota3 XN X3 A3 VGP VDDH VSS sink_ota
+xota3 XN X3 A3 VTP VWN VDDH VSS sink_ota
 VPR3 B3 A3 DC 0 AC 0
 IPR3 0 B3 DC 0 AC 0
 xstack3 SINK3 B3 X3 VDDH VSS sink_stack
-xota4 XN X4 A4 VGP VDDH VSS sink_ota
+xota4 XN X4 A4 VTP VWN VDDH VSS sink_ota
 VPR4 B4 A4 DC 0 AC 0
 IPR4 0 B4 DC 0 AC 0
 xstack4 SINK4 B4 X4 VDDH VSS sink_stack
 
-xsrc1 SRC1 XS1 XP VGN VDDH VSS source_branch
-xsrc2 SRC2 XS2 XP VGN VDDH VSS source_branch
-xsrc3 SRC3 XS3 XP VGN VDDH VSS source_branch
-xsrc4 SRC4 XS4 XP VGN VDDH VSS source_branch
+xsrc1 SRC1 XS1 XP VTN VDDH VSS source_branch
+xsrc2 SRC2 XS2 XP VTN VDDH VSS source_branch
+xsrc3 SRC3 XS3 XP VTN VDDH VSS source_branch
+xsrc4 SRC4 XS4 XP VTN VDDH VSS source_branch
 
 * the top's estimated X wire loads
 CWX1 X1 VSS 20f

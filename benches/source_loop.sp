@@ -16,28 +16,28 @@ VGND VSS 0 0
 * stack with a probe between them (Tian's method), so no loop is broken at DC.
 xbeta VDD VSS G IVCM beta_reference
 xmaster G DA DB DC VSS master_array
-xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN cross_domain
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
 xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
 
-xsink1 SINK1 X1 XN VGP VDDH VSS sink_branch
-xsink2 SINK2 X2 XN VGP VDDH VSS sink_branch
-xsink3 SINK3 X3 XN VGP VDDH VSS sink_branch
-xsink4 SINK4 X4 XN VGP VDDH VSS sink_branch
+xsink1 SINK1 X1 XN VTP VWN VDDH VSS sink_branch
+xsink2 SINK2 X2 XN VTP VWN VDDH VSS sink_branch
+xsink3 SINK3 X3 XN VTP VWN VDDH VSS sink_branch
+xsink4 SINK4 X4 XN VTP VWN VDDH VSS sink_branch
 
-xota1 XP XS1 A1 VGN VDDH VSS source_ota
+xota1 XP XS1 A1 VTN VDDH VSS source_ota
 VPR1 B1 A1 DC 0 AC 0
 IPR1 0 B1 DC 0 AC 0
 xstack1 SRC1 B1 XS1 VDDH VSS source_stack
-xota2 XP XS2 A2 VGN VDDH VSS source_ota
+xota2 XP XS2 A2 VTN VDDH VSS source_ota
 VPR2 B2 A2 DC 0 AC 0
 IPR2 0 B2 DC 0 AC 0
 xstack2 SRC2 B2 XS2 VDDH VSS source_stack
-xota3 XP XS3 A3 VGN VDDH VSS source_ota
+xota3 XP XS3 A3 VTN VDDH VSS source_ota
 VPR3 B3 A3 DC 0 AC 0
 IPR3 0 B3 DC 0 AC 0
 xstack3 SRC3 B3 XS3 VDDH VSS source_stack
-xota4 XP XS4 A4 VGN VDDH VSS source_ota
+xota4 XP XS4 A4 VTN VDDH VSS source_ota
 VPR4 B4 A4 DC 0 AC 0
 IPR4 0 B4 DC 0 AC 0
 xstack4 SRC4 B4 XS4 VDDH VSS source_stack

@@ -1,5 +1,5 @@
 * Cross-domain mirror
-.subckt cross_domain VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN
+.subckt cross_domain VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN
 
 * master cascodes, unit W=40 L=1.5 nf=2 at 5 uA (20 um fingers)
 * sizing tables at tt: gm/ID 17.8, V_DSsat 0.064 V, I_sub/I_D 0.59% for B at 3.55 V
@@ -74,14 +74,52 @@ XMVCN VCN VCN XNS XNS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 p
 * 183 squares, about 60 k
 XRVCN XNS VSS VSS sky130_fd_pr__res_high_po W=0.69 L=126.3
 
+* OTA tail lines, one diode a domain that no mirror device shares
+* Each OTA tail's drain moves with VDDH, and its C_gd on a gate line that the outputs share put
+* that ripple into every output. The diodes below take that charge instead, and their feeds are
+* cascoded copies, so nothing moving reaches VGP or VGN. 10 uA from VDDH in all.
+* sink OTAs (pfet tails): one source-domain unit as a diode, fed by one sink-domain unit on VGN
+XMTP1 VTP VTP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMTP2 VTP VTP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMTP3 VTP VTP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMTP4 VTP VTP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMTPC VTP VCN XTP VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTPA XTP VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMTPB XTP VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMTPD XTP VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMTPE XTP VGN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+* source OTAs (nfet tails): one sink-domain unit as a diode, fed by one source-domain unit on VGP
+XMTNA VTN VTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMTNB VTN VTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMTND VTN VTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMTNE VTN VTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMTNC VTN VCP XTN VDDH sky130_fd_pr__pfet_g5v0d10v5 W=40 L=5 nf=4 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XMTN1 XTN VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMTN2 XTN VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMTN3 XTN VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMTN4 XTN VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+
+* n-well line of the sink OTAs' input pairs, about 3 V from VSS
+* The pairs need body effect for the OTA's output reach, but a well on VDDH pumps its ripple into
+* XN and X through the pairs. Three diodes on VSS hold the well instead, fed by a cascoded quarter
+* unit on VGP (1.25 uA).
+XMW XW VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
+XMWC VWN VCP XW VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XMWD1 VWN VWN XWD1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWD2 XWD1 XWD1 XWD2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWD3 XWD2 XWD2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * wire loads, estimated
 * VGP, XP, VGN and XN run to both arrays and all eight branches
-CWVGP VGP VSS 150f
-CWXP XP VSS 150f
+CWVGP VGP VDDH 150f
+CWXP XP VDDH 150f
 CWVGN VGN VSS 150f
 CWXN XN VSS 150f
 CWVCM IVCM VSS 20f
-CWVCP VCP VSS 20f
+CWVCP VCP VDDH 20f
+CWVTP VTP VSS 150f
+CWVTN VTN VSS 150f
+CWVWN VWN VSS 150f
 CWVCN VCN VSS 20f
 
 .ends cross_domain

@@ -15,7 +15,7 @@
 * core side, as in the product
 xbeta VDD VSS G IVCM beta_reference
 xmaster G DA DB DC VSS master_array
-xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN cross_domain
 xreference VGP XP VGN XN VDDH VSS plain_reference
 
 * fixed cascode bias

@@ -1,6 +1,6 @@
 * Bootstrapped sink branch
 
-.subckt sink_ota INP INN OUT TAIL VDDH VSS
+.subckt sink_ota INP INN OUT TAIL WELL VDDH VSS
 * tail, one source-domain unit at 5 uA, in the reference's four 20 um fingers
 XTAIL1 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 XTAIL2 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
@@ -8,10 +8,10 @@ XTAIL3 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 
 XTAIL4 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 * input pair, W=10 L=5 a side in two 5 um fingers, drawn ABBA
 * strong inversion on purpose, so that V_SG exceeds V_GS(MC) and the output reaches the MC gate
-XINP MIRROR INP COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XINN OUT INN COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XINN2 OUT INN COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XINP2 MIRROR INP COMMON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XINP MIRROR INP COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XINN OUT INN COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XINN2 OUT INN COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XINP2 MIRROR INP COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 * end dummies, held off
 XDUMPA MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 XDUMPB MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
@@ -46,7 +46,7 @@ XTIE X VDDH X VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=
 .ends sink_stack
 
 * X is the drain of this sink's mirror device in sink_mirror
-.subckt sink_branch OUT X XN VGP VDDH VSS
-XOTA XN X GATE VGP VDDH VSS sink_ota
+.subckt sink_branch OUT X XN VTP VWN VDDH VSS
+XOTA XN X GATE VTP VWN VDDH VSS sink_ota
 XSTACK OUT GATE X VDDH VSS sink_stack
 .ends sink_branch

@@ -31,7 +31,7 @@ XCC OUT VDDH sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 .subckt source_stack OUT GATE XS VDDH VSS
 * cascode in its own n-well, wide for a low V_SG (gm/ID 17.0, V_SDsat 0.074 V at tt)
 * L below 1.2 um because the 1.2 um to 3.8 um bins give a large substrate current at high V_SD
-XMCP OUT GATE XS XS sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.9 nf=16 ad=23.2 as=23.2 pd=164.64 ps=164.64
+XMCP OUT GATE XS XS sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.9 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * VDDH reaches no device here. It is a port only so that both stacks have the same pins.
 * The n-well to substrate junction (XS to VSS) is not written here. Magic extracts the well's
 * area as a fixed 120 aF/um2 with no diode (32.0 fF), so the extracted netlist counts it once.
@@ -39,7 +39,7 @@ XMCP OUT GATE XS XS sky130_fd_pr__pfet_g5v0d10v5 W=160 L=0.9 nf=16 ad=23.2 as=23
 .ends source_stack
 
 * XS is the drain of this source's mirror device in source_mirror
-.subckt source_branch OUT XS XP VGN VDDH VSS
-XOTA XP XS GATE VGN VDDH VSS source_ota
+.subckt source_branch OUT XS XP VTN VDDH VSS
+XOTA XP XS GATE VTN VDDH VSS source_ota
 XSTACK OUT GATE XS VDDH VSS source_stack
 .ends source_branch

@@ -15,10 +15,10 @@ VGND VSS 0 0
 xbeta VDD VSS IREF IVCM beta_reference
 VIREF IREF G 0
 xmaster G DA DB DC VSS master_array
-xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN cross_domain
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN cross_domain
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
 xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
-xsource OUT XS1 XP VGN VDDH VSS source_branch
+xsource OUT XS1 XP VTN VDDH VSS source_branch
 CWXS1 XS1 VSS 20f
 
 * the predriver input: 1 k source resistance and 2 pF, its setting counted down from the
