@@ -48,7 +48,8 @@ BENCHES = {
     "supply_rejection": (
         ["sink_dc_ua", "source_dc_ua"]
         + [f"{bank}_{supply}_{point}_{unit}" for bank in ("sink", "source") for supply in ("high", "core")
-           for point in ("1khz", "10mhz") for unit in ("ua_per_v", "db")],
+           for point in ("1khz", "10mhz") for unit in ("ua_per_v", "db")]
+        + [f"{bank}_high_{point}_ua_per_v" for bank in ("sink", "source") for point in ("10khz", "100khz", "1mhz")],
         ["supply_rejection_high.txt", "supply_rejection_core.txt"]),
     "absent_supply": (
         ["core_alone_core_ua", "core_alone_high_ua", "high_alone_core_ua", "high_alone_high_ua",

@@ -1,6 +1,7 @@
 """Datasheet collection: figures are read from run logs, void runs fail, and extremes name their corners."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -137,9 +138,20 @@ def test_jobs_of_named_benches_alone():
         list(datasheet.jobs(corners, ["supply_rejection", "no_such_bench"]))
 
 
+def configured_benches(config):
+    """Bench names of a configuration and of every file that it includes, each defined once."""
+    names = []
+    while config:
+        table = tomllib.loads((ROOT / config).read_text())
+        names += [bench["name"] for bench in table.get("bench", [])]
+        config = table.get("include")
+    return names
+
+
 def test_every_bench_is_in_the_datasheet_configurations():
     for config, benches in (("benches/datasheet.toml", [*datasheet.BENCHES, datasheet.MISMATCH[0]]),
                             ("benches/datasheet_plain.toml", [bench for _, bench, _ in datasheet.PLAIN])):
-        text = (ROOT / config).read_text() + (ROOT / "signoff/stoic_bias.toml").read_text()
+        names = configured_benches(config)
+        assert len(names) == len(set(names)), config
         for bench in benches:
-            assert f'name = "{bench}"' in text, (config, bench)
+            assert bench in names, (config, bench)
