@@ -99,7 +99,7 @@ XMTN2 XTN VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.
 XMTN3 XTN VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XMTN4 XTN VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 
-* n-well line of the sink OTAs' input pairs, about 3 V from VSS
+* n-well line of the sink OTAs' input pairs, 3.4 to 4.0 V from VSS over the corners
 * The pairs need body effect for the OTA's output reach, but a well on VDDH pumps its ripple into
 * XN and X through the pairs. Three diodes on VSS hold the well instead, fed by a cascoded quarter
 * unit on VGP (1.25 uA).

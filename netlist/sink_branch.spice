@@ -6,15 +6,17 @@ XTAIL1 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 
 XTAIL2 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XTAIL3 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XTAIL4 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
-* input pair, W=10 L=5 a side in two 5 um fingers, drawn ABBA
+* input pair, W=10 L=5 a side in two 5 um fingers, drawn ABBA, in an n-well of its own on WELL
 * strong inversion on purpose, so that V_SG exceeds V_GS(MC) and the output reaches the MC gate
+* WELL sits near 3.7 V and holds still when VDDH moves. A well on VDDH pumped VDDH ripple into
+* XN and X through the pair, and a well on COMMON lost the body effect that the reach needs.
 XINP MIRROR INP COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XINN OUT INN COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XINN2 OUT INN COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
 XINP2 MIRROR INP COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=0.725 pd=5.29 ps=5.29
-* end dummies, held off
-XDUMPA MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
-XDUMPB MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
+* end dummies, held off in the pair's well
+XDUMPA MIRROR WELL WELL WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XDUMPB MIRROR WELL WELL WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * mirror load, W=5 L=5 a side in two 2.5 um fingers, drawn ABBA
 * its V_GS is near the output's at tt, so the systematic offset at X stays under 1 mV (0.90 mV in
 * the ratio bench at tt with the branches extracted)
