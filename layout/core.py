@@ -407,6 +407,7 @@ def draw_master_array(lib):
 PAIR_GATES = [(0, 0, "b"), (1, 1, "t"), (2, 3, "b"), (4, 4, "t"), (5, 5, "b")]
 LOAD_GATES = [(0, 0, "b"), (1, 4, "t"), (5, 5, "b")]
 RING_GAP = 1.1  # p-tap to n-tap rings, over the 0.76 um of diff/tap.20
+WELL_SPACE = 2.0  # high-voltage n-wells at different potentials (nwell.8)
 TIE = (1.0, 1.0)  # width and length of the deep n-well tie
 
 
@@ -431,7 +432,11 @@ def ring_via(cell, side, y, upper="met3"):
 
 
 def draw_ota(lib, name, kind, tail_width, pair_width, load_width):
-    """Five-transistor OTA with its tail, input pair of kind, mirror load and MIM capacitor."""
+    """Five-transistor OTA with its tail, input pair of kind, mirror load and MIM capacitor.
+
+    A p-input OTA has its pair and their dummies in an n-well of their own on WELL and its
+    tail in a second n-well on VDDH.
+    """
     cell = lib.new_cell(name)
     pins = {}
     load_kind = opposite(kind)
@@ -456,19 +461,30 @@ def draw_ota(lib, name, kind, tail_width, pair_width, load_width):
     box(cell, "met1", pair.strip(0)[0], pair.y - 0.53, pair.bar(0, 0, "b")[0] + 0.1, pair.y)
     box(cell, "met1", pair.bar(5, 5, "b")[2] - 0.1, pair.y - 0.53, pair.strip(6)[2], pair.y)
 
-    # tail, four fingers, with a tap row between it and the pair for latch-up (LU.3)
-    tail = mosfet(cell, 0, pair.y1 + 2.6, tail_width, 10, 4, kind, [(0, 3, "t")])
-    input_ring = tap_ring(cell, -2.0, pair.y - 2.0, tail.x1 + 0.4, tail.y1 + 0.85, opposite(kind))
-    tap_row(cell, -2.0, tail.x1 + 0.4, pair.y1 + 1.15, opposite(kind))
-    well = input_ring if kind == "p" else load_ring
-    box(cell, "nwell", *grow(well, 0.33))
-    pins["input_ring"], pins["load_ring"] = input_ring, load_ring
+    # tail, four fingers, with taps between it and the pair for latch-up (LU.3)
+    if kind == "p":
+        # The two wells sit at different voltages, so each has its own n-tap ring and they stand
+        # WELL_SPACE apart. The pair's ring is centred on the pair.
+        pair_ring = tap_ring(cell, -2.0, pair.y - 2.0, pair.x1 + 2.0, pair.y1 + 1.15, "n")
+        tail_y = pair_ring[3] + 0.33 + WELL_SPACE + 0.33 + TAP + 0.4
+        tail = mosfet(cell, 0, tail_y, tail_width, 10, 4, kind, [(0, 3, "t")])
+        tail_ring = tap_ring(cell, -2.0, tail.y - 0.4, tail.x1 + 0.4, tail.y1 + 0.85, "n")
+        wells = (pair_ring, tail_ring)
+    else:
+        tail = mosfet(cell, 0, pair.y1 + 2.6, tail_width, 10, 4, kind, [(0, 3, "t")])
+        pair_ring = tail_ring = tap_ring(cell, -2.0, pair.y - 2.0, tail.x1 + 0.4, tail.y1 + 0.85, opposite(kind))
+        tap_row(cell, -2.0, tail.x1 + 0.4, pair.y1 + 1.15, opposite(kind))
+        wells = (load_ring,)
+    for well in wells:
+        box(cell, "nwell", *grow(well, 0.33))
+    pins["substrate_ring"] = load_ring if kind == "p" else pair_ring
+    pins["vddh_ring"] = tail_ring if kind == "p" else load_ring
 
     # rails: end strips to the ring sides, the tail's middle source on a bus
-    for device, last in ((pair, 6), (tail, 4)):
+    for device, last, ring in ((pair, 6, pair_ring), (tail, 4, tail_ring)):
         middle = device.y + device.width / 2
-        box(cell, "met1", -2.0, middle - 0.25, device.strip(0)[2], middle + 0.25)
-        box(cell, "met1", device.strip(last)[0], middle - 0.25, tail.x1 + 0.4, middle + 0.25)
+        box(cell, "met1", ring[0] + TAP, middle - 0.25, device.strip(0)[2], middle + 0.25)
+        box(cell, "met1", device.strip(last)[0], middle - 0.25, ring[2] - TAP, middle + 0.25)
     for index in (0, 2, 4):
         x0, _, x1, _ = tail.strip(index)
         via(cell, "met1", x0, tail.y1 - 1.0, x1, tail.y1 - 0.5)
@@ -531,8 +547,11 @@ def draw_ota(lib, name, kind, tail_width, pair_width, load_width):
     ring_via(cell, (load_ring[0], 0, load.x - 0.4, 0), link)
 
     # rails
-    port(cell, pins, input_rail, "met1", 0.0, input_ring[3] - TAP - 0.025, 2.0, input_ring[3] + 0.025)
+    port(cell, pins, input_rail, "met1", 0.0, tail_ring[3] - TAP - 0.025, 2.0, tail_ring[3] + 0.025)
     port(cell, pins, load_rail, "met1", 8.0, load_ring[1] - 0.025, 10.0, load_ring[1] + TAP + 0.025)
+    if kind == "p":
+        side = (pair_ring[0], 0, pair_ring[0] + TAP, 0)
+        port(cell, pins, "WELL", "met2", *ring_via(cell, side, pair.y + pair.width / 2, "met2"))
 
     cover_hvi(cell)
     return cell, pins
@@ -616,24 +635,24 @@ def draw_source_stack(lib):
     pins = {}
 
     # MCp in its own n-well, whose n-tap ring is XS
-    mcp = mosfet(cell, 0, 0, 10, 0.9, 16, "p", [(0, 15, "t")])
+    mcp = mosfet(cell, 0, 0, 10, 0.9, 4, "p", [(0, 3, "t")])
     well_ring = tap_ring(cell, mcp.x - 0.4, mcp.y - 0.4, mcp.x1 + 0.4, mcp.y1 + 0.85, "n")
     box(cell, "nwell", *grow(well_ring, 0.33))
-    for index in range(0, 17, 2):
+    for index in (0, 2, 4):
         x0, _, x1, _ = mcp.strip(index)
         box(cell, "met1", x0, mcp.y - 0.4, x1, mcp.y)
 
     # substrate ring
     ring = tap_ring(cell, *grow(well_ring, 0.8), "p")
-    port(cell, pins, "VSS", "met1", 14.0, ring[1] - 0.025, 16.0, ring[1] + TAP + 0.025)
+    port(cell, pins, "VSS", "met1", 4.0, ring[1] - 0.025, 6.0, ring[1] + TAP + 0.025)
 
     # XS out through the bottom
-    xs_left = 9.4
+    xs_left = 1.0
     via(cell, "met1", xs_left, well_ring[1], xs_left + 0.6, well_ring[1] + TAP)
     box(cell, "met2", xs_left, ring[1], xs_left + 0.6, well_ring[1] + TAP)
     port(cell, pins, "XS", "met2", xs_left, ring[1], xs_left + 0.6, ring[1] + 0.6)
 
-    cascode_pins(cell, pins, mcp, range(1, 17, 2), mcp.bar(0, 15, "t"), 9.4, ring)
+    cascode_pins(cell, pins, mcp, (1, 3), mcp.bar(0, 3, "t"), 2.2, ring)
 
     # VDDH reaches no device here, so its pin is a pad for the branch to join
     port(cell, pins, "VDDH", "met2", ring[0] - 1.2, 0.4, ring[0] - 0.6, 1.0)
@@ -644,11 +663,11 @@ def draw_source_stack(lib):
 
 
 # stack origins in the branches, right of the OTA, with the deep n-well 4.5 um from the OTA's
-# n-well (nwell.7) and the source stack's n-well well over 2 um from the OTA's (nwell.8)
-STACK_ORIGIN = {"sink_branch": (50.0, 4.4), "source_branch": (46.0, 0.6)}
+# n-wells (nwell.7) and the source stack's n-well well over 2 um from the OTA's (nwell.8)
+STACK_ORIGIN = {"sink_branch": (50.0, 5.5), "source_branch": (45.0, 0.6)}
 BRANCH_PORTS = {
-    "sink_branch": {"X": "X", "INP": "XN", "TAIL": "VGP"},
-    "source_branch": {"XS": "XS", "INP": "XP", "TAIL": "VGN"},
+    "sink_branch": {"X": "X", "INP": "XN", "TAIL": "VTP", "WELL": "VWN"},
+    "source_branch": {"XS": "XS", "INP": "XP", "TAIL": "VTN"},
 }
 
 
@@ -680,19 +699,19 @@ def draw_branch(lib, name, ota, stack):
     box(cell, "met4", gate[0], out[1], gate[2], gate[3])
 
     # substrate rings joined on met1
-    load, ring = ota_pins["load_ring" if name == "sink_branch" else "input_ring"], placed("ring")
-    bottom = max(load[1], ring[1]) + 1.0
-    box(cell, "met1", load[2] - TAP, bottom, ring[0] + TAP, bottom + 0.6)
+    substrate, ring = ota_pins["substrate_ring"], placed("ring")
+    bottom = max(substrate[1], ring[1]) + 1.0
+    box(cell, "met1", substrate[2] - TAP, bottom, ring[0] + TAP, bottom + 0.6)
 
     # VDDH strap to the stack, on met2
     if name == "sink_branch":
-        well, guard = ota_pins["input_ring"], placed("guard")
+        well, guard = ota_pins["vddh_ring"], placed("guard")
         level = (max(well[1], guard[1]) + min(well[3], guard[3])) / 2
         left = ring_via(cell, (well[2] - TAP, 0, well[2], 0), level, "met2")
         right = ring_via(cell, (guard[0], 0, guard[0] + TAP, 0), level, "met2")
         box(cell, "met2", left[0], left[1], right[2], left[3])
     else:
-        well, pad = ota_pins["load_ring"], placed("VDDH")
+        well, pad = ota_pins["vddh_ring"], placed("VDDH")
         level = (pad[1] + pad[3]) / 2
         left = ring_via(cell, (well[2] - TAP, 0, well[2], 0), level, "met2")
         box(cell, "met2", left[0], left[1], pad[2], left[3])
