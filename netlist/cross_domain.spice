@@ -110,7 +110,10 @@ XMWD2 XWD1 XWD1 XWD2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.
 XMWD3 XWD2 XWD2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * wire loads, estimated
-* VGP, XP, VGN and XN run to both arrays and all eight branches
+* VGP, XP, VGN and XN run to both arrays and all eight branches. The source-domain lines (VGP,
+* XP, VCP) are to be routed over an n-well on VDDH, so their loads sit on VDDH. Over the
+* substrate the same 150 fF would turn VDDH ripple into about 0.09 uA/V at 100 kHz on VGP and XP,
+* which was the largest share of the outputs' ripple (Design failures, VDDH ripple paths).
 CWVGP VGP VDDH 150f
 CWXP XP VDDH 150f
 CWVGN VGN VSS 150f

@@ -29,13 +29,15 @@ XCC OUT VDDH sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 .ends source_ota
 
 .subckt source_stack OUT GATE XS VDDH VSS
-* cascode in its own n-well, wide for a low V_SG (gm/ID 17.0, V_SDsat 0.074 V at tt)
+* cascode in its own n-well, W=40 in four 10 um fingers, gm/ID 12.9 and V_SDsat 0.13 V at 20 uA
+* Its gate overlap and drain junction are the output's capacitance, so it is kept narrow (14.4 fF
+* at the pin at 1 MHz with the branch extracted, against 54 fF at W=160). The OTA's reach to
+* its gate at sf_cold falls from 0.27 V to 0.19 V of margin for it.
 * L below 1.2 um because the 1.2 um to 3.8 um bins give a large substrate current at high V_SD
 XMCP OUT GATE XS XS sky130_fd_pr__pfet_g5v0d10v5 W=40 L=0.9 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * VDDH reaches no device here. It is a port only so that both stacks have the same pins.
 * The n-well to substrate junction (XS to VSS) is not written here. Magic extracts the well's
-* area as a fixed 120 aF/um2 with no diode (32.0 fF), so the extracted netlist counts it once.
-* The kit's pd2nw parasitic diode gives 31.2 fF for the same well at 4.7 V.
+* area as a fixed 120 aF/um2 with no diode (12.9 fF), so the extracted netlist counts it once.
 .ends source_stack
 
 * XS is the drain of this source's mirror device in source_mirror

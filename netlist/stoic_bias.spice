@@ -32,6 +32,7 @@ xsrc4 SRC4 XS4 XP VTN VDDH VSS source_branch
 
 * wire loads, estimated until the top is drawn
 * Each X net runs about 150 um of 0.5 um met2 from its array to its branch (area and fringe).
+* The XS wires run over the source array's n-well (VDDH), like VGP and XP in cross_domain.
 CWX1 X1 VSS 20f
 CWX2 X2 VSS 20f
 CWX3 X3 VSS 20f

@@ -214,7 +214,7 @@ DRAWN = {
     "source_cascode": Drawn("source cascode unit (MPTC)", "pfet_g5v0d10v5", 40.0, 5.0, 4, 5e-6, 3.77, matched=False),
     "sink_cascode": Drawn("sink cascode unit (MNRC)", "nfet_g5v0d10v5", 20.0, 5.0, 2, 5e-6, 0.63, matched=False),
     "mc": Drawn("sink cascode MC", "nfet_g5v0d10v5", 40.0, 1.5, 4, 20e-6, 2.2, matched=False),
-    "mcp": Drawn("source cascode MCp", "pfet_g5v0d10v5", 160.0, 0.9, 16, 20e-6, 2.2, matched=False),
+    "mcp": Drawn("source cascode MCp", "pfet_g5v0d10v5", 40.0, 0.9, 4, 20e-6, 2.2, matched=False),
     "master": Drawn("master unit", "nfet_01v8", 20.0, 4.0, 2, 5e-6, 0.25),
     "master_cascode": Drawn("master cascode unit (B)", "nfet_g5v0d10v5", 40.0, 1.5, 2, 5e-6, 3.55, matched=False),
     "beta_mirror": Drawn("beta mirror unit (MP1)", "pfet_01v8", 80.0, 4.0, 8, 5e-6, None),
@@ -240,7 +240,7 @@ ISUB_CASES = (
     ("sink cascode MC", DRAWN["mc"].transistor),
     ("source cascode MCp", DRAWN["mcp"].transistor),
     # a length inside the 1 um to 2 um bin, whose impact ionisation is far larger
-    ("MCp at L = 1.5 for comparison", Transistor(DRAWN["mcp"].transistor.model, -1, 160.0, 1.5, 16)),
+    ("MCp at L = 1.5 for comparison", Transistor(DRAWN["mcp"].transistor.model, -1, 40.0, 1.5, 4)),
 )
 
 
