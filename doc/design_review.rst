@@ -202,4 +202,39 @@ Two readings of the drawn core and its extraction, the model, the plain cascode 
      - ``doc/characteristics.py`` builds each row's label from the configuration and the top level, naming the extracted and the schematic blocks that the row's outputs see.
      - ``tests/test_characteristics.py`` and reading ``doc/characteristics.rst`` after ``make plots``.
 
-The review also asked for the supply rejection, which the datasheet lacked. ``benches/supply_rejection.sp`` runs ``.ac`` on the whole macro with 1 V of ripple on VDDH or VDD from 1 kHz to 10 MHz, for the bootstrapped macro with its drawn cells extracted and for the plain design on its schematic, at tt (``make datasheet``, outside CI). It is kept in ``doc/supply_rejection.rst`` with its plot: at 1 kHz a bootstrapped sink changes by 0.008 uA and a source by 0.005 uA per volt on VDDH (0.007 uA for both plain outputs), and every output by 0.22 uA per volt on VDD in both designs; between 10 kHz and 1 MHz the bootstrapped outputs carry about twice the plain outputs' current.
+The review also asked for the supply rejection, which the datasheet lacked. ``benches/supply_rejection.sp`` runs ``.ac`` on the whole macro with 1 V of ripple on VDDH or VDD from 1 kHz to 10 MHz, for the bootstrapped macro with its drawn cells extracted and for the plain design on its schematic, at tt (``make datasheet``, outside CI). It is kept in ``doc/supply_rejection.rst`` with its plot: at 1 kHz a bootstrapped sink changes by 0.008 uA and a source by 0.005 uA per volt on VDDH (0.007 uA for both plain outputs), and every output by 0.22 uA per volt on VDD in both designs; between 10 kHz and 1 MHz the bootstrapped outputs carry about twice the plain outputs' current. Those figures are the circuit before the K rows below; ``benches/supply_rejection.sp`` now runs in CI.
+
+Review of the matched mirror arrays
+-----------------------------------
+
+A reading of the arrays, both drawn branches, the model's comparison and the supply rejection, made after every configuration had ended in SIGNOFF PASS on a clean clone, with figures measured at tt on the schematic. Every output shares its domain's gate line (VGN, VGP) and reference drain (XN, XP), so whatever moves those nodes moves every output. The figures in the last column come from the CI run of ``.ci/run`` named in the README's results, with the drawn cells extracted, unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 35
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - K1
+     - VDDH ripple at 100 kHz put 0.363 uA/V into a sink and 0.287 uA/V into a source, against 0.176 and 0.142 uA/V for the plain cascode. The sink OTAs' input pairs had their n-well on VDDH and the OTA tails hung on the other domain's gate line, and the rest of the excess was not located.
+     - high
+     - The path was located on copies of the schematic (Design failures, VDDH ripple paths). The source-domain lines VGP, XP and VCP had estimated wire loads on VSS, and these carried most of the ripple. They are to be routed over an n-well on VDDH, so the loads are now written to VDDH. Every OTA has a tail line of its own (VTP, VTN), made by a diode fed through a cascoded copy, so no OTA node touches VGP or VGN. The sink OTAs' pairs sit in an n-well on VWN, a diode stack from VSS at 3.4 to 4.0 V, which keeps the body effect that the OTA's reach needs.
+     - The supply_rejection rows of ``signoff/stoic_bias.toml`` at tt: 0.090 and 0.77 uA/V for the sinks and 0.070 and 0.52 uA/V for the sources at 100 kHz and 1 MHz, against 0.18, 1.1, 0.15 and 1.0 uA/V. The planted fault ``tests/faults/source_lines_over_substrate.patch`` puts the VGP and XP loads back on VSS and fails the sink 1 MHz row (2.04 uA/V in a run of its own), which signoff's faults check confirms. OTA headroom in ``signoff/diagnostics.toml`` stays at 0.34 V or more (sinks, fs_hot) and 0.19 V or more (sources, sf_cold). Compared like for like, with the same wire loads on VDDH, the plain design reads 0.014 and 0.051 uA/V at 100 kHz, lower than the product, and ``signoff/pending`` lists this. Putting all eight OTA tails back on VGP and VGN reads 0.150 and 1.06 uA/V for the sinks on the schematic, inside the rows, so no row would catch that slip alone.
+   * - K2
+     - Set B as planned copied set A's branch, whose OTA tail sits on the other domain's gate line, so a set B OTA slewing after a code step would move set A by about 0.44% a volt (sinks) and 0.6% (sources).
+     - medium
+     - Set A's OTAs now take their tails from VTP and VTN, and set B's branches will copy them.
+     - Still open: the set A disturbance row during set B code steps comes with the second ratio set.
+   * - K3
+     - With sink 1 and source 1 driven 0.1 V from their own rails, the other sinks moved by -12% and +16% and the sources by 5 to 7%, because a clipped output's mirror device leaves saturation and its gate charge lands on the shared line.
+     - high
+     - Not fixed. Three attempts and a variant of the third are recorded in Design failures, One clipping output: resistors between the gate line and each mirror device's gate, a feeder that holds X while the output clips, and that feeder with a gate pull-down that cuts the cascode off. None met both crosstalk rows.
+     - ``benches/crosstalk.sp`` at every corner in ``signoff/stoic_bias.toml``. crosstalk_peak is not met (17.5% at tt) and stands in ``signoff/pending``; crosstalk_settle is met (0.76 us at tt against 2 us). The plain design reads 38% at tt in ``signoff/plain_cascode.toml``.
+   * - K4
+     - A source output presented 44 fF at 1 MHz (60 fF extracted) against 27 fF for the plain cascode, mostly MCp's gate overlap and drain junction (W=160 um).
+     - medium
+     - MCp is now W=40 L=0.9 in four fingers (gm/ID 12.9 at tt), drawn again in ``layout/core.py``.
+     - ``benches/output_capacitance.sp`` at tt: 14.4 fF for a source and 22.6 fF for a sink at 1 MHz, against 25 fF. The plain design reads 21.2 fF and 46.6 fF. source_swing stays at 0.0056% or less at every corner and the source OTA headroom at 0.19 V (sf_cold).

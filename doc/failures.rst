@@ -256,3 +256,105 @@ tolerance (reltol 1e-5, that is 0.001%), and ramps of 10 and 1000 s a volt gave 
 0.000513% and 0.000512%. sink_swing at tt took 239 s in a full run of
 ``signoff/stoic_bias.toml`` and now takes 4 s (``signoff sim`` at tt). The compliance and overdrive benches of the datasheet still use ``.dc`` with the
 sweeps thinned as described above.
+
+VDDH ripple paths
+-----------------
+
+The outputs carried about twice the plain cascode's current per volt of VDDH ripple from 10 kHz to
+1 MHz (0.363 uA/V into a sink and 0.287 uA/V into a source at 100 kHz, tt, schematic). Each output
+follows its domain's gate line, so we read the ripple on VGN, VGP, XN, XP and X1 in an ``.ac`` deck
+and took one suspect out at a time on copies of the schematic, feeding it from an ideal copy of its
+node or moving its load. The copies and the deck stayed outside the project. Figures at tt, in
+uA/V into a sink and a source:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Sink 100 kHz
+     - Source 100 kHz
+     - Sink 1 MHz
+     - Source 1 MHz
+   * - As it stood
+     - 0.363
+     - 0.287
+     - 2.44
+     - 1.90
+   * - Sink OTA tails on an ideal copy of VGP
+     - 0.328
+     - 0.252
+     - 2.39
+     - 1.84
+   * - Source OTA tails on an ideal copy of VGN
+     - 0.339
+     - 0.287
+     - 2.36
+     - 1.90
+   * - Sink OTA pairs' n-well on a quiet 5.0 V
+     - 0.336
+     - 0.294
+     - 2.21
+     - 1.94
+   * - VGP and XP wire loads on VDDH instead of VSS
+     - 0.176
+     - 0.100
+     - 1.32
+     - 0.71
+   * - All of the above, with real tail lines, the VWN stack and the narrower MCp
+     - 0.084
+     - 0.060
+     - 0.77
+     - 0.48
+
+VGN moved 1.68 mV per volt of VDDH at 100 kHz, and 1.3 mV of that came through the transfer copy
+from VGP, which moved 1.39 mV against VDDH. The 150 fF estimated on each of VGP and XP was written
+to VSS, so VDDH ripple drove about 94 nA/V through each into the source-domain reference, and every
+output followed. Those wires run in the source domain, so they are to be routed over an n-well on
+VDDH, and the estimates now sit on VDDH (the XS wires too). The OTA changes then halve what is
+left.
+
+Fix: the wire loads as above, with the routing in ``signoff/pending`` until the top is drawn; a
+tail line for each domain's OTAs (a diode fed through a cascoded copy, 10 uA in all); the sink
+OTA pairs in an n-well held at 3.4 to 4.0 V by three diodes from VSS (1.25 uA), which keeps the
+OTA's reach (0.34 V of headroom at fs_hot, where a well on COMMON had left -0.07 V). The
+source OTAs' pairs sit on the substrate at XP, and an ideal copy of XP at their inputs would
+halve the source figure again (0.060 to 0.028 uA/V). That path is still open. The plain design,
+which shares cross_domain, reads 0.014 and 0.051 uA/V at 100 kHz with the same loads, lower than
+the product, and ``signoff/pending`` says so.
+
+One clipping output
+-------------------
+
+With sink 1 and source 1 driven 0.1 V from their own rails, sink 2 moved by about -13% on the
+overload edge and +17% on the release edge at tt, and source 2 by about 6%. The clipped output's
+cascode loses saturation, its OTA drives the cascode gate to the rail, X follows the pin, and the
+mirror device M1 goes into triode, so its gate takes about 0.5 pC from the shared line. The
+crosstalk rows ask for 2% at the peak and 0.1% within 2 us of each edge. Three attempts were made,
+and a variant of the third, with the crosstalk deck on copies of the schematic at tt. None is in
+the netlists.
+
+1. A resistor between the gate line and each mirror device's gate (ideal resistors on both
+   domains). 200 kohm gave 1.1% at the peak but 4.7 us to 0.1%, and 500 kohm 0.6% and 8.5 us.
+   The resistor slows the same charge down rather than removing it, so the peak and the settling
+   rows pull against each other, and no value meets both.
+2. A detector on the pin (a small device from OUT, gate on VCN, that pulls a node low once the pin
+   falls below about 0.45 V) switching on a follower that holds X at XN + 0.1 V. The follower
+   held X, but the OTA still drove the cascode gate high, so the cascode passed the follower's
+   current to the pin and X fell to 0.16 V. Sink 2 moved by 25%.
+3. The same detector with a follower at XN - 0.06 V and a two-device inverter that pulls the
+   cascode gate to VSS while the pin clips, released before the follower so that the OTA takes
+   the cascode back first. The release edge then moved sink 2 by 0.25% and source 2 by 0.07%,
+   but the overload edge still moved them by 16% and 17%: on a 100 ns edge the detector trips
+   only about 6 ns before the cascode leaves saturation, and X has already fallen.
+
+A fourth try moved the follower off X while idle. Idle followers sat with their channels
+inverted, so a bump on their shared gate line (up to 73 mV when one of them switched on) reached
+every other X through their gate capacitance, and sink 2 moved by 20%. With each follower fed
+from VDDH and joined to X through a pass device, the other branches no longer saw the bump, but
+the switching follower pulled its gate line down by 130 mV (a 5 uA replica stack against about
+5 pF of gates), X fell to 0.13 V, and sink 2 still moved by 7.5% on the overload edge.
+
+The row stays in ``signoff/pending`` with the figure of the macro as built (17.5% at tt). The
+next steps are a gate line for the followers stiff enough to take one follower's channel charge,
+and a detector that trips on the OTA output leaving its normal range, which happens as the
+cascode starts to leave saturation, rather than on the pin voltage.

@@ -21,28 +21,31 @@ The outputs cancel channel-length modulation by bootstrapping. Each domain has a
                    |      +--> source_branch [drawn] x4 --> SRC1..4, 20 uA each
                    +--> cascoded transfer copy --> sink-domain cascode (XN = 0.3 V)
                    +--> 5 uA copy --> VCN stack         | VGN, XN
-                                                        +--> sink_mirror [drawn]: MNR and M1 of SINK1..4 in one array, drains X1..4
-                                                               +--> sink_branch [drawn] x4 --> SINK1..4, 20 uA each
+                   |                                    +--> sink_mirror [drawn]: MNR and M1 of SINK1..4 in one array, drains X1..4
+                   |                                           +--> sink_branch [drawn] x4 --> SINK1..4, 20 uA each
+                   +--> cascoded copies --> OTA tail lines VTP, VTN and the sink OTAs' well line VWN (no mirror device on them)
 
  sink_mirror:     nfet_g5v0d10v5 W=10 L=10 fingers, four rows of ten drain-sharing pairs, common centroid
  source_mirror:   pfet_g5v0d10v5 W=20 L=10 fingers in one n-well on VDDH, the same placement
  sink_branch   = sink_ota + sink_stack:     MC (own p-well over deep n-well) from X to OUT,
-                                            PMOS-input OTA holds X at XN, MIM compensation
- source_branch = source_ota + source_stack: MCp (own n-well on XS) from XS to OUT,
-                                            NMOS-input OTA holds XS at XP
+                                            PMOS-input OTA (pair in an n-well on VWN, tail on VTP) holds X at XN
+ source_branch = source_ota + source_stack: MCp (own n-well on XS, W=40 um) from XS to OUT,
+                                            NMOS-input OTA (tail on VTN) holds XS at XP
 ```
 
 Each output's ratio is set by its mirror device against its domain's reference device, so the two are drawn together: each array holds the reference and the four mirror devices, each device's units placed symmetrically about the array's centre in both directions, with one source bus and one supply point at the centre. Blocks marked [drawn] have a layout (`layout/core.py`) and are simulated from their C-only extraction in every bench of the whole macro. The others are simulated from their schematics.
+
+Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, XP), so nothing but the mirror devices and the OTAs' reference inputs sits on those four lines. The OTAs take their tail current from lines of their own (VTP, VTN), and the sink OTAs' input pairs sit in an n-well on VWN, about 3.7 V held from VSS, so that VDDH ripple does not reach XN and X through them. The source-domain lines (VGP, XP, VCP and the XS wires) are to be routed over an n-well on VDDH, and their estimated wire loads are written to VDDH.
 
 | Block | File | Ports | View in the benches |
 |---|---|---|---|
 | beta_reference | `netlist/beta_reference.spice` | VDD VSS IREF IVCM | schematic |
 | master_array | `netlist/master_array.spice` | G DA DB DC VSS | extracted layout |
-| cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN | schematic |
+| cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN | schematic |
 | sink_mirror | `netlist/sink_mirror.spice` | VGN XN X1 X2 X3 X4 VSS | extracted layout |
 | source_mirror | `netlist/source_mirror.spice` | VGP XP XS1 XS2 XS3 XS4 VDDH | extracted layout |
-| sink_ota, sink_stack, sink_branch | `netlist/sink_branch.spice` | OUT X XN VGP VDDH VSS (sink_branch) | extracted layout |
-| source_ota, source_stack, source_branch | `netlist/source_branch.spice` | OUT XS XP VGN VDDH VSS (source_branch) | extracted layout |
+| sink_ota, sink_stack, sink_branch | `netlist/sink_branch.spice` | OUT X XN VTP VWN VDDH VSS (sink_branch) | extracted layout |
+| source_ota, source_stack, source_branch | `netlist/source_branch.spice` | OUT XS XP VTN VDDH VSS (source_branch) | extracted layout |
 | stoic_bias (top) | `netlist/stoic_bias.spice` | VDD VDDH VSS SINK1..4 SRC1..4 | wires, with estimated loads on X1..4 and XS1..4 |
 
 ## Results
