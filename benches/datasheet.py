@@ -55,12 +55,25 @@ BENCHES = {
         ["core_alone_core_ua", "core_alone_high_ua", "high_alone_core_ua", "high_alone_high_ua",
          "clamp_high_return_ma", "clamp_sources_in_ma"], []),
     "quiescent": (["iq_ua"], []),
+    "crosstalk": (
+        ["crosstalk_peak_pct", "sink_peak_pct", "source_peak_pct", "crosstalk_settle_us",
+         "overload_settle_us", "release_settle_us", "source1_headroom_v", "sink1_change_pct",
+         "source1_change_pct", "smallest_ua"], []),
+    "output_capacitance": (
+        [f"{bank}{number}_cap_{point}_ff" for bank in ("sink", "source") for number in ("1", "2", "3", "4", "")
+         for point in ("100khz", "1mhz")] + ["cal_cap_ff", "cal_cap_100khz_ff"], []),
 }
 
-# The plain cascode comparison's I-V curve, output resistance and supply rejection, at the typical
-# corner alone. Its figures and curves are filed under the label, so they stay apart from the product's.
-PLAIN = [("benches/datasheet_plain.toml", "compliance", "plain_compliance"),
-         ("benches/datasheet_plain.toml", "supply_rejection", "plain_supply_rejection")]
+# benches whose rows are set at the typical corner alone
+TYPICAL_ONLY = {"output_capacitance"}
+
+# The plain cascode comparison's I-V curve, output resistance, supply rejection, crosstalk and
+# output capacitance, each at the corners named. Its figures and curves are filed under the label,
+# so they stay apart from the product's.
+PLAIN = [("benches/datasheet_plain.toml", "compliance", "plain_compliance", [TYPICAL]),
+         ("benches/datasheet_plain.toml", "supply_rejection", "plain_supply_rejection", [TYPICAL]),
+         ("benches/datasheet_plain.toml", "crosstalk", "plain_crosstalk", [TYPICAL, "ss_cold"]),
+         ("benches/datasheet_plain.toml", "output_capacitance", "plain_output_capacitance", [TYPICAL])]
 
 # The mismatch bench runs with 30 samples at the corners where the specification asks for them.
 MISMATCH = ("mismatch", ["tt", "ss_cold"], 30,
@@ -85,15 +98,19 @@ def jobs(corners, benches=None):
         raise SystemExit(f"no datasheet bench {', '.join(sorted(unknown))}")
     for bench in BENCHES:
         if bench in wanted:
-            for corner in corners:
+            for corner in [TYPICAL] if bench in TYPICAL_ONLY else corners:
                 yield dict(bench=bench, corner=corner, samples=0, tag=f"{bench}.{corner}")
     bench, mismatch_corners, samples, _ = MISMATCH
     if bench in wanted:
         for corner in mismatch_corners:
             yield dict(bench=bench, corner=corner, samples=samples, tag=f"{bench}.{corner}")
-    for config, bench, label in PLAIN:
+    for config, bench, label, plain_corners in PLAIN:
         if bench in wanted:
-            yield dict(bench=bench, corner=TYPICAL, samples=0, tag=f"{label}.{TYPICAL}", config=config, label=label)
+            for corner in plain_corners:
+                if corner not in corners:
+                    raise SystemExit(f"{label} runs at {corner}, which is not a corner of the limits")
+                yield dict(bench=bench, corner=corner, samples=0, tag=f"{label}.{corner}", config=config,
+                           label=label)
 
 
 def command(job, runs):
@@ -161,14 +178,35 @@ def read_rows(out, bench, corner):
         return [dict(bench=bench, corner=corner, **row) for row in csv.DictReader(handle)]
 
 
+def only_missed(out):
+    """Whether signoff sim exited 1 for missed rows alone, every run having measured its rows.
+
+    A binding row that reads past its limit ends signoff sim with exit 1, as a void run does, and
+    only the status column of its table tells the two apart. A void run leaves its rows not measured.
+    """
+    table = out / "spec/table.md"
+    if not table.exists():
+        return False
+    statuses = []
+    for line in table.read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) < 2 or cells[0] == "Row" or set(cells[0]) <= {"-"}:
+            continue
+        statuses.append(cells[-1])
+    missed = [status for status in statuses if status.startswith("missed")]
+    return bool(missed) and all(status.startswith(("met", "missed")) for status in statuses)
+
+
 def collect(job, runs, curves):
     """Figures, rows and curves of one finished job, or a ValueError saying why the run is void."""
     out = runs / job["tag"]
     log = runs / f"{job['tag']}.log"
     text = log.read_text() if log.exists() else ""
     exit_code = re.search(r"^exit (-?\d+)$", text, re.MULTILINE)
-    if exit_code is None or exit_code[1] != "0":
-        raise ValueError(f"signoff sim {'exited ' + exit_code[1] if exit_code else 'left no log'}")
+    if exit_code is None:
+        raise ValueError("signoff sim left no log")
+    if exit_code[1] != "0" and not (exit_code[1] == "1" and only_missed(out)):
+        raise ValueError(f"signoff sim exited {exit_code[1]}")
 
     if job["samples"]:
         required, wanted = MISMATCH[3], []

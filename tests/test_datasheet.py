@@ -110,6 +110,39 @@ def test_missing_curve_or_log_is_void(tmp_path):
         datasheet.collect(LOOP_JOB, tmp_path / "b", tmp_path / "curves")
 
 
+TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| largest change of any in-range output's current | at most 2 | 17.531 | % | tt | 17.531 | 17.531 | {first} |
+| time until every in-range output stays within 0.1% | at most 2 | 0.76116 | us | tt | 0.76116 | 0.76116 | {second} |
+"""
+CROSSTALK_LOG = "".join(f"{name} = 1.0\n" for name in datasheet.BENCHES["crosstalk"][0])
+CROSSTALK_JOB = dict(bench="crosstalk", corner="tt", samples=0, tag="crosstalk.tt")
+
+
+def test_missed_row_is_collected(tmp_path):
+    # signoff sim exits 1 for a binding row past its limit, and the figures still stand
+    out = make_run(tmp_path, CROSSTALK_JOB, exit_code=1, run_log=CROSSTALK_LOG)
+    (out / "spec/table.md").write_text(TABLE.format(first="missed on the schematic",
+                                                    second="met on the schematic"))
+    figures, _ = datasheet.collect(CROSSTALK_JOB, tmp_path, tmp_path / "curves")
+    assert len(figures) == len(datasheet.BENCHES["crosstalk"][0])
+
+
+@pytest.mark.parametrize("first, second, exit_code", [
+    ("not measured", "not measured", 1),                   # void run
+    ("missed on the schematic", "not measured", 1),        # one row unmeasured
+    ("met on the schematic", "met on the schematic", 1),   # exit 1 with nothing missed
+    ("missed on the schematic", "met on the schematic", 2),
+    (None, None, 1),                                       # no table
+])
+def test_exit_without_a_missed_row_is_void(tmp_path, first, second, exit_code):
+    out = make_run(tmp_path, CROSSTALK_JOB, exit_code=exit_code, run_log=CROSSTALK_LOG)
+    if first is not None:
+        (out / "spec/table.md").write_text(TABLE.format(first=first, second=second))
+    with pytest.raises(ValueError, match=f"exited {exit_code}"):
+        datasheet.collect(CROSSTALK_JOB, tmp_path, tmp_path / "curves")
+
+
 def test_missing_sample_is_void(tmp_path):
     job = dict(bench="mismatch", corner="tt", samples=3, tag="mismatch.tt")
     log = "".join(f"{name} = 0.1\n" for name in datasheet.MISMATCH[3])
@@ -138,6 +171,16 @@ def test_jobs_of_named_benches_alone():
         list(datasheet.jobs(corners, ["supply_rejection", "no_such_bench"]))
 
 
+def test_crosstalk_and_capacitance_jobs():
+    corners = ["tt", "ss_cold", "ff_hot"]
+    tags = [job["tag"] for job in datasheet.jobs(corners, ["crosstalk", "output_capacitance"])]
+    assert tags == ["crosstalk.tt", "crosstalk.ss_cold", "crosstalk.ff_hot", "output_capacitance.tt",
+                    "plain_crosstalk.tt", "plain_crosstalk.ss_cold", "plain_output_capacitance.tt"]
+    # the plain crosstalk runs at a corner that the limits must give
+    with pytest.raises(SystemExit, match="ss_cold"):
+        list(datasheet.jobs(["tt", "ff_hot"], ["crosstalk"]))
+
+
 def configured_benches(config):
     """Bench names of a configuration and of every file that it includes, each defined once."""
     names = []
@@ -150,7 +193,7 @@ def configured_benches(config):
 
 def test_every_bench_is_in_the_datasheet_configurations():
     for config, benches in (("benches/datasheet.toml", [*datasheet.BENCHES, datasheet.MISMATCH[0]]),
-                            ("benches/datasheet_plain.toml", [bench for _, bench, _ in datasheet.PLAIN])):
+                            ("benches/datasheet_plain.toml", [bench for _, bench, _, _ in datasheet.PLAIN])):
         names = configured_benches(config)
         assert len(names) == len(set(names)), config
         for bench in benches:
