@@ -124,6 +124,67 @@ def view(bank=None, config=PRODUCT_CONFIG, netlist=PRODUCT_TOP):
     return f"transistors; extracted: {', '.join(extracted)}; schematic: {', '.join(schematic)}"
 
 
+def configured_limits(config=PRODUCT_CONFIG, seen=None):
+    """Every [[spec]] of a configuration and of what it includes, by the figure that it judges."""
+    seen = seen or set()
+    path = Path(config)
+    if path in seen:
+        raise InputError(f"{path} includes itself")
+    seen.add(path)
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise InputError(f"{path}: {error}") from None
+    limits = configured_limits(ROOT / table["include"], seen) if "include" in table else {}
+    for spec in table.get("spec", []):
+        if "figure" not in spec:
+            raise InputError(f"{path}: spec {spec.get('name', '?')} has no figure")
+        limits.setdefault(spec["figure"], []).append(spec)
+    return limits
+
+
+class Limit:
+    """One row's bound on a figure, and the corners where it holds."""
+
+    def __init__(self, spec):
+        if "max" not in spec or "min" in spec:
+            raise InputError(f"row {spec.get('name', '?')} is not an upper bound alone")
+        self.name = spec.get("name", "?")
+        self.most = spec["max"]
+        self.unit = spec.get("unit", "")
+        self.corners = spec.get("corners")
+
+    def __str__(self):
+        return f"at most {text(self.most, 4)} {self.unit}"
+
+    def verdict(self, pairs):
+        """'met' or 'not met' over the row's corners, which must all have a value."""
+        values = dict(pairs)
+        corners = self.corners or list(CORNERS)
+        missing = [corner for corner in corners if corner not in values]
+        if missing:
+            raise InputError(f"row {self.name} has no value at {', '.join(missing)}")
+        return "met" if all(values[corner] <= self.most for corner in corners) else "not met"
+
+
+def limit_of(figure, limits):
+    specs = limits.get(figure, [])
+    if len(specs) != 1:
+        raise InputError(f"{len(specs)} rows judge {figure}, expected one")
+    return Limit(specs[0])
+
+
+def short_view(label):
+    """A view label cut to what fits a column heading."""
+    if label == "transistors, schematic (every block)":
+        return "schematic"
+    if label == "transistors, every block extracted":
+        return "extracted"
+    if label.startswith("transistors; extracted:"):
+        return "drawn cells extracted"
+    raise InputError(f"no short form of the view '{label}'")
+
+
 def signoff_rows(path):
     """signoff's values.csv: each row's values with the corner that the 'where' column starts with."""
     pairs = {}
@@ -288,25 +349,114 @@ def absolute_maximum(datasheet):
     return note + list_table(["Case", "Unit", "Least", "Typical", "Greatest"], rows)
 
 
-def supply_rejection(datasheet):
+def at_corner(values, name, corner=TYPICAL):
+    found = dict(values.get(name))
+    if corner not in found:
+        raise InputError(f"{name} has no value at {corner}")
+    return found[corner]
+
+
+def supply_rejection(datasheet, limits=None):
+    limits = configured_limits() if limits is None else limits
     rows = []
     designs = [("supply_rejection", view()), ("plain_supply_rejection", view(None, PLAIN_CONFIG, PLAIN_TOP))]
     for bank, output in (("sink", "Sink 1"), ("source", "Source 1")):
         for supply, pin in (("high", "VDDH"), ("core", "VDD")):
             for point, frequency in (("1khz", "1 kHz"), ("10mhz", "10 MHz")):
-                line = [f"{output}, ripple on {pin}, {frequency}"]
+                line = [f"{output}, ripple on {pin}, {frequency}", ""]
                 for design, _ in designs:
-                    for unit, digits in (("ua_per_v", 3), ("db", 3)):
-                        values = dict(datasheet.get(f"{design}.{bank}_{supply}_{point}_{unit}"))
-                        if TYPICAL not in values:
-                            raise InputError(f"{design}.{bank}_{supply}_{point}_{unit} has no value at {TYPICAL}")
-                        line.append(text(values[TYPICAL], digits))
-                rows.append(line)
+                    for unit in ("ua_per_v", "db"):
+                        line.append(text(at_corner(datasheet, f"{design}.{bank}_{supply}_{point}_{unit}"), 3))
+                rows.append(line + [""])
+
+    # largest of each bank on VDDH, where the project's own rows judge 100 kHz and 1 MHz
+    for bank, outputs in (("sink", "Largest of four sinks"), ("source", "Largest of four sources")):
+        for point, frequency in (("10khz", "10 kHz"), ("100khz", "100 kHz"), ("1mhz", "1 MHz")):
+            figure = f"{bank}_high_{point}_ua_per_v"
+            product = datasheet.get(f"supply_rejection.{figure}")
+            line = [f"{outputs}, ripple on VDDH, {frequency}"]
+            bound = limit_of(f"supply_rejection.{figure}", limits) if point != "10khz" else None
+            line.append(str(bound) if bound else "")
+            line += [text(at_corner(datasheet, f"supply_rejection.{figure}"), 3), "",
+                     text(at_corner(datasheet, f"plain_supply_rejection.{figure}"), 3), ""]
+            rows.append(line + [bound.verdict(product) if bound else ""])
+
     note = (f"Small-signal current into the output pin per volt of ripple at the supply pin, at {TYPICAL} with every "
             f"output at mid-domain, from {DATASHEET} (supply_rejection on ``benches/datasheet.toml`` and on "
             "``benches/datasheet_plain.toml``). The figure in dB is relative to the output's own DC current per "
-            f"volt. Bootstrapped: {designs[0][1]}. Plain cascode: {designs[1][1]}.\n\n")
-    headers = ["Output and ripple", "Bootstrapped (uA/V)", "Bootstrapped (dB)", "Plain (uA/V)", "Plain (dB)"]
+            "volt and is given for sink 1 and source 1. The limits are the project's own and judge the "
+            f"bootstrapped design. Bootstrapped: {designs[0][1]}. Plain cascode: {designs[1][1]}.\n\n")
+    product, plain = (short_view(label) for _, label in designs)
+    headers = ["Output and ripple", "Limit", f"Bootstrapped, {product} (uA/V)", f"Bootstrapped, {product} (dB)",
+               f"Plain, {plain} (uA/V)", f"Plain, {plain} (dB)", "Bootstrapped against the limit"]
+    return note + list_table(headers, rows)
+
+
+PLAIN_CROSSTALK_CORNERS = (TYPICAL, "ss_cold")
+
+
+def crosstalk(datasheet, limits=None):
+    limits = configured_limits() if limits is None else limits
+    product_view, plain_view = view(), view(None, PLAIN_CONFIG, PLAIN_TOP)
+    figures = [
+        ("Largest change of an in-range output", "%", "crosstalk_peak_pct", True),
+        ("Largest change of sinks 2 to 4", "%", "sink_peak_pct", False),
+        ("Largest change of sources 2 to 4", "%", "source_peak_pct", False),
+        ("Settling to 0.1% after the overload edge", "us", "overload_settle_us", False),
+        ("Settling to 0.1% after the release edge", "us", "release_settle_us", False),
+        ("Settling to 0.1%, the later of the two edges", "us", "crosstalk_settle_us", True),
+    ]
+    rows = []
+    for label, unit, figure, judged in figures:
+        bound = limit_of(f"crosstalk.{figure}", limits) if judged else None
+        line = [f"{label} ({unit})", str(bound) if bound else ""]
+        line += [text(at_corner(datasheet, f"crosstalk.{figure}", corner), 3) for corner in CORNERS]
+        line += [text(at_corner(datasheet, f"plain_crosstalk.{figure}", corner), 3)
+                 for corner in PLAIN_CROSSTALK_CORNERS]
+        rows.append(line + [bound.verdict(datasheet.get(f"crosstalk.{figure}")) if bound else ""])
+    note = (f"The loads of sink 1 and source 1 move from mid-domain to 0.1 V from their own rails in 100 ns, stay "
+            "there for 20 us and move back, while the other six outputs stay at mid-domain. Each figure is the change "
+            "of an in-range output's pin current from its value before the overload, and each settling time "
+            "runs from the end of its edge until every in-range output stays within 0.1%. From "
+            f"{DATASHEET} (crosstalk on ``benches/datasheet.toml`` at the five corners and on "
+            f"``benches/datasheet_plain.toml`` at {' and '.join(PLAIN_CROSSTALK_CORNERS)}). The limits are "
+            f"the project's own and judge the bootstrapped design at every corner. Bootstrapped: {product_view}. "
+            f"Plain cascode: {plain_view}.\n\n")
+    product, plain = short_view(product_view), short_view(plain_view)
+    headers = (["Figure", "Limit"] + [f"Bootstrapped, {product}, {corner}" for corner in CORNERS]
+               + [f"Plain, {plain}, {corner}" for corner in PLAIN_CROSSTALK_CORNERS]
+               + ["Bootstrapped against the limit"])
+    return note + list_table(headers, rows)
+
+
+def output_capacitance(datasheet, limits=None):
+    limits = configured_limits() if limits is None else limits
+    product_view, plain_view = view(), view(None, PLAIN_CONFIG, PLAIN_TOP)
+    rows = []
+    for bank, name in (("sink", "Sink"), ("source", "Source")):
+        for number in range(1, 5):
+            line = [f"{name} {number}", ""]
+            for design in ("output_capacitance", "plain_output_capacitance"):
+                for point in ("100khz", "1mhz"):
+                    line.append(f"{at_corner(datasheet, f'{design}.{bank}{number}_cap_{point}_ff'):.1f}")
+            rows.append(line + [""])
+    for bank, name in (("sink", "Largest sink"), ("source", "Largest source")):
+        bound = limit_of(f"output_capacitance.{bank}_cap_1mhz_ff", limits)
+        line = [name, f"{bound} at 1 MHz"]
+        for design in ("output_capacitance", "plain_output_capacitance"):
+            for point in ("100khz", "1mhz"):
+                line.append(f"{at_corner(datasheet, f'{design}.{bank}_cap_{point}_ff'):.1f}")
+        rows.append(line + [bound.verdict(datasheet.get(f"output_capacitance.{bank}_cap_1mhz_ff"))])
+    calibration = at_corner(datasheet, "output_capacitance.cal_cap_ff")
+    note = (f"Small-signal capacitance of each output pin, Im(I/V) / 2 pi f with the pin held at mid-domain by "
+            f"a source in place of its load and the other pins on their loads, at {TYPICAL}, from {DATASHEET} "
+            "(output_capacitance on ``benches/datasheet.toml`` and on ``benches/datasheet_plain.toml``). A "
+            f"10 fF capacitor read the same way gave {text(calibration, 4)} fF at 1 MHz. The limits are the "
+            f"project's own and judge the bootstrapped design. Bootstrapped: {product_view}. Plain cascode: "
+            f"{plain_view}.\n\n")
+    product, plain = short_view(product_view), short_view(plain_view)
+    headers = ["Output", "Limit", f"Bootstrapped, {product}, 100 kHz (fF)", f"Bootstrapped, {product}, 1 MHz (fF)",
+               f"Plain, {plain}, 100 kHz (fF)", f"Plain, {plain}, 1 MHz (fF)", "Bootstrapped against the limit"]
     return note + list_table(headers, rows)
 
 
@@ -373,6 +523,8 @@ PAGES = {
     "absolute_maximum": (("datasheet",), absolute_maximum),
     "comparison": (("ci", "plain", "datasheet"), comparison),
     "supply_rejection": (("datasheet",), supply_rejection),
+    "crosstalk": (("datasheet",), crosstalk),
+    "output_capacitance": (("datasheet",), output_capacitance),
 }
 SOURCES = {
     "ci": (CI, lambda: signoff_rows(BUILD / "signoff/stoic_bias/spec/values.csv")),

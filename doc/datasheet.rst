@@ -15,13 +15,28 @@ the rail) whatever the load does. Both devices then see the same V_GS and V_DS, 
 output's ratio to I_REF moves by a few ppm over the whole output range. The README has the
 block diagram and the list of blocks.
 
+Each OTA takes its tail bias from a line of its own, VTP for the sink OTAs and VTN for the
+source OTAs. The cross-domain chain makes each line with a diode-connected unit that no mirror
+device shares, fed by a cascoded unit of the other domain (10 uA from VDDH for the two). A
+tail's drain moves with VDDH, and through its gate-drain capacitance it would put that ripple
+on VGP or VGN, which every output shares. The sink OTAs' input pairs sit in an n-well on VWN,
+which a stack of three diodes holds about 3.7 V above VSS at tt, so the pairs keep the body
+effect that the OTA's output reach needs without taking VDDH ripple into XN and X. The source
+cascode MCp is W=40 um, L=0.9 um in four fingers, in its own n-well on XS. The estimated wire
+loads of the source-domain lines (VGP, XP, VCP and XS1 to XS4) are written to VDDH, because
+those wires are to be routed over an n-well on VDDH.
+
 Every figure below names the run that made it and says whether it comes from the
 transistors on their schematic, from the drawn cells' extraction, or from the model. All
-errors are untrimmed. The electrical characteristics, the comparison table and most plots come
-from ``signoff run`` on every configuration in ``signoff/`` (``make signoff``, the same runs
-that CI makes, each SIGNOFF PASS, 2026-12-23), from ``make datasheet`` at commit abf6193 and
-from ``make sweeps``. The benches and circuits that ``make datasheet`` runs have not changed
-since, apart from the plain branches' drain ports, which join no new node. Each generated table names its runs in its first line.
+errors are untrimmed. The supply rejection, crosstalk and output capacitance tables and the
+supply rejection plot were made on the circuit described above, by
+``python3 benches/datasheet.py --benches supply_rejection crosstalk output_capacitance``.
+The electrical characteristics, the absolute maximum ratings, the comparison table and the
+other plots come from ``signoff run`` on every configuration in ``signoff/`` (``make signoff``,
+the same runs that CI makes, each SIGNOFF PASS, 2026-12-23), from ``make datasheet`` at commit
+abf6193 and from ``make sweeps``. Those runs were made before the OTA tail lines, the sink OTAs'
+n-well on VWN, the source-domain wire loads to VDDH and the narrower source cascode, and they
+have not been repeated since. Each generated table names its runs in its first line.
 
 Ports
 -----
@@ -151,9 +166,12 @@ is M1 under a cascode whose gate comes from a bias generator (``plain_bias``) sh
 branches. The plain branches have no OTA and wider cascodes: 1900 um2 of gate per sink and
 3600 um2 per source, mirror device included. In the bootstrapped design the mirror devices
 (1600 um2 and 3200 um2) sit in the two mirror arrays and each branch holds its OTA and cascode
-(1086 um2 per sink, 769 um2 per source), so an output has 2686 um2 (sink) or 3969 um2 (source).
+(1086 um2 per sink, 661 um2 per source), so an output has 2686 um2 (sink) or 3861 um2 (source).
 The arrays' end dummies add 800 um2 and 1600 um2. The plain design's shared bias generator holds
-another 6325 um2, so it has 45961 um2 of gate against 46656 um2 (``python3 sizing/area.py``).
+another 6325 um2, so it has 48923 um2 of gate against 49186 um2 (``python3 sizing/area.py``).
+Both totals include the cross-domain chain with its tail and n-well lines, which the plain
+design carries unused. The comparison table below is from the runs before the change, so its
+gate areas are those of the old circuit (45961 and 46656 um2).
 
 The table names the netlist of each column. The bootstrapped columns come from the runs with
 every drawn cell extracted, the plain columns from the schematic of every block. A drawn plain design would need its own layout, DRC, LVS and extraction for a comparison
@@ -174,15 +192,57 @@ Supply rejection
 ----------------
 
 A supply ripple reaches the outputs through the mirror chain and, at high frequency, through
-the capacitance of the output stacks. The table gives the small-signal current into sink 1 and
-source 1 per volt of ripple on each supply, at tt with every output at mid-domain, for both
-designs. At 1 kHz the VDD ripple is the larger term on both designs alike, because the
-reference itself follows VDD (about 1.1%/V at tt). The bootstraps do not change it. The VDDH
-term rises by about 20 dB a decade from a few kilohertz, and between 10 kHz and 1 MHz each
-bootstrapped output carries about twice the plain output's current. At 10 MHz both designs
-give 5 to 6.3 uA/V on VDDH.
+the capacitance of the output stacks. The supply rejection bench runs ``.ac`` on the whole macro
+with 1 V of ripple on one supply at a time and reads the small-signal current into every output
+through a meter at its pin, with every output at mid-domain. The table gives sink 1 and source 1
+on both supplies at 1 kHz and 10 MHz, and the largest of each bank of four on VDDH at 10 kHz,
+100 kHz and 1 MHz, where the project's own rows judge the bootstrapped design. The bootstrapped
+figures come from the macro with every drawn cell extracted and the reference and the
+cross-domain chain on their schematics, and the plain figures from the plain design's
+schematic. Both were run at tt, and the bootstrapped design at the other four corners too.
+
+At 1 kHz the VDD ripple is the larger term on both designs alike, because the reference itself
+follows VDD (about 1.1%/V at tt). The bootstraps do not change it. The VDDH term rises by about
+20 dB a decade from about 10 kHz. The bootstrapped banks meet their rows at tt, with 0.090 uA/V
+(sinks) and 0.070 uA/V (sources) at 100 kHz and 0.77 and 0.52 uA/V at 1 MHz. Over the five
+corners they read at most 0.094 and 0.073 uA/V at 100 kHz and 0.85 and 0.55 uA/V at 1 MHz.
+
+Both designs share the cross-domain chain, whose VGP, XP and VCP lines carry the same
+estimated wire loads to VDDH, so the two are compared like for like. From 10 kHz to 1 MHz the plain
+cascode reads lower on the sinks, by a factor of 6.5 at 100 kHz (0.014 against 0.090 uA/V) and
+7.2 at 1 MHz (0.11 against 0.77 uA/V). Its sources read 27% lower at 100 kHz and 8% lower at
+1 MHz, and 10% higher at 10 kHz. At 10 MHz the bootstrapped outputs read lower, with 2.8 uA/V
+(sink 1) and 3.0 uA/V (source 1) against 4.5 and 7.3 uA/V.
 
 .. include:: supply_rejection.rst
+
+Moving outputs
+--------------
+
+Two more benches show what one output does to the others and what each output presents to its
+node. Each was run on the macro with every drawn cell extracted and the reference and the
+cross-domain chain on their schematics, and on the plain design's schematic. The columns of
+each table name their view.
+
+The crosstalk bench moves the loads of sink 1 and source 1 from mid-domain to 0.1 V from their
+own rails in 100 ns, holds them there for 20 us and moves them back, and reads the other six
+outputs through meters at their pins. The bootstrapped design was run at the five corners and
+the plain design at tt and ss_cold. The project's own limit of 2% on the largest change of an
+in-range output is not met. The bootstrapped outputs move by 15.5% (ff_hot) to 20.1%
+(ss_cold), and the plain outputs by 38.1% at tt and 53.7% at ss_cold. In both designs the
+largest change is on the sinks. Every in-range output is back within 0.1% at most 0.95 us
+after either edge (fs_hot), which meets the limit of 2 us, and the plain design settles in
+about the same time.
+
+.. include:: crosstalk.rst
+
+The output capacitance bench holds one pin at a time at mid-domain with a source in place of
+its load, leaves the other pins on their loads, and reads Im(I/V) / 2 pi f at 100 kHz and
+1 MHz. At tt every bootstrapped sink reads 22.6 fF and every source 14.4 fF at 1 MHz, both
+within the project's 25 fF. The plain design reads 46.6 fF on its sinks and 21.2 fF on its
+sources.
+
+.. include:: output_capacitance.rst
 
 Model
 -----
@@ -213,8 +273,9 @@ Plots
 
 .. figure:: supply_rejection.png
 
-   Small-signal output current per volt of ripple on VDDH and on VDD, sink 1 and source 1 of the
-   bootstrapped and the plain cascode designs at tt (``make datasheet``, supply_rejection on ``benches/datasheet.toml`` and on
+   Small-signal output current per volt of ripple on VDDH and on VDD at tt, sink 1 and source 1
+   of the bootstrapped design with the drawn cells extracted and of the plain cascode on its
+   schematic (``benches/datasheet.py``, supply_rejection on ``benches/datasheet.toml`` and on
    ``benches/datasheet_plain.toml``).
 
 .. figure:: model_sweeps.png

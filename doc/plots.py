@@ -359,7 +359,7 @@ def supply_rejection(data):
     figure, axes = plt.subplots(1, 2, figsize=(9, 3.8), sharey=True)
     for column, (supply, title) in enumerate([("high", "Ripple on VDDH"), ("core", "Ripple on VDD")]):
         axis = axes[column]
-        for design, label, style in (("supply_rejection", "bootstrapped, extracted", "-"),
+        for design, label, style in (("supply_rejection", "bootstrapped, drawn cells extracted", "-"),
                                      ("plain_supply_rejection", "plain cascode, schematic", "--")):
             prefix = "" if design == "supply_rejection" else "plain_supply_rejection_"
             curve = data.curve(TYPICAL, f"{prefix}supply_rejection_{supply}.txt",

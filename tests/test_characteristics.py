@@ -165,6 +165,17 @@ def test_view_refuses_missing_netlist_and_unknown_bank(tmp_path):
 
 # pages
 
+def limits_of(**bounds):
+    """Rows as a configuration gives them, an upper bound on each named figure."""
+    return {figure.replace("__", "."): [dict(name=figure.split("__")[1], figure=figure.replace("__", "."), max=most,
+                                             unit="u", **({"corners": ["tt"]} if tt_only else {}))]
+            for figure, (most, tt_only) in bounds.items()}
+
+
+REJECTION_LIMITS = limits_of(**{f"supply_rejection__{bank}_high_{point}_ua_per_v": (0.5, True)
+                                for bank in ("sink", "source") for point in ("100khz", "1mhz")})
+
+
 def rejection_values(skip=None):
     pairs = {}
     for design, scale in (("supply_rejection", 1.0), ("plain_supply_rejection", 2.0)):
@@ -175,20 +186,171 @@ def rejection_values(skip=None):
                         key = f"{design}.{bank}_{supply}_{point}_{unit}"
                         if key != skip:
                             pairs[key] = [("tt", scale * value if unit == "ua_per_v" else -60.0 * scale)]
+            for point, value in (("10khz", 0.02), ("100khz", 0.2), ("1mhz", 0.4)):
+                key = f"{design}.{bank}_high_{point}_ua_per_v"
+                if key != skip:
+                    # a corner past the limit, which the tt-only rows must not judge
+                    pairs[key] = [("tt", scale * value), ("ss_cold", 9.0)]
     return tables.Values(pairs, "test")
 
 
 def test_rejection_page_puts_the_designs_side_by_side():
-    page = tables.supply_rejection(rejection_values())
-    assert "   * - Sink 1, ripple on VDDH, 1 kHz\n     - 0.01\n     - -60\n     - 0.02\n     - -120" in page
-    assert "   * - Source 1, ripple on VDD, 10 MHz\n     - 5\n     - -60\n     - 10\n     - -120" in page
+    page = tables.supply_rejection(rejection_values(), REJECTION_LIMITS)
+    assert "   * - Sink 1, ripple on VDDH, 1 kHz\n     -\n     - 0.01\n     - -60\n     - 0.02\n     - -120\n     -\n" in page
+    assert "   * - Source 1, ripple on VDD, 10 MHz\n     -\n     - 5\n     - -60\n     - 10\n     - -120\n" in page
     assert "Plain cascode: transistors, schematic (every block)" in page
+
+
+def test_rejection_page_judges_each_bank_at_tt():
+    page = tables.supply_rejection(rejection_values(), REJECTION_LIMITS)
+    assert ("   * - Largest of four sinks, ripple on VDDH, 10 kHz\n     -\n     - 0.02\n     -\n     - 0.04\n"
+            "     -\n     -\n") in page
+    assert ("   * - Largest of four sources, ripple on VDDH, 1 MHz\n     - at most 0.5 u\n     - 0.4\n     -\n"
+            "     - 0.8\n     -\n     - met\n") in page
+    values = rejection_values()
+    values.pairs["supply_rejection.sink_high_1mhz_ua_per_v"] = [("tt", 0.6)]
+    page = tables.supply_rejection(values, REJECTION_LIMITS)
+    assert "   * - Largest of four sinks, ripple on VDDH, 1 MHz\n     - at most 0.5 u\n     - 0.6\n" in page
+    assert page.count("not met") == 1
 
 
 def test_rejection_page_fails_on_a_missing_figure():
     with pytest.raises(tables.InputError):
-        tables.supply_rejection(rejection_values(skip="plain_supply_rejection.source_core_10mhz_db"))
+        tables.supply_rejection(rejection_values(skip="plain_supply_rejection.source_core_10mhz_db"), REJECTION_LIMITS)
+    with pytest.raises(tables.InputError, match="sink_high_10khz"):
+        tables.supply_rejection(rejection_values(skip="plain_supply_rejection.sink_high_10khz_ua_per_v"),
+                                REJECTION_LIMITS)
     values = rejection_values()
     values.pairs["supply_rejection.sink_high_1khz_db"] = [("ff_hot", -60.0)]
     with pytest.raises(tables.InputError, match="no value at tt"):
-        tables.supply_rejection(values)
+        tables.supply_rejection(values, REJECTION_LIMITS)
+    # a judged figure with no row, or with two
+    limits = dict(REJECTION_LIMITS)
+    del limits["supply_rejection.source_high_1mhz_ua_per_v"]
+    with pytest.raises(tables.InputError, match="0 rows judge"):
+        tables.supply_rejection(rejection_values(), limits)
+    limits["supply_rejection.source_high_1mhz_ua_per_v"] = REJECTION_LIMITS["supply_rejection.sink_high_1mhz_ua_per_v"] * 2
+    with pytest.raises(tables.InputError, match="2 rows judge"):
+        tables.supply_rejection(rejection_values(), limits)
+
+
+CROSSTALK_FIGURES = ("crosstalk_peak_pct", "sink_peak_pct", "source_peak_pct", "overload_settle_us",
+                     "release_settle_us", "crosstalk_settle_us")
+CROSSTALK_LIMITS = limits_of(crosstalk__crosstalk_peak_pct=(2.0, False), crosstalk__crosstalk_settle_us=(2.0, False))
+
+
+def crosstalk_values(skip=None):
+    pairs = {}
+    for offset, figure in enumerate(CROSSTALK_FIGURES):
+        product = [(corner, 1.0 + offset + 0.1 * index) for index, corner in enumerate(tables.CORNERS)]
+        plain = [("tt", 10.0 + offset), ("ss_cold", 20.0 + offset)]
+        for key, values in ((f"crosstalk.{figure}", product), (f"plain_crosstalk.{figure}", plain)):
+            if key != skip:
+                pairs[key] = values
+    return tables.Values(pairs, "test")
+
+
+def test_crosstalk_page_known_answer():
+    page = tables.crosstalk(crosstalk_values(), CROSSTALK_LIMITS)
+    # the peak reads 1.0 to 1.4 over the corners and meets 2; the settling reads 6.0 to 6.4 and does not
+    assert ("   * - Largest change of an in-range output (%)\n     - at most 2 u\n     - 1\n     - 1.1\n     - 1.2\n"
+            "     - 1.3\n     - 1.4\n     - 10\n     - 20\n     - met\n") in page
+    assert ("   * - Settling to 0.1%, the later of the two edges (us)\n     - at most 2 u\n     - 6\n     - 6.1\n"
+            "     - 6.2\n     - 6.3\n     - 6.4\n     - 15\n     - 25\n     - not met\n") in page
+    assert "   * - Largest change of sources 2 to 4 (%)\n     -\n     - 3\n" in page
+    assert "     - Plain, schematic, ss_cold\n" in page
+    assert "Plain cascode: transistors, schematic (every block)" in page
+
+
+def test_crosstalk_page_fails_on_a_missing_corner_or_figure():
+    with pytest.raises(tables.InputError, match="plain_crosstalk.release_settle_us"):
+        tables.crosstalk(crosstalk_values(skip="plain_crosstalk.release_settle_us"), CROSSTALK_LIMITS)
+    values = crosstalk_values()
+    values.pairs["crosstalk.sink_peak_pct"] = values.pairs["crosstalk.sink_peak_pct"][:-1]
+    with pytest.raises(tables.InputError, match="no value at fs_hot"):
+        tables.crosstalk(values, CROSSTALK_LIMITS)
+    values = crosstalk_values()
+    values.pairs["plain_crosstalk.sink_peak_pct"] = [("tt", 10.0)]
+    with pytest.raises(tables.InputError, match="no value at ss_cold"):
+        tables.crosstalk(values, CROSSTALK_LIMITS)
+
+
+CAPACITANCE_LIMITS = limits_of(output_capacitance__sink_cap_1mhz_ff=(25.0, True),
+                               output_capacitance__source_cap_1mhz_ff=(25.0, True))
+
+
+def capacitance_values(skip=None):
+    pairs = {}
+    for design, scale in (("output_capacitance", 1.0), ("plain_output_capacitance", 2.0)):
+        for bank, base in (("sink", 20.0), ("source", 13.0)):
+            for number in ("1", "2", "3", "4", ""):
+                for point, step in (("100khz", 0.0), ("1mhz", 4.0)):
+                    key = f"{design}.{bank}{number}_cap_{point}_ff"
+                    if key != skip:
+                        pairs[key] = [("tt", scale * (base + step + (0.04 if number == "1" else 0.0)))]
+        pairs[f"{design}.cal_cap_ff"] = [("tt", 10.01)]
+    pairs = {key: value for key, value in pairs.items() if key != skip}
+    return tables.Values(pairs, "test")
+
+
+def test_capacitance_page_known_answer():
+    page = tables.output_capacitance(capacitance_values(), CAPACITANCE_LIMITS)
+    assert "   * - Sink 1\n     -\n     - 20.0\n     - 24.0\n     - 40.1\n     - 48.1\n     -\n" in page
+    assert "   * - Source 3\n     -\n     - 13.0\n     - 17.0\n     - 26.0\n     - 34.0\n     -\n" in page
+    assert ("   * - Largest sink\n     - at most 25 u at 1 MHz\n     - 20.0\n     - 24.0\n     - 40.0\n     - 48.0\n"
+            "     - met\n") in page
+    assert "gave 10.01 fF at 1 MHz" in page
+    values = capacitance_values()
+    values.pairs["output_capacitance.source_cap_1mhz_ff"] = [("tt", 53.6)]
+    page = tables.output_capacitance(values, CAPACITANCE_LIMITS)
+    assert "   * - Largest source\n     - at most 25 u at 1 MHz\n     - 13.0\n     - 53.6\n" in page
+    assert page.count("not met") == 1
+
+
+@pytest.mark.parametrize("skip", ["plain_output_capacitance.source4_cap_1mhz_ff", "output_capacitance.sink_cap_100khz_ff",
+                                  "output_capacitance.cal_cap_ff"])
+def test_capacitance_page_fails_on_a_missing_figure(skip):
+    with pytest.raises(tables.InputError, match=skip.split(".")[1]):
+        tables.output_capacitance(capacitance_values(skip=skip), CAPACITANCE_LIMITS)
+
+
+def test_limits_of_the_project_configuration():
+    # every judged figure of the new pages has exactly one row, an upper bound
+    limits = tables.configured_limits()
+    for figure in ("crosstalk.crosstalk_peak_pct", "crosstalk.crosstalk_settle_us",
+                   "output_capacitance.sink_cap_1mhz_ff", "output_capacitance.source_cap_1mhz_ff",
+                   "supply_rejection.sink_high_100khz_ua_per_v", "supply_rejection.source_high_1mhz_ua_per_v"):
+        assert str(tables.limit_of(figure, limits)).startswith("at most")
+    assert tables.limit_of("crosstalk.crosstalk_peak_pct", limits).corners is None
+    assert tables.limit_of("output_capacitance.sink_cap_1mhz_ff", limits).corners == ["tt"]
+
+
+def test_limits_read_included_configurations(tmp_path):
+    (tmp_path / "base.toml").write_text('[[spec]]\nname = "a"\nfigure = "b.c"\nmax = 1.5\nunit = "us"\n')
+    (tmp_path / "top.toml").write_text(f'include = "{tmp_path / "base.toml"}"\n'
+                                       '[[spec]]\nname = "d"\nfigure = "b.e"\nmin = 1.0\nunit = "us"\n')
+    limits = tables.configured_limits(tmp_path / "top.toml")
+    assert str(tables.limit_of("b.c", limits)) == "at most 1.5 us"
+    with pytest.raises(tables.InputError, match="upper bound"):
+        tables.limit_of("b.e", limits)
+    (tmp_path / "bad.toml").write_text('[[spec]]\nname = "a"\nmax = 1.0\n')
+    with pytest.raises(tables.InputError, match="no figure"):
+        tables.configured_limits(tmp_path / "bad.toml")
+    with pytest.raises(tables.InputError):
+        tables.configured_limits(tmp_path / "absent.toml")
+
+
+def test_verdict_needs_every_corner_of_its_row():
+    bound = tables.Limit(dict(name="x", max=2.0, unit="%"))
+    assert bound.verdict([(corner, 1.0) for corner in tables.CORNERS]) == "met"
+    assert bound.verdict([(corner, 2.5 if corner == "ss_cold" else 1.0) for corner in tables.CORNERS]) == "not met"
+    with pytest.raises(tables.InputError, match="no value at fs_hot"):
+        bound.verdict([(corner, 1.0) for corner in tables.CORNERS[:-1]])
+    assert tables.Limit(dict(name="y", max=2.0, corners=["tt"])).verdict([("tt", 1.0)]) == "met"
+
+
+def test_short_views():
+    assert tables.short_view("transistors, schematic (every block)") == "schematic"
+    assert tables.short_view(tables.view()) == "drawn cells extracted"
+    with pytest.raises(tables.InputError):
+        tables.short_view("model")
