@@ -65,9 +65,10 @@ XRP3 VDDH XBP VSS sky130_fd_pr__res_high_po W=0.69 L=126.3
 XRP4 VDDH XBP VSS sky130_fd_pr__res_high_po W=0.69 L=126.3
 
 * wire loads, estimated
-* VBN and VBP run to four branches each, like VGN and VGP
+* VBN and VBP run to four branches each, like VGN and VGP. VBP is a source-domain line, so it is
+* routed over an n-well on VDDH as VGP and XP are, and its load sits on VDDH.
 CWVBN VBN VSS 150f
-CWVBP VBP VSS 150f
+CWVBP VBP VDDH 150f
 CWVHP VHP VSS 10f
 CWPQ PQ VSS 5f
 CWNQ NQ VSS 5f
