@@ -60,8 +60,9 @@ sweeps: setup layout
 	signoff sim signoff/stoic_bias.toml model
 	$(PYTHON) model/sweeps.py
 
-# datasheet benches at the five corners, the mismatch samples, and the plain design's compliance
-# and supply rejection at tt, not part of CI; figures and curves under build/datasheet
+# datasheet benches at the five corners, the mismatch samples, and the plain design's compliance,
+# supply rejection, crosstalk and output capacitance, not part of CI; figures and curves under
+# build/datasheet
 datasheet: setup layout
 	$(PYTHON) benches/datasheet.py
 

@@ -208,11 +208,12 @@ follows VDD (about 1.1%/V at tt). The bootstraps do not change it. The VDDH term
 corners they read at most 0.094 and 0.073 uA/V at 100 kHz and 0.85 and 0.55 uA/V at 1 MHz.
 
 Both designs share the cross-domain chain, whose VGP, XP and VCP lines carry the same
-estimated wire loads to VDDH, so the two are compared like for like. From 10 kHz to 1 MHz the plain
-cascode reads lower on the sinks, by a factor of 6.5 at 100 kHz (0.014 against 0.090 uA/V) and
-7.2 at 1 MHz (0.11 against 0.77 uA/V). Its sources read 27% lower at 100 kHz and 8% lower at
-1 MHz, and 10% higher at 10 kHz. At 10 MHz the bootstrapped outputs read lower, with 2.8 uA/V
-(sink 1) and 3.0 uA/V (source 1) against 4.5 and 7.3 uA/V.
+estimated wire loads to VDDH, and the plain design's own source-domain bias line VBP is
+written the same way, so the two are compared like for like. From 10 kHz to 1 MHz the plain
+cascode reads lower on the sinks, by a factor of 6.3 at 100 kHz (0.014 against 0.090 uA/V) and
+5.1 at 1 MHz (0.15 against 0.77 uA/V). Its sources read 21% lower at 100 kHz, and 6% higher at
+1 MHz and 13% higher at 10 kHz. At 10 MHz the bootstrapped outputs read lower, with 2.8 uA/V
+(sink 1) and 3.0 uA/V (source 1) against 4.1 and 6.0 uA/V.
 
 .. include:: supply_rejection.rst
 

@@ -222,7 +222,7 @@ A reading of the arrays, both drawn branches, the model's comparison and the sup
      - VDDH ripple at 100 kHz put 0.363 uA/V into a sink and 0.287 uA/V into a source, against 0.176 and 0.142 uA/V for the plain cascode. The sink OTAs' input pairs had their n-well on VDDH and the OTA tails hung on the other domain's gate line, and the rest of the excess was not located.
      - high
      - The path was located on copies of the schematic (Design failures, VDDH ripple paths). The source-domain lines VGP, XP and VCP had estimated wire loads on VSS, and these carried most of the ripple. They are to be routed over an n-well on VDDH, so the loads are now written to VDDH. Every OTA has a tail line of its own (VTP, VTN), made by a diode fed through a cascoded copy, so no OTA node touches VGP or VGN. The sink OTAs' pairs sit in an n-well on VWN, a diode stack from VSS at 3.4 to 4.0 V, which keeps the body effect that the OTA's reach needs.
-     - The supply_rejection rows of ``signoff/stoic_bias.toml`` at tt: 0.090 and 0.77 uA/V for the sinks and 0.070 and 0.52 uA/V for the sources at 100 kHz and 1 MHz, against 0.18, 1.1, 0.15 and 1.0 uA/V. The planted fault ``tests/faults/source_lines_over_substrate.patch`` puts the VGP and XP loads back on VSS and fails the sink 1 MHz row (2.04 uA/V in a run of its own), which signoff's faults check confirms. OTA headroom in ``signoff/diagnostics.toml`` stays at 0.34 V or more (sinks, fs_hot) and 0.19 V or more (sources, sf_cold). Compared like for like, with the same wire loads on VDDH, the plain design reads 0.014 and 0.051 uA/V at 100 kHz, lower than the product, and ``signoff/pending`` lists this. Putting all eight OTA tails back on VGP and VGN reads 0.150 and 1.06 uA/V for the sinks on the schematic, inside the rows, so no row would catch that slip alone.
+     - The supply_rejection rows of ``signoff/stoic_bias.toml`` at tt: 0.090 and 0.77 uA/V for the sinks and 0.070 and 0.52 uA/V for the sources at 100 kHz and 1 MHz, against 0.18, 1.1, 0.15 and 1.0 uA/V. The planted fault ``tests/faults/source_lines_over_substrate.patch`` puts the VGP and XP loads back on VSS and fails the sink 1 MHz row (2.04 uA/V in a run of its own), which signoff's faults check confirms. OTA headroom in ``signoff/diagnostics.toml`` stays at 0.34 V or more (sinks, fs_hot) and 0.19 V or more (sources, sf_cold). Compared like for like, with the same wire loads on VDDH, the plain design reads 0.014 and 0.055 uA/V at 100 kHz, lower than the product, and ``signoff/pending`` lists this. Putting all eight OTA tails back on VGP and VGN reads 0.150 and 1.06 uA/V for the sinks on the schematic, inside the rows, so no row would catch that slip alone.
    * - K2
      - Set B as planned copied set A's branch, whose OTA tail sits on the other domain's gate line, so a set B OTA slewing after a code step would move set A by about 0.44% a volt (sinks) and 0.6% (sources).
      - medium

@@ -319,8 +319,8 @@ OTA pairs in an n-well held at 3.4 to 4.0 V by three diodes from VSS (1.25 uA), 
 OTA's reach (0.34 V of headroom at fs_hot, where a well on COMMON had left -0.07 V). The
 source OTAs' pairs sit on the substrate at XP, and an ideal copy of XP at their inputs would
 halve the source figure again (0.060 to 0.028 uA/V). That path is still open. The plain design,
-which shares cross_domain, reads 0.014 and 0.051 uA/V at 100 kHz with the same loads, lower than
-the product, and ``signoff/pending`` says so.
+which shares cross_domain and has its own VBP line written to VDDH too, reads 0.014 and 0.055
+uA/V at 100 kHz with the same loads, lower than the product, and ``signoff/pending`` says so.
 
 One clipping output
 -------------------

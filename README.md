@@ -121,12 +121,12 @@ The model row is judged by the `model` bench of the same run: `model/bench.py` f
 | master_array | 1267 um2 (96.7 um x 13.1 um) | 82.8 fF |
 | sink_mirror | 12057 um2 (239.5 um x 50.4 um) | 2038 fF, about 291 fF on each drain net |
 | source_mirror | 21734 um2 (239.5 um x 90.8 um) | 4604 fF |
-| sink_ota | 2594 um2 | 284.2 fF |
+| sink_ota | 2743 um2 (68.0 um x 40.4 um) | 282.6 fF |
 | sink_stack | 304 um2 | 61.1 fF |
-| sink_branch (both leaves, placed and joined) | 3298 um2 | 351.0 fF |
+| sink_branch (both leaves, placed and joined) | 3483 um2 (86.3 um x 40.4 um) | 349.3 fF |
 | source_ota | 1909 um2 | 142.4 fF |
-| source_stack | 377 um2 | 73.3 fF |
-| source_branch (both leaves, placed and joined) | 2612 um2 | 221.7 fF |
+| source_stack | 162 um2 (10.7 um x 15.1 um) | 23.5 fF |
+| source_branch (both leaves, placed and joined) | 2182 um2 (77.5 um x 28.2 um) | 171.3 fF |
 
 Areas are the cells' bounding boxes and capacitances the sums over each cell's C-only extraction, from the runs named above.
 
@@ -140,7 +140,7 @@ Each mirror array holds its domain's reference and the four mirror devices, 80 a
 
 ![source_mirror](doc/source_mirror.png)
 
-Each branch is its OTA and its stack, placed and joined. The sink stack is MC in a p-well over deep n-well with its p-tap ring on X and an n-well ring on VDDH; a held-off pfet (W=1 L=1) in a bay of that ring ties the deep n-well to VDDH through a device that LVS compares. The source stack is MCp in its own n-well on XS. In both OTAs the input pair and the mirror load are each drawn A B B A finger by finger between held-off dummies, so each pair shares one centroid, and the tail is written and drawn in the finger form of the domain's reference that biases it (W=20 um pfet fingers in the sink OTA, W=10 um nfet fingers in the source OTA), as the extraction sees it; the MIM compensation capacitor sits beside the load.
+Each branch is its OTA and its stack, placed and joined. The sink stack is MC in a p-well over deep n-well with its p-tap ring on X and an n-well ring on VDDH; a held-off pfet (W=1 L=1) in a bay of that ring ties the deep n-well to VDDH through a device that LVS compares. The source stack is MCp (four 10 um fingers) in its own n-well on XS. The sink OTA's input pair and its end dummies sit in an n-well of their own, whose tap ring is the VWN pin, 2.0 um from the tail's n-well on VDDH (Magic's nwell.8); the VDDH strap to the stack starts at the tail's ring. In both OTAs the input pair and the mirror load are each drawn A B B A finger by finger between held-off dummies, so each pair shares one centroid, and the tail is written and drawn in the finger form of the domain's reference that biases it (W=20 um pfet fingers in the sink OTA, W=10 um nfet fingers in the source OTA), as the extraction sees it; the MIM compensation capacitor sits beside the load.
 
 ![sink_branch](doc/sink_branch.png)
 
