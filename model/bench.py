@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,9 @@ from fit import (FitError, branch_ratio, fit_branch, fit_polynomial, fit_turn_on
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "model" / "decks"
 SOURCE = ROOT / "model" / "stoic_bias.va"
+
+BLOCK_DECKS = ("reference.sp", "sink.sp", "source.sp")
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -161,6 +165,30 @@ def header_conditions(header):
     return "\n".join(keep) + "\n"
 
 
+def run_block(blocks, deck, header, netlist):
+    """One block deck in a folder of its own, its tables then copied up to the blocks folder."""
+    own = blocks / Path(deck).stem
+    prepare(own, header, netlist, [deck])
+    (own / ".spiceinit").write_text(block_start_up_file())
+    for table in own.glob("*.txt"):
+        table.unlink()
+    run_deck(own, deck)
+    for table in own.glob("*.txt"):
+        shutil.copyfile(table, blocks / table.name)
+
+
+def block_start_up_file():
+    """signoff's start-up lines without HSPICE compatibility, for the block decks' .dc sweeps.
+
+    Under ngbehavior=hsa every .dc point starts again from gmin stepping, which made these decks
+    four times slower (108 s against 27 s for the reference deck at ss_cold). Without it the
+    reference current moves by at most 0.015%. The comparison with the macro keeps signoff's lines.
+    """
+    lines = start_up_file().splitlines()
+    kept = [line for line in lines if line.split() != ["set", "ngbehavior=hsa"]]
+    return "\n".join(kept) + "\n"
+
+
 def start_up_file():
     """signoff's ngspice start-up lines, which a folder's own .spiceinit would otherwise replace."""
     folder = os.environ.get("SPICE_USERINIT_DIR")
@@ -183,9 +211,9 @@ def main():
     corner_temp = float(environment("SIGNOFF_TEMP"))
 
     blocks = folder / "blocks"
-    prepare(blocks, header, netlist, ["reference.sp", "sink.sp", "source.sp"])
-    for deck in ("reference.sp", "sink.sp", "source.sp"):
-        run_deck(blocks, deck)
+    blocks.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=len(BLOCK_DECKS)) as pool:
+        list(pool.map(lambda deck: run_block(blocks, deck, header, netlist), BLOCK_DECKS))
     parameters, residuals = fit_corner(blocks, corner_vdd, corner_vddh, corner_temp)
     card = model_card("stoic_bias_fit", parameters)
     (folder / "model_card.spice").write_text(card)
