@@ -134,8 +134,18 @@ start-up file sets ngspice's HSPICE compatibility mode (``ngbehavior=hsa``), in 
 of a DC sweep of the beta reference needs gmin stepping to converge, so each point costs about as
 much as an operating point. The mode also moves I_REF by 0.005% at tt, so the model bench keeps
 signoff's start-up file in every deck, and the block and comparison sweeps were thinned instead
-(0.02 V steps only through the roll-off, 0.1 V across the flat part). A corner now takes about a
+(0.02 V steps only through the roll-off, 0.1 V across the flat part). A corner now took about a
 minute of simulation at tt and three at the cold corners.
+
+With the OTA tail lines and the well line in the chain, the same decks took 3.5, 6 and 5 minutes
+at ss_cold in a CI run on 8 busy cores, one after the other, and the model bench ran twice at
+every corner (the row and the planted fault). ``.ci/run`` took 44 minutes and 160 CPU-minutes.
+Fix: the block decks now run without the compatibility mode, side by side in folders of their
+own. The reference deck at ss_cold took 27 s instead of 108 s on an idle core. Against the same
+deck with the mode, I_REF moved by at most 0.015% and a sink's ratio by under 0.00004% (ss_cold,
+every sweep point except the one at 0 V, where the current itself is zero). The comparison with
+the macro still runs under signoff's start-up file, so the model is judged against signoff's own
+simulation of the transistors. The model bench at ss_cold then took 1 minute 51 seconds.
 
 Plain cascode source ratio from an uncascoded bias stack
 --------------------------------------------------------

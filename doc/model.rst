@@ -50,7 +50,10 @@ Fit
 
 The ``model`` bench of ``signoff/stoic_bias.toml`` (``model/bench.py``) fits one parameter
 set at each corner from three block simulations through signoff's netlist, so the master
-array and the sink branch come from their extraction:
+array and the sink branch come from their extraction. The three decks run side by side, each in
+a folder of its own, and without ngspice's HSPICE compatibility mode, which made them four times
+slower (Design failures, Block decks fifteen times slower under signoff). The comparison with the
+macro keeps signoff's start-up file:
 
 .. list-table::
    :header-rows: 1
