@@ -362,7 +362,10 @@ inverted, so a bump on their shared gate line (up to 73 mV when one of them swit
 every other X through their gate capacitance, and sink 2 moved by 20%. With each follower fed
 from VDDH and joined to X through a pass device, the other branches no longer saw the bump, but
 the switching follower pulled its gate line down by 130 mV (a 5 uA replica stack against about
-5 pF of gates), X fell to 0.13 V, and sink 2 still moved by 7.5% on the overload edge.
+5 pF of gates), X fell to 0.13 V, and sink 2 still moved by 7.5% on the overload edge. A
+0.5 uA idle current through each follower cut the dip to 84 mV, but X still fell to 0.16 V
+(6.0% on sink 2), and the slow release of the follower, which has to wait for the OTA to take
+the cascode back, moved sink 2 by 8% about 2 us after the release edge.
 
 The row stays in ``signoff/pending`` with the figure of the macro as built (17.5% at tt). The
 next steps are a gate line for the followers stiff enough to take one follower's channel charge,

@@ -50,7 +50,7 @@ Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, 
 
 ## Results
 
-Every figure below was made on 2026-12-23 by `.ci/run` (that is, `make test`) on a fresh clone at commit a62d41d, which ran `signoff run` on each configuration in `signoff/`, and each run ended in SIGNOFF PASS. The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
+Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on a fresh clone at commit COMMIT, which ran `signoff run` on each configuration in `signoff/`. Every configuration ended in SIGNOFF PASS except `signoff/stoic_bias.toml`, which ended in SIGNOFF OPEN with one row of the project's own open (crosstalk_peak, on the pending list; see below). The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
 
 - macro, drawn extracted: `signoff run signoff/stoic_bias.toml`, the whole macro with the master array, both mirror arrays and both branches from their extraction and beta_reference and cross_domain from their schematics. signoff's row lines for this mixed run read "met on the schematic", and its notes name the blocks simulated from their schematics.
 - extracted: `signoff run signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` or `signoff/source_branch.toml`, the named block from its extraction and the rest of the macro from its schematics.
@@ -58,55 +58,52 @@ Every figure below was made on 2026-12-23 by `.ci/run` (that is, `make test`) on
 
 | Figure | Limit | Result | Where | Netlist | Bench |
 |---|---|---|---|---|---|
-| Smallest output current after power-up, typical | at least 19 uA | 19.977 uA | tt | macro, drawn extracted | function |
+| Smallest output current after power-up, typical | at least 19 uA | 19.976 uA | tt | macro, drawn extracted | function |
 | Largest output current after power-up, typical | at most 21 uA | 19.984 uA | tt | macro, drawn extracted | function |
-| Smallest output current, every corner | at least 10 uA | 14.515 uA | ss_cold | macro, drawn extracted | function |
+| Smallest output current, every corner | at least 10 uA | 14.514 uA | ss_cold | macro, drawn extracted | function |
 | Largest output current, every corner | at most 40 uA | 28.973 uA | ff_hot | macro, drawn extracted | function |
-| Sink ratio shift over the output range | at most 0.2% | 0.00099% | ff_hot | extracted sink branch, and macro, drawn extracted | sink_swing |
-| Source ratio shift over the output range | at most 0.2% | 0.0036% | sf_cold | extracted source branch, and macro, drawn extracted | source_swing |
-| Sink systematic ratio error | within 0.5% | +0.089% | ff_hot | extracted master array and sink mirror array, and macro, drawn extracted | ratio |
-| Source systematic ratio error | within 0.5% | +0.060% | ff_hot | extracted master array and source mirror array, and macro, drawn extracted | ratio |
-| Branch-to-branch sigma, sinks | at most 1.0% | 0.48% | ss_cold | macro, drawn extracted | mismatch |
-| Branch-to-branch sigma, sources | at most 1.0% | 0.44% | ss_cold | macro, drawn extracted | mismatch |
+| Sink ratio shift over the output range | at most 0.2% | 0.0012% | ff_hot | extracted sink branch, and macro, drawn extracted | sink_swing |
+| Source ratio shift over the output range | at most 0.2% | 0.0056% | sf_cold | extracted source branch, and macro, drawn extracted | source_swing |
+| Sink systematic ratio error | within 0.5% | +0.088% | ff_hot | extracted master array and sink mirror array, and macro, drawn extracted | ratio |
+| Source systematic ratio error | within 0.5% | +0.055% | ff_hot | extracted master array and source mirror array, and macro, drawn extracted | ratio |
+| Branch-to-branch sigma, sinks | at most 1.0% | 0.56% | ss_cold | macro, drawn extracted | mismatch |
+| Branch-to-branch sigma, sources | at most 1.0% | 0.47% | ss_cold | macro, drawn extracted | mismatch |
 | Output change over the core supply range | at most 2% | 0.48% | ss_cold | macro, drawn extracted | supply |
 | Reference settling after 10 us and 1 ms ramps | at most 20 us | 0 us | every corner | macro, drawn extracted | startup |
-| Phase margin, sink loops, 2 pF on the output | at least 55 deg | 78.3 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | sink_loop |
-| Phase margin, source loops, 2 pF on the output | at least 55 deg | 73.9 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | source_loop |
-| Quiescent current, both supplies, less outputs | at most 300 uA | 142.3 uA | tt | macro, drawn extracted | quiescent |
+| Phase margin, sink loops, 2 pF on the output | at least 55 deg | 78.5 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | sink_loop |
+| Phase margin, source loops, 2 pF on the output | at least 55 deg | 72.8 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | source_loop |
+| Quiescent current, both supplies, less outputs | at most 300 uA | 152.0 uA | tt | macro, drawn extracted | quiescent |
 | Absolute output current at 27 C (stretch) | 14 to 26 uA | 17.40 to 23.59 uA | fs_hot, sf_cold | macro, drawn extracted | function |
-| Model against transistors, every output over its range | at most 0.5% | 0.059% | ff_hot | model against macro, drawn extracted | model |
+| Model against transistors, every output over its range | at most 0.5% | MODEL | model against macro, drawn extracted | model |
 
-The ratio rows of the arrays alone read the same to within 0.0004%: sinks +0.054% (fs_hot) to +0.089% (ff_hot) in `signoff/sink_mirror.toml`, sources +0.031% (sf_cold) to +0.060% (ff_hot) in `signoff/source_mirror.toml`. The kit's mismatch models give each device a random local variation with no term for where it sits, so the mismatch run does not see the placement; the arrays' common centroid is there for gradients across the die, which no run models.
+The ratio rows of the arrays alone read the same to within 0.0003%: sinks +0.053% (fs_hot) to +0.088% (ff_hot) in `signoff/sink_mirror.toml`, sources +0.019% (sf_cold) to +0.055% (ff_hot) in `signoff/source_mirror.toml`. The kit's mismatch models give each device a random local variation with no term for where it sits, so the mismatch run does not see the placement; the arrays' common centroid is there for gradients across the die, which no run models.
 
-The project's own rows, with limits that it set itself:
+The project's own rows, with limits that it set itself. The plain cascode column is the plain design on its schematic in `signoff/plain_cascode.toml` of the same run, where the same rows are stretch rows.
 
-| Figure | Limit | Result | Where | Netlist | Bench |
-|---|---|---|---|---|---|
-| Outputs settled after the later supply, either supply 50 us first | at most 20 us | 3.08 us | ss_cold, high supply first | macro, drawn extracted | sequencing |
-| Outputs settled after 10 us and 1 ms ramps | at most 20 us | 3.10 us | ss_cold, 10 us ramp | macro, drawn extracted | startup |
-| Recovery after an output is held 0.1 V from its own rail | at most 2.0 us | 0.65 us | fs_hot | macro, drawn extracted | recovery |
-| 5 V cascode current against its mirror device | at most 0.05% | 0.0010% | fs_hot | schematic | diagnostics |
-| Sink output current against its mirror device (body tie) | at most 0.05% | 0.0014% | fs_hot | schematic | diagnostics |
-| Source output current against its mirror device (body tie) | at most 0.05% | 0.00011% | fs_hot | schematic | diagnostics |
-| Sink OTA saturation margin over the output range | at least 0.1 V | 0.47 V | fs_hot | schematic | diagnostics |
-| Source OTA saturation margin over the output range | at least 0.1 V | 0.27 V | sf_cold | schematic | diagnostics |
+| Figure | Limit | Result | Where | Netlist | Plain cascode | Bench |
+|---|---|---|---|---|---|---|
+| Outputs settled after the later supply, either supply 50 us first | at most 20 us | 3.97 us | ss_cold, high supply first | macro, drawn extracted | | sequencing |
+| Outputs settled after 10 us and 1 ms ramps | at most 20 us | 3.97 us | ss_cold, 10 us ramp | macro, drawn extracted | | startup |
+| Recovery after an output is held 0.1 V from its own rail | at most 2.0 us | 0.57 us | fs_hot | macro, drawn extracted | | recovery |
+| Largest change of an in-range output while sink 1 and source 1 are held 0.1 V from their own rails | at most 2.0% | 20.1%, not met | ss_cold (17.5% at tt) | macro, drawn extracted | 53.7% (ss_cold) | crosstalk |
+| Time until every in-range output stays within 0.1% after the overload and release edges | at most 2.0 us | 0.95 us | fs_hot | macro, drawn extracted | 1.02 us (fs_hot) | crosstalk |
+| Largest sink pin capacitance at mid-domain, 1 MHz | at most 25 fF | 22.6 fF | tt | macro, drawn extracted | 46.6 fF | output_capacitance |
+| Largest source pin capacitance at mid-domain, 1 MHz | at most 25 fF | 14.4 fF | tt | macro, drawn extracted | 21.2 fF | output_capacitance |
+| Largest sink current per volt of VDDH ripple, 100 kHz | at most 0.18 uA/V | 0.090 uA/V | tt | macro, drawn extracted | 0.014 uA/V | supply_rejection |
+| Largest sink current per volt of VDDH ripple, 1 MHz | at most 1.1 uA/V | 0.77 uA/V | tt | macro, drawn extracted | 0.15 uA/V | supply_rejection |
+| Largest source current per volt of VDDH ripple, 100 kHz | at most 0.15 uA/V | 0.070 uA/V | tt | macro, drawn extracted | 0.055 uA/V | supply_rejection |
+| Largest source current per volt of VDDH ripple, 1 MHz | at most 1.0 uA/V | 0.52 uA/V | tt | macro, drawn extracted | 0.55 uA/V | supply_rejection |
+| 5 V cascode current against its mirror device | at most 0.05% | 0.0010% | fs_hot | schematic | | diagnostics |
+| Sink output current against its mirror device (body tie) | at most 0.05% | 0.0014% | fs_hot | schematic | | diagnostics |
+| Source output current against its mirror device (body tie) | at most 0.05% | 0.00011% | fs_hot | schematic | | diagnostics |
+| Sink OTA saturation margin over the output range | at least 0.1 V | 0.34 V | fs_hot | schematic | | diagnostics |
+| Source OTA saturation margin over the output range | at least 0.1 V | 0.19 V | sf_cold | schematic | | diagnostics |
 
-Eight more rows of the project's own, on crosstalk, output capacitance and high supply rejection, are not in that run. Their figures below come from `signoff sim` of each bench with the drawn cells extracted, the crosstalk bench at all five corners and the others at tt. The plain cascode column is its schematic at tt, where the same rows are stretch rows. The six rows that are not met stand on the pending list.
+The high supply rejection limits are the plain cascode's figures as first measured, when the estimated wire loads of the source-domain lines still sat on VSS. With the same loads on VDDH in both designs the plain cascode reads lower than the product on the sinks at every frequency up to 1 MHz and on the sources at 100 kHz, so the product is not yet at the plain cascode's rejection like for like; `signoff/pending` lists this, and Design failures, VDDH ripple paths, names the path that is left (the source OTAs' input pairs on the substrate at XP).
 
-| Figure | Limit | Result | Where | Plain cascode at tt | Bench |
-|---|---|---|---|---|---|
-| Largest change of an in-range output while sink 1 and source 1 are held 0.1 V from their own rails | at most 2.0% | 18.7%, not met | ss_cold (16.4% at tt) | 38.8% | crosstalk |
-| Time until every in-range output stays within 0.1% after the overload and release edges | at most 2.0 us | 1.07 us | fs_hot | 7.28 us | crosstalk |
-| Largest sink pin capacitance at mid-domain, 1 MHz | at most 25 fF | 22.5 fF | tt | 46.5 fF | output_capacitance |
-| Largest source pin capacitance at mid-domain, 1 MHz | at most 25 fF | 53.6 fF, not met | tt | 21.2 fF | output_capacitance |
-| Largest sink current per volt of VDDH ripple, 100 kHz | at most 0.18 uA/V | 0.410 uA/V, not met | tt | 0.176 uA/V | supply_rejection |
-| Largest sink current per volt of VDDH ripple, 1 MHz | at most 1.1 uA/V | 2.75 uA/V, not met | tt | 1.11 uA/V | supply_rejection |
-| Largest source current per volt of VDDH ripple, 100 kHz | at most 0.15 uA/V | 0.312 uA/V, not met | tt | 0.142 uA/V | supply_rejection |
-| Largest source current per volt of VDDH ripple, 1 MHz | at most 1.0 uA/V | 1.98 uA/V, not met | tt | 1.02 uA/V | supply_rejection |
+The crosstalk is a transient on the edges. The other outputs stay within 0.001% of their currents while sink 1 and source 1 are held at their rails, but the other sinks move by up to 20% as sink 1 is pulled down and released, and the sources by up to 8%: the clipped output's mirror device leaves saturation and its gate charge lands on the shared gate line. Three attempts to keep it off the line are recorded in Design failures, One clipping output, and the row stays open. The crosstalk bench reads every pin through a meter, and each of sink 1 and source 1 must change its current by more than 10% or sit within 0.15 V of its rail during the hold, or the run is void. The output capacitance is Im(I/V)/2 pi f at each pin, with the pin driven by a source at mid-domain in place of its load and the other pins on their loads. A 10 fF capacitor on a spare node is read the same way and must come out within 1%.
 
-The crosstalk is a transient on the edges. At tt the other outputs stay within 0.001% of their currents while sink 1 and source 1 are held at their rails, but the other sinks move by -12% as sink 1 is pulled down and by +16% as it is released, and the sources by up to 6%. The crosstalk bench reads every pin through a meter, and each of sink 1 and source 1 must change its current by more than 10% or sit within 0.15 V of its rail during the hold, or the run is void. The output capacitance is Im(I/V)/2 pi f at each pin, with the pin driven by a source at mid-domain in place of its load and the other pins on their loads. A 10 fF capacitor on a spare node is read the same way and must come out within 1%.
-
-At tt the bootstrap loops hold every sink's X within 0.90 mV of XN (0.299 V) and every source's XS within 0.24 mV of XP (4.701 V); the largest over the corners are 1.60 mV (sinks) and 0.39 mV (sources), both at fs_hot. These are `sink_x_offset_mv` and `source_x_offset_mv` of the ratio bench in the same run of `signoff/stoic_bias.toml`, read as node voltages of the extracted arrays and branches. The offset is systematic and is included in the ratio rows above.
+At tt the bootstrap loops hold every sink's X within 0.95 mV of XN (0.299 V) and every source's XS within 0.80 mV of XP (4.701 V); the largest over the corners are 1.73 mV (sinks) and 1.17 mV (sources), both at fs_hot. These are `sink_x_offset_mv` and `source_x_offset_mv` of the ratio bench in the same run of `signoff/stoic_bias.toml`, read as node voltages of the extracted arrays and branches. The offset is systematic and is included in the ratio rows above.
 
 With the high supply at 0 V the core supply draws 50.4 uA at tt, and with the core supply at 0 V the high supply draws 1.7 nA (`signoff sim benches/datasheet.toml absent_supply --corner tt`, a bench with no row that `make typical` runs outside CI). A source output held at 2.5 V while VDDH is at 0 V forward-biases its cascode's drain junction and draws 0.91 mA, so every output must stay within the rails when the high supply is off.
 
@@ -180,18 +177,18 @@ A planted fault (`tests/faults/outputs_swapped.patch`) writes the fourth sink an
 
 ## Plain cascode comparison
 
-A plain cascode distribution of about equal gate area and equal quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. It keeps the reference, the master array, the cross-domain chain and each branch's mirror device M1 (M1p) unchanged. Each plain branch puts a wider cascode over M1 with no OTA, and a bias generator (`plain_bias`, 6325 um2 of gate) shared by all eight branches sets the cascode gates. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and every block of it, the master array included, is simulated from its schematic. A drawn plain design was not made, since it would need its own layout and sign-off for a comparison only. `doc/datasheet.rst` puts the two designs side by side and names the netlist of each column: at tt the plain cascode's ratio moves 0.062% (sinks) and 0.081% (sources) over the output range against 0.00051% and 0.0017% for the bootstrapped outputs (every drawn cell extracted), with 141.9 against 142.3 uA of quiescent current and 45961 against 46656 um2 of gate area (the runs of `signoff/plain_cascode.toml` and `signoff/stoic_bias.toml` above, and `python3 sizing/area.py`).
+A plain cascode distribution of about equal gate area and equal quiescent current (`netlist/plain_*.spice`) runs on the same bench decks at the same corners in `signoff/plain_cascode.toml`. It keeps the reference, the master array, the cross-domain chain and each branch's mirror device M1 (M1p) unchanged. Each plain branch puts a wider cascode over M1 with no OTA, and a bias generator (`plain_bias`, 6325 um2 of gate) shared by all eight branches sets the cascode gates. Its rows repeat the specification's limits as stretch rows, which are printed and gate nothing. One binding row holds its quiescent current within 5% of the product's at tt, so that the comparison stays one of equal current, and signoff's kind models needs one binding row anyway. The plain top is a second subcircuit named `stoic_bias` in its own file, listed as a cell in that configuration, so the product's decks run unchanged, and every block of it, the master array included, is simulated from its schematic. A drawn plain design was not made, since it would need its own layout and sign-off for a comparison only. `doc/datasheet.rst` puts the two designs side by side and names the netlist of each column: at tt the plain cascode's ratio moves 0.062% (sinks) and 0.081% (sources) over the output range against 0.00053% and 0.0019% for the bootstrapped outputs (every drawn cell extracted), with 153.0 against 152.0 uA of quiescent current and 48923 against 49186 um2 of gate area (the runs of `signoff/plain_cascode.toml` and `signoff/stoic_bias.toml` above, and `python3 sizing/area.py`). Both designs share cross_domain, so the plain design also carries the OTA tail lines and the well line (11.3 uA) that only the product's branches use, and the source-domain wire loads of both, the plain design's own VBP line included, are written to VDDH.
 
 ## Datasheet
 
-`doc/datasheet.rst` describes the pins, use, operating conditions, absolute maximum ratings, the electrical characteristics over the corners and the supply rejection of both designs, each figure with its run. Its tables (`doc/characteristics.rst`, `doc/absolute_maximum.rst`, `doc/comparison.rst`, `doc/supply_rejection.rst`) and plots are generated by `make plots` (`doc/characteristics.py` and `doc/plots.py`) from the last `make signoff` or CI run, `make datasheet` (the benches of `benches/datasheet.toml` at the five corners, the mismatch samples and the plain design's compliance and supply rejection at tt, outside CI) and `make sweeps`. Each table row names its netlist, which the generator builds from the configuration and the top level. `python3 benches/datasheet.py --benches NAME...` runs some benches alone, and `python3 doc/characteristics.py --only PAGE...` and `python3 doc/plots.py --only PLOT...` then write only the pages and plots that those runs feed.
+`doc/datasheet.rst` describes the pins, use, operating conditions, absolute maximum ratings, the electrical characteristics over the corners and the supply rejection of both designs, each figure with its run. Its tables (`doc/characteristics.rst`, `doc/absolute_maximum.rst`, `doc/comparison.rst`, `doc/supply_rejection.rst`, `doc/crosstalk.rst`, `doc/output_capacitance.rst`) and plots are generated by `make plots` (`doc/characteristics.py` and `doc/plots.py`) from the last `make signoff` or CI run, `make datasheet` (the benches of `benches/datasheet.toml` at the five corners, the mismatch samples and the plain design's compliance and supply rejection at tt, outside CI) and `make sweeps`. Each table row names its netlist, which the generator builds from the configuration and the top level. `python3 benches/datasheet.py --benches NAME...` runs some benches alone, and `python3 doc/characteristics.py --only PAGE...` and `python3 doc/plots.py --only PLOT...` then write only the pages and plots that those runs feed.
 
 The overdrive bench reads each output's current where the pin itself reaches 0, 0.1, 0.2 and 0.3 V past a rail. The supply rejection bench runs `.ac` on the whole macro with 1 V of ripple on one supply at a time and reads the small-signal current into every output through a meter at each pin. Its curves and its 1 kHz and 10 MHz figures are those of sink 1 and source 1, and its rows judge the largest of each bank. It is defined in `signoff/stoic_bias.toml` and `signoff/plain_cascode.toml`, and `make datasheet` runs it through the configurations that include them.
 
 ## Documents
 
-- `doc/design_review.rst` keeps the faults found in the plan, in the first circuit, in the drawn-core plan and in the signed-off macro, with the run that covers each and what it showed.
+- `doc/design_review.rst` keeps the faults found in the plan, in the first circuit, in the drawn-core plan, in the signed-off macro and in the matched mirror arrays, with the run that covers each and what it showed.
 - `doc/crossings.rst` keeps the last crossings run (generated by `benches/crossings.py`).
 - `doc/failures.rst` keeps each design failure met so far, with its cause and fix.
 - `doc/datasheet.rst` is the datasheet, `doc/model.rst` describes the model and `doc/model_sweeps.rst` keeps the last model sweeps (generated by `model/sweeps.py`).
-- `signoff/pending` lists what is not met or not built yet, and `make test` prints it. Every figure of the specification is met, and it now lists the parts of the drawn macro that are still to be drawn (the beta reference, the cross-domain chain and the placed top).
+- `signoff/pending` lists what is not met or not built yet, and `make test` prints it. Every figure of the specification is met. It lists the crosstalk row of the project's own (not met after three attempts), the high supply rejection that is met against its limits but not yet like for like against the plain cascode, and the parts of the drawn macro that are still to be drawn (the beta reference, the cross-domain chain and the placed top).
