@@ -231,7 +231,7 @@ A reading of the arrays, both drawn branches, the model's comparison and the sup
    * - K3
      - With sink 1 and source 1 driven 0.1 V from their own rails, the other sinks moved by -12% and +16% and the sources by 5 to 7%, because a clipped output's mirror device leaves saturation and its gate charge lands on the shared line.
      - high
-     - Not fixed. Three attempts and a variant of the third are recorded in Design failures, One clipping output: resistors between the gate line and each mirror device's gate, a feeder that holds X while the output clips, and that feeder with a gate pull-down that cuts the cascode off. None met both crosstalk rows.
+     - Not fixed. Five tries are recorded in Design failures, One clipping output: resistors between the gate line and each mirror device's gate, a feeder that holds X while the output clips, that feeder with a gate pull-down that cuts the cascode off, a switched feeder, and a pass device that cuts the clipped output's mirror gates off the line (5.5%, the closest). None met both crosstalk rows on the schematic.
      - ``benches/crosstalk.sp`` at every corner in ``signoff/stoic_bias.toml``. crosstalk_peak is not met (17.5% at tt) and stands in ``signoff/pending``; crosstalk_settle is met (0.76 us at tt against 2 us). The plain design reads 38% at tt in ``signoff/plain_cascode.toml``.
    * - K4
      - A source output presented 44 fF at 1 MHz (60 fF extracted) against 27 fF for the plain cascode, mostly MCp's gate overlap and drain junction (W=160 um).

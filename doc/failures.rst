@@ -339,9 +339,8 @@ With sink 1 and source 1 driven 0.1 V from their own rails, sink 2 moved by abou
 overload edge and +17% on the release edge at tt, and source 2 by about 6%. The clipped output's
 cascode loses saturation, its OTA drives the cascode gate to the rail, X follows the pin, and the
 mirror device M1 goes into triode, so its gate takes about 0.5 pC from the shared line. The
-crosstalk rows ask for 2% at the peak and 0.1% within 2 us of each edge. Three attempts were made,
-and a variant of the third, with the crosstalk deck on copies of the schematic at tt. None is in
-the netlists.
+crosstalk rows ask for 2% at the peak and 0.1% within 2 us of each edge. Five tries were made
+with the crosstalk deck on copies of the schematic at tt. None is in the netlists.
 
 1. A resistor between the gate line and each mirror device's gate (ideal resistors on both
    domains). 200 kohm gave 1.1% at the peak but 4.7 us to 0.1%, and 500 kohm 0.6% and 8.5 us.
@@ -367,7 +366,15 @@ the switching follower pulled its gate line down by 130 mV (a 5 uA replica stack
 (6.0% on sink 2), and the slow release of the follower, which has to wait for the OTA to take
 the cascode back, moved sink 2 by 8% about 2 us after the release edge.
 
-The row stays in ``signoff/pending`` with the figure of the macro as built (17.5% at tt). The
-next steps are a gate line for the followers stiff enough to take one follower's channel charge,
-and a detector that trips on the OTA output leaving its normal range, which happens as the
-cascode starts to leave saturation, rather than on the pin voltage.
+A fifth try left X alone and cut the clipped mirror device off the line instead: the same
+detector drives a pass device between the gate line and that output's mirror gates, which opens
+while the pin clips, so the clipped M1 keeps its own gate charge, and closes again about 0.6 us
+after the release, once M1 is back in saturation with the same gate voltage. Sink 2 then moved
+by 5.5% and source 2 by 1.3%. Most of what was left came through XN, which dipped by 37 mV as
+the clipped branch's OTA pair steered fully, and input pairs of a quarter the size (W=1.25 um
+fingers) brought sink 2 to 3.5%. This is the most promising route, but it needs each mirror
+device's gate brought out of the drawn arrays, a pass device and detector drawn in each branch,
+and the smaller pairs checked for the OTA's reach, so it was not taken further here.
+
+The row stays in ``signoff/pending`` with the figure of the macro as built (17.5% at tt, 20.1%
+at ss_cold).
