@@ -18,7 +18,7 @@ XINP2 MIRROR INP COMMON WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 
 XDUMPA MIRROR WELL WELL WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 XDUMPB MIRROR WELL WELL WELL sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * mirror load, W=5 L=5 a side in two 2.5 um fingers, drawn ABBA
-* its V_GS is near the output's at tt, so the systematic offset at X stays under 1 mV (0.90 mV in
+* its V_GS is near the output's at tt, so the systematic offset at X stays under 1 mV (0.95 mV in
 * the ratio bench at tt with the branches extracted)
 XLOADD MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
 XLOADO OUT MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.3625 pd=2.79 ps=2.79
@@ -27,8 +27,8 @@ XLOADD2 MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3
 * end dummies, held off
 XDUMNA MIRROR VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58
 XDUMNB MIRROR VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2.5 L=5 nf=1 ad=0.3625 as=0.725 pd=2.79 ps=5.58
-* compensation, about 0.8 pF, which puts the loop's unity gain near 3.2 MHz at tt,
-* a quarter or less of the X-node and OTA mirror poles (80.3 degrees of margin, sink_loop at tt)
+* compensation, about 0.8 pF, which puts the loop's unity gain near 3.1 MHz at tt,
+* a quarter or less of the X-node and OTA mirror poles (80.5 degrees of margin, sink_loop at tt)
 XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 .ends sink_ota
 

@@ -24,7 +24,7 @@ XLOADD2 MIRROR MIRROR VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.7
 XDUMPA MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 XDUMPB MIRROR VDDH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=5 L=5 nf=1 ad=0.725 as=1.45 pd=5.29 ps=10.58
 * compensation, referred to VDDH like the MCp gate, about 0.8 pF for a unity gain near
-* 4.0 MHz at tt (78.5 degrees of margin, source_loop at tt)
+* 4.1 MHz at tt (77.2 degrees of margin, source_loop at tt)
 XCC OUT VDDH sky130_fd_pr__cap_mim_m3_1 W=20 L=20
 .ends source_ota
 
