@@ -44,17 +44,23 @@ class Values:
 
 # which view of each block a figure comes from
 
-def configured_cells(config, seen=None):
-    """Listed cells and the cells with a layout, from a signoff configuration and what it includes."""
-    seen = seen or set()
+def read_config(config, seen):
+    """One signoff configuration as a table, refusing a file that includes itself."""
     path = Path(config)
     if path in seen:
         raise InputError(f"{path} includes itself")
     seen.add(path)
     try:
-        table = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"{path}: {error}") from None
+
+
+def configured_cells(config, seen=None):
+    """Listed cells and the cells with a layout, from a signoff configuration and what it includes."""
+    seen = seen or set()
+    path = Path(config)
+    table = read_config(path, seen)
     listed, drawn = set(), set()
     if "include" in table:
         listed, drawn = configured_cells(ROOT / table["include"], seen)
@@ -128,13 +134,7 @@ def configured_limits(config=PRODUCT_CONFIG, seen=None):
     """Every [[spec]] of a configuration and of what it includes, by the figure that it judges."""
     seen = seen or set()
     path = Path(config)
-    if path in seen:
-        raise InputError(f"{path} includes itself")
-    seen.add(path)
-    try:
-        table = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise InputError(f"{path}: {error}") from None
+    table = read_config(path, seen)
     limits = configured_limits(ROOT / table["include"], seen) if "include" in table else {}
     for spec in table.get("spec", []):
         if "figure" not in spec:
