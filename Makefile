@@ -11,15 +11,19 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole macro at the typical corner, every bench once
+# signoff sim exits 1 for a missed row as for a failed run, so every bench runs and the ones that
+# did not pass are named at the end; crosstalk misses its row, which is on the pending list.
 typical: setup layout
-	@for bench in $(BENCHES); do \
+	@failed=""; \
+	for bench in $(BENCHES); do \
 		echo "== $$bench"; \
-		signoff sim signoff/stoic_bias.toml $$bench --corner tt || exit 1; \
-	done
-	@echo "== diagnostics"
-	@signoff sim signoff/diagnostics.toml diagnostics --corner tt
-	@echo "== absent_supply"
-	@signoff sim benches/datasheet.toml absent_supply --corner tt
+		signoff sim signoff/stoic_bias.toml $$bench --corner tt || failed="$$failed $$bench"; \
+	done; \
+	echo "== diagnostics"; \
+	signoff sim signoff/diagnostics.toml diagnostics --corner tt || failed="$$failed diagnostics"; \
+	echo "== absent_supply"; \
+	signoff sim benches/datasheet.toml absent_supply --corner tt || failed="$$failed absent_supply"; \
+	if [ -n "$$failed" ]; then echo "== missed a row or failed:$$failed"; exit 1; fi
 
 test: setup pytest signoff pending
 

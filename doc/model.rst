@@ -144,33 +144,33 @@ at every corner. The bench also prints the fit's own residual inside the range f
      - Worst point
      - iq_error_pct
    * - tt
-     - 0.042%
+     - 0.048%
      - SINK1 at 1.72 V, 4.85 V, -2.5 C, node 0.75 V
-     - 0.037%
+     - 0.16%
    * - ss_cold
-     - 0.037%
-     - SINK1 at 1.68 V, 4.65 V, -17.5 C, node 0.75 V
-     - 0.13%
-   * - ff_hot
-     - 0.059%
-     - SINK1 at 1.92 V, 5.35 V, 102.5 C, node 0.75 V
-     - 0.030%
-   * - sf_cold
      - 0.041%
+     - SINK1 at 1.68 V, 4.65 V, -17.5 C, node 0.75 V
+     - 0.14%
+   * - ff_hot
+     - 0.068%
+     - SINK1 at 1.92 V, 5.35 V, 102.5 C, node 0.75 V
+     - 0.27%
+   * - sf_cold
+     - 0.047%
      - SINK1 at 1.68 V, 4.65 V, -17.5 C, node 0.75 V
      - 0.12%
    * - fs_hot
-     - 0.039%
+     - 0.044%
      - SINK1 at 1.68 V, 4.65 V, 102.5 C, node 0.75 V
-     - 0.27%
+     - 0.19%
 
-These come from the model bench in ``signoff run signoff/stoic_bias.toml`` at commit abf6193,
-with the master array, both mirror arrays and both branches extracted and the reference and the
-cross-domain chain on their schematics.
+These come from the model bench of ``signoff run signoff/stoic_bias.toml`` in ``.ci/run`` on a
+fresh clone at commit 96ea609, with the master array, both mirror arrays and both branches
+extracted and the reference and the cross-domain chain on their schematics.
 
 With SINK4 and SRC4 swapped in the top level, as the planted fault
-``tests/faults/outputs_swapped.patch`` does, signoff's faults check in the same run reads 200.06%
-to 200.09% over the five corners, because the SINK4 pin then carries a source's current, which
+``tests/faults/outputs_swapped.patch`` does, signoff's faults check in the same run reads 200.07%
+to 200.11% over the five corners, because the SINK4 pin then carries a source's current, which
 flows the other way from the sink current that the model draws there.
 
 The fitted set of a corner is left in the run folder as ``model_card.spice`` (a ``.model``

@@ -50,7 +50,7 @@ Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, 
 
 ## Results
 
-Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on a fresh clone at commit COMMIT, which ran `signoff run` on each configuration in `signoff/`. Every configuration ended in SIGNOFF PASS except `signoff/stoic_bias.toml`, which ended in SIGNOFF OPEN with one row of the project's own open (crosstalk_peak, on the pending list; see below). The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
+Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on a fresh clone at commit 96ea609, which ran `signoff run` on each configuration in `signoff/`. Every configuration ended in SIGNOFF PASS except `signoff/stoic_bias.toml`, which ended in SIGNOFF OPEN with one row of the project's own open (crosstalk_peak, on the pending list; see below). The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
 
 - macro, drawn extracted: `signoff run signoff/stoic_bias.toml`, the whole macro with the master array, both mirror arrays and both branches from their extraction and beta_reference and cross_domain from their schematics. signoff's row lines for this mixed run read "met on the schematic", and its notes name the blocks simulated from their schematics.
 - extracted: `signoff run signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` or `signoff/source_branch.toml`, the named block from its extraction and the rest of the macro from its schematics.
@@ -74,7 +74,7 @@ Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on
 | Phase margin, source loops, 2 pF on the output | at least 55 deg | 72.8 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | source_loop |
 | Quiescent current, both supplies, less outputs | at most 300 uA | 152.0 uA | tt | macro, drawn extracted | quiescent |
 | Absolute output current at 27 C (stretch) | 14 to 26 uA | 17.40 to 23.59 uA | fs_hot, sf_cold | macro, drawn extracted | function |
-| Model against transistors, every output over its range | at most 0.5% | MODEL | model against macro, drawn extracted | model |
+| Model against transistors, every output over its range | at most 0.5% | 0.068% | ff_hot | model against macro, drawn extracted | model |
 
 The ratio rows of the arrays alone read the same to within 0.0003%: sinks +0.053% (fs_hot) to +0.088% (ff_hot) in `signoff/sink_mirror.toml`, sources +0.019% (sf_cold) to +0.055% (ff_hot) in `signoff/source_mirror.toml`. The kit's mismatch models give each device a random local variation with no term for where it sits, so the mismatch run does not see the placement; the arrays' common centroid is there for gradients across the die, which no run models.
 
@@ -157,7 +157,7 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, t
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 19 min 36 s on 8 cores and 86 CPU-minutes on a fresh clone at commit a62d41d, and `make typical` took 6 min 17 s there.
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME. `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then exits 1; today that is crosstalk, whose row is on the pending list. It took TYPICAL there.
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
@@ -171,7 +171,7 @@ While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml
 
 ## Model
 
-`model/stoic_bias.va` is a Verilog-A model of the whole macro with the same pins, for system simulations and for the long sweeps that are too slow on transistors. It is static: each output is I_REF times its bank's ratio, with a line in the output voltage inside the range, a smooth compliance roll-off near its own rail, and polynomial terms in each supply and in temperature. It holds from each output's own rail to 0.3 V past the other rail. Past its own rail an output conducts backwards far harder than the model says (-35 uA against -15 uA for a sink 0.1 V below VSS at tt). The `model` bench of `signoff/stoic_bias.toml` fits it at each corner from three block simulations (the reference chain, one sink branch and one source branch, through signoff's netlist with the drawn cells extracted), compiles it with OpenVAF under `build/`, and compares it with the whole macro on transistors at points that the fit never used: three combinations of core supply, high supply and temperature near the corner, each between the fit's sweep points, with all eight outputs moved together across their ranges at five settings between the fit's output points. `tests/test_model_conditions.py` fails if any of them lies on a fitted value. The worst error was 0.059%, at ff_hot, in the run of `signoff/stoic_bias.toml` above, and the other corners read 0.037% to 0.042%. `doc/model.rst` gives its equations, fit, comparison and limits. `make sweeps` (outside CI) sweeps each corner's fitted model over VDDH, VDD, temperature and load and writes `doc/model_sweeps.rst`.
+`model/stoic_bias.va` is a Verilog-A model of the whole macro with the same pins, for system simulations and for the long sweeps that are too slow on transistors. It is static: each output is I_REF times its bank's ratio, with a line in the output voltage inside the range, a smooth compliance roll-off near its own rail, and polynomial terms in each supply and in temperature. It holds from each output's own rail to 0.3 V past the other rail. Past its own rail an output conducts backwards far harder than the model says (-35 uA against -15 uA for a sink 0.1 V below VSS at tt). The `model` bench of `signoff/stoic_bias.toml` fits it at each corner from three block simulations (the reference chain, one sink branch and one source branch, through signoff's netlist with the drawn cells extracted), compiles it with OpenVAF under `build/`, and compares it with the whole macro on transistors at points that the fit never used: three combinations of core supply, high supply and temperature near the corner, each between the fit's sweep points, with all eight outputs moved together across their ranges at five settings between the fit's output points. `tests/test_model_conditions.py` fails if any of them lies on a fitted value. The worst error was 0.068%, at ff_hot, in the run of `signoff/stoic_bias.toml` above, and the other corners read 0.041% to 0.048%. The block simulations run side by side and without ngspice's HSPICE compatibility mode, which made them four times slower and moves I_REF by at most 0.015%; the comparison with the macro keeps signoff's start-up file. `doc/model.rst` gives its equations, fit, comparison and limits. `make sweeps` (outside CI) sweeps each corner's fitted model over VDDH, VDD, temperature and load and writes `doc/model_sweeps.rst`.
 
 A planted fault (`tests/faults/outputs_swapped.patch`) writes the fourth sink and source on each other's output nets in the top level. Every block still works, so only the comparison with the model sees it, and signoff's faults check confirms that it fails the model_agreement row.
 
