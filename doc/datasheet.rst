@@ -131,8 +131,8 @@ rail it is 26 to 46 uA, so the reverse current stays below the regulated 20 uA o
 than 0.1 V of the rail. Past the other rail an output keeps its regulated current, and with the
 high supply off every pin draws under 0.1 uA inside the rating. Beyond the rating the
 reverse current keeps growing, and with the high supply off a drain junction conducts: with VDDH
-at 0 V and a source output held at 2.5 V through 1 k, the source cascode's drain junction draws
-0.91 mA into VDDH at tt, and only the load limits it.
+at 0 V and the four source outputs held at 2.5 V through 1 k, 2.8 mA flows from them into VDDH at
+tt (``absent_supply`` in ``make typical`` at commit 3b4847e), and only the loads limit it.
 
 .. include:: absolute_maximum.rst
 

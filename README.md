@@ -105,7 +105,7 @@ The crosstalk is a transient on the edges. The other outputs stay within 0.001% 
 
 At tt the bootstrap loops hold every sink's X within 0.95 mV of XN (0.299 V) and every source's XS within 0.80 mV of XP (4.701 V); the largest over the corners are 1.73 mV (sinks) and 1.17 mV (sources), both at fs_hot. These are `sink_x_offset_mv` and `source_x_offset_mv` of the ratio bench in the same run of `signoff/stoic_bias.toml`, read as node voltages of the extracted arrays and branches. The offset is systematic and is included in the ratio rows above.
 
-With the high supply at 0 V the core supply draws 50.4 uA at tt, and with the core supply at 0 V the high supply draws 1.7 nA (`signoff sim benches/datasheet.toml absent_supply --corner tt`, a bench with no row that `make typical` runs outside CI). A source output held at 2.5 V while VDDH is at 0 V forward-biases its cascode's drain junction and draws 0.91 mA, so every output must stay within the rails when the high supply is off.
+With the high supply at 0 V the core supply draws 50.4 uA at tt, and with the core supply at 0 V the high supply draws 0.96 nA (`signoff sim benches/datasheet.toml absent_supply --corner tt`, a bench with no row that `make typical` runs outside CI, in the `make typical` run at commit 3b4847e). With VDDH at 0 V and the four source outputs held at 2.5 V through their 1 k loads, 2.8 mA flows from them into VDDH at tt (0.91 mA before the OTA tail lines and the narrower source cascode), so every output must stay within the rails when the high supply is off.
 
 The model row is judged by the `model` bench of the same run: `model/bench.py` fits the Verilog-A model at each corner from block simulations and compares it with the whole macro at points that the fit never used (see Model below).
 
@@ -157,7 +157,7 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, t
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME. `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then exits 1; today that is crosstalk, whose row is on the pending list. It took TYPICAL there.
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME. `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk, whose row is on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
