@@ -378,3 +378,19 @@ and the smaller pairs checked for the OTA's reach, so it was not taken further h
 
 The row stays in ``signoff/pending`` with the figure of the macro as built (17.5% at tt, 20.1%
 at ss_cold).
+
+A missed row stops the typical run
+----------------------------------
+
+``signoff sim`` ends with exit 1 both for a run that could not measure its rows and for a row
+that was measured and missed. Once the crosstalk row was in the configuration and missed,
+``make typical`` stopped at the crosstalk bench and never ran the benches after it, and
+``benches/datasheet.py`` threw away every crosstalk run. Fix: ``make typical`` runs every bench
+and names at the end those that missed a row or failed, and then fails. ``benches/datasheet.py``
+keeps a run that exited 1 only when signoff's table shows every row measured, with at least one
+missed and the rest met.
+
+The plain comparison's binding row (quiescent current within 5% of the product's) missed at the
+same time, at 153.0 uA against 135.2 to 149.4 uA, because both designs share cross_domain and
+the plain design now carries the new tail and well lines unused. Fix: the window is centred on the
+product's new 152.0 uA, still 5% wide, and ``signoff/plain_cascode.toml`` says why.

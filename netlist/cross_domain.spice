@@ -102,7 +102,8 @@ XMTN4 XTN VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.
 * n-well line of the sink OTAs' input pairs, 3.4 to 4.0 V from VSS over the corners
 * The pairs need body effect for the OTA's output reach, but a well on VDDH pumps its ripple into
 * XN and X through the pairs. Three diodes on VSS hold the well instead, fed by a cascoded quarter
-* unit on VGP (1.25 uA).
+* unit on VGP (1.25 uA). W=2 L=2 puts each diode near 1.2 V there, so the well sits 1.5 to 1.9 V
+* above the pairs' common source at every corner and still below VDDH.
 XMW XW VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XMWC VWN VCP XW VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
 XMWD1 VWN VWN XWD1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,7 +1,7 @@
 * Bootstrapped sink branch
 
 .subckt sink_ota INP INN OUT TAIL WELL VDDH VSS
-* tail, one source-domain unit at 5 uA, in the reference's four 20 um fingers
+* tail, 5 uA from the VTP diode in cross_domain, drawn in that diode's four 20 um fingers
 XTAIL1 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=5.8 pd=20.29 ps=40.58
 XTAIL2 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XTAIL3 COMMON TAIL VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29

@@ -1,7 +1,7 @@
 * Bootstrapped source branch
 
 .subckt source_ota INP INN OUT TAIL VDDH VSS
-* tail, one sink-domain unit at 5 uA, in the reference's four 10 um fingers
+* tail, 5 uA from the VTN diode in cross_domain, drawn in that diode's four 10 um fingers
 XTAIL1 COMMON TAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
 XTAIL2 COMMON TAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
 XTAIL3 COMMON TAIL VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
