@@ -1,5 +1,6 @@
 * crosstalk: the in-range outputs while sink 1 and source 1 are held 0.1 V from their own rails
 .include ../netlist/stoic_bias.spice
+.include setb.inc
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
@@ -10,7 +11,7 @@ VHIGH vhigh 0 {vddh}
 RHIGH vhigh VDDH 1
 VGND VSS 0 0
 
-xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias_a
 
 * loads
 * The 1 k and 2 pF of loads.inc, with sink 1 and source 1 on setting sources of their own so

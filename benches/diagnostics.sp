@@ -1,6 +1,7 @@
 * diagnostics: body ties, impact ionisation and OTA headroom, device by device on the schematic
 .include ../netlist/stoic_bias.spice
 .include loads.inc
+.include setb.inc
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
@@ -11,7 +12,7 @@ VHIGH vhigh 0 {vddh}
 RHIGH vhigh VDDH 1
 VGND VSS 0 0
 
-xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias_a
 
 * Device probes name schematic instances, so this bench runs only in a configuration that keeps
 * every block on its schematic. The benches of the drawn cells read ports and nodes alone.

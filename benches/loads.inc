@@ -29,3 +29,4 @@ CSR3 SRC3 0 2p
 ESR4 nsr4 0 srcset 0 1
 RSR4 nsr4 SRC4 1k
 CSR4 SRC4 0 2p
+

@@ -1,6 +1,7 @@
 * loop_wave: loop gain and phase of sink 1 and source 1 at mid-domain with 2 pF on every output
 .include ../netlist/stoic_bias.spice
 .include loads.inc
+.include setb.inc
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
@@ -14,9 +15,12 @@ VGND VSS 0 0
 * macro with sink 1 and source 1 opened
 * This is the top's own wiring, except that sink 1 and source 1 are written out as their OTA and
 * stack with a probe between them, as in the sink_loop and source_loop benches.
-xbeta VDD VSS G IVCM beta_reference
-xmaster G DA DB DC VSS master_array
-xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN cross_domain
+xbeta VDD VSS G IVCM EN beta_reference
+xmaster G DA DB DC DE VSS master_array
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
+xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB set_b_reference
+xpsinkmirror VGNB XNB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS prog_sink_mirror
+xpsrcmirror VGPB XPB VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH prog_source_mirror
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
 xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
 

@@ -1,5 +1,6 @@
 * output_capacitance: small-signal capacitance of each output pin at mid-domain, 100 kHz and 1 MHz
 .include ../netlist/stoic_bias.spice
+.include setb.inc
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
@@ -10,7 +11,7 @@ VHIGH vhigh 0 {vddh}
 RHIGH vhigh VDDH 1
 VGND VSS 0 0
 
-xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SOURCE1 SOURCE2 SOURCE3 SOURCE4 stoic_bias
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SOURCE1 SOURCE2 SOURCE3 SOURCE4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias_a
 
 * loads and drives
 * Every pin has the 1 k and 2 pF of loads.inc and a meter between them and the pin. A drive

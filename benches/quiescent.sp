@@ -1,6 +1,7 @@
 * quiescent: supply current less the delivered outputs, from a settled transient
 .include ../netlist/stoic_bias.spice
 .include loads.inc
+.include setb.inc
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
@@ -10,7 +11,7 @@ VHIGH vhigh 0 PWL(0 0 10u {vddh})
 RHIGH vhigh VDDH 1
 VGND VSS 0 0
 
-xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias
 
 .control
 save i(vcore) i(vhigh) i(vgnd) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)

@@ -1,6 +1,7 @@
 * sequencing: every output after one supply comes up 50 us before the other
 .include ../netlist/stoic_bias.spice
 .include loads.inc
+.include setb.inc
 
 .param core_first=1
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
@@ -16,7 +17,7 @@ VGND VSS 0 0
 VORDER order 0 {core_first}
 RORDER order 0 1meg
 
-xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias
 
 .control
 save i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4) v(order) v(sinkset) v(srcset)

@@ -1,6 +1,7 @@
 * source_swing: each source's ratio to I_REF as its node moves from VDDH - 0.7 V to 0.5 V
 .include ../netlist/stoic_bias.spice
 .include loads.inc
+.include setb.inc
 
 .param vsink_set={vddh/2} vsrc_set=0.5
 
@@ -11,7 +12,7 @@ VHIGH vhigh 0 {vddh}
 RHIGH vhigh VDDH 1
 VGND VSS 0 0
 
-xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias_a
 
 .control
 save v(vddh) v(srcset) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id]

@@ -1,6 +1,7 @@
 * startup: I_REF and every output after both supplies ramp from zero in ramp_us
 .include ../netlist/stoic_bias.spice
 .include loads.inc
+.include setb.inc
 
 .param ramp_us=10
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
@@ -14,7 +15,7 @@ VGND VSS 0 0
 VRAMP ramp_length 0 {ramp_us}
 RRAMP ramp_length 0 1meg
 
-xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias
 
 .control
 save i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4) @m.xdut.xbeta.xmpoa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpob.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpoc.msky130_fd_pr__pfet_01v8[id] @m.xdut.xbeta.xmpod.msky130_fd_pr__pfet_01v8[id] v(ramp_length)

@@ -1,6 +1,7 @@
 * supply_rejection: small-signal output current per volt of ripple on VDDH and on VDD, 1 kHz to 10 MHz
 .include ../netlist/stoic_bias.spice
 .include loads.inc
+.include setb.inc
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
@@ -12,7 +13,7 @@ RHIGH vhigh VDDH 1
 VGND VSS 0 0
 
 * every output reaches its load through a meter that reads the current into the pin
-xdut VDD VDDH VSS SINK1_PIN SINK2_PIN SINK3_PIN SINK4_PIN SRC1_PIN SRC2_PIN SRC3_PIN SRC4_PIN stoic_bias
+xdut VDD VDDH VSS SINK1_PIN SINK2_PIN SINK3_PIN SINK4_PIN SRC1_PIN SRC2_PIN SRC3_PIN SRC4_PIN PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias_a
 VMSINK1 SINK1 SINK1_PIN 0
 VMSINK2 SINK2 SINK2_PIN 0
 VMSINK3 SINK3 SINK3_PIN 0

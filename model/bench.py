@@ -231,11 +231,13 @@ def main():
     transistor = folder / "transistor"
     prepare(transistor, header, netlist, ["macro.sp"])
     shutil.copyfile(ROOT / "benches" / "loads.inc", transistor / "loads.inc")
+    shutil.copyfile(ROOT / "benches" / "setb.inc", transistor / "setb.inc")
     (transistor / "top.spice").write_text(top_without_includes())
     (transistor / "conditions.spice").write_text(plan)
     (transistor / "dut.spice").write_text(
         ".include cells.spice\n.include top.spice\n"
-        "xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 stoic_bias\n")
+        "xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN "
+        "PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias_a\n.include setb.inc\n")
 
     model = folder / "model"
     model.mkdir(exist_ok=True)

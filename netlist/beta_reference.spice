@@ -1,5 +1,5 @@
 * Beta-multiplier reference
-.subckt beta_reference VDD VSS IREF IVCM
+.subckt beta_reference VDD VSS IREF IVCM EN
 
 * core, K = 8 from repeated units of W=80 L=2 nf=4
 * Weak to moderate inversion, so that I follows n UT ln(8) / R. Each branch carries 10 uA.

@@ -1,5 +1,5 @@
 * Cross-domain mirror
-.subckt cross_domain VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN
+.subckt cross_domain VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB
 
 * master cascodes, unit W=40 L=1.5 nf=2 at 5 uA (20 um fingers)
 * sizing tables at tt: gm/ID 17.8, V_DSsat 0.064 V, I_sub/I_D 0.59% for B at 3.55 V
@@ -109,6 +109,9 @@ XMWC VWN VCP XW VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=1.45 as=1.45 
 XMWD1 VWN VWN XWD1 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWD2 XWD1 XWD1 XWD2 VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWD3 XWD2 XWD2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* enable, shifted to the high domain for every clamp on a 5 V line
+XLEVEL EN VDD VDDH VSS ENH ENHB level_up
 
 * wire loads, estimated
 * VGP, XP, VGN and XN run to both arrays and all eight branches. The source-domain lines (VGP,

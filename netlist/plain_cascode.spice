@@ -2,6 +2,7 @@
 * This top carries the product's name stoic_bias so that the product's bench decks, which
 * instantiate stoic_bias, simulate it unchanged (signoff/plain_cascode.toml). It is a second
 * design under the same name, so never include it beside netlist/stoic_bias.spice.
+.include level_up.spice
 .include beta_reference.spice
 .include master_array.spice
 .include cross_domain.spice
@@ -10,12 +11,14 @@
 .include plain_sink_branch.spice
 .include plain_source_branch.spice
 
-.subckt stoic_bias VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4
+.subckt stoic_bias VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15
+* It has no set B, so its set B and code pins reach nothing.
 
 * core side, as in the product
-xbeta VDD VSS G IVCM beta_reference
-xmaster G DA DB DC VSS master_array
-xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN cross_domain
+xbeta VDD VSS G IVCM EN beta_reference
+* the master array's E units, which feed set B in the product, are idle with their drains on VSS
+xmaster G DA DB DC VSS VSS master_array
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
 xreference VGP XP VGN XN VDDH VSS plain_reference
 
 * fixed cascode bias
@@ -34,3 +37,8 @@ xsrc3 SRC3 XS3 VGP VBP VDDH VSS plain_source_branch
 xsrc4 SRC4 XS4 VGP VBP VDDH VSS plain_source_branch
 
 .ends stoic_bias
+
+* the name of the product's top for set A's benches, the same design
+.subckt stoic_bias_a VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15
+xplain VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias
+.ends stoic_bias_a
