@@ -127,3 +127,26 @@ CWXS4 XS4 VDDH 20f
 xpsinkmirror VGNB XNB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS prog_sink_mirror
 xpsrcmirror VGPB XPB VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH prog_source_mirror
 .ends stoic_bias_a
+
+* set B without set A's branches and without the code bits' level shifters, for set B's DC and loop
+* benches, which drive the group switches' 5 V inputs themselves
+* Set A's arrays stay, with their output devices' drains on their own sources, so that set A's
+* references drive set B's exactly as in the whole macro.
+.subckt stoic_bias_b VDD VDDH VSS PSINK1 PSINK2 PSRC1 PSRC2 EN B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10 B11 B12 B13 B14 B15 B0B B1B B2B B3B B4B B5B B6B B7B B8B B9B B10B B11B B12B B13B B14B B15B
+xbeta VDD VSS G IVCM EN beta_reference
+xmaster G DA DB DC DE VSS master_array
+xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
+xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB set_b_reference
+xsinkmirror VGN XN VSS VSS VSS VSS VSS sink_mirror
+xsourcemirror VGP XP VDDH VDDH VDDH VDDH VDDH source_mirror
+xpsinkmirror VGNB XNB XP1 XP2 G0 G1 G2 G3 G4 G5 G6 G7 VSS prog_sink_mirror
+xpsrcmirror VGPB XPB XQ1 XQ2 G8 G9 G10 G11 G12 G13 G14 G15 VDDH prog_source_mirror
+xpsink1 PSINK1 XP1 XNB VTPB VWN VGNB VGNR VTNB B0 B0B B1 B1B B2 B2B B3 B3B G0 G1 G2 G3 VDDH VSS prog_sink_branch
+xpsink2 PSINK2 XP2 XNB VTPB VWN VGNB VGNR VTNB B4 B4B B5 B5B B6 B6B B7 B7B G4 G5 G6 G7 VDDH VSS prog_sink_branch
+xpsrc1 PSRC1 XQ1 XPB VTNB VGPB VGPR VTNB B8 B8B B9 B9B B10 B10B B11 B11B G8 G9 G10 G11 VDDH VSS prog_source_branch
+xpsrc2 PSRC2 XQ2 XPB VTNB VGPB VGPR VTNB B12 B12B B13 B13B B14 B14B B15 B15B G12 G13 G14 G15 VDDH VSS prog_source_branch
+CWXP1 XP1 VSS 20f
+CWXP2 XP2 VSS 20f
+CWXQ1 XQ1 VDDH 20f
+CWXQ2 XQ2 VDDH 20f
+.ends stoic_bias_b
