@@ -280,7 +280,9 @@ def cover_hvi(cell, margin=0.4):
 UNIT_WIDTH = 20.0
 UNIT_LENGTH = 4.0
 UNIT_FINGERS = 2
-ROW = "DABABCBABAD"
+ROW = "DABEABECEBAEBAD"
+MASTER_NETS = {"A": "DA", "B": "DB", "C": "DC", "E": "DE"}
+MASTER_UNITS = {"DA": 4, "DB": 4, "DC": 1, "DE": 4}
 ENDCAP = 0.15
 TAP_GAP = 0.4
 TAP_WIDTH = 0.5
@@ -322,11 +324,21 @@ def strap(cell, li, width, top=None):
     return count, metal
 
 
+def schematic_row():
+    """Row order from the "row order" comment of the master array's schematic."""
+    for line in (ROOT / "netlist" / "master_array.spice").read_text().splitlines():
+        if line.lower().startswith("* row order"):
+            return "".join(line.split()[3:])
+    raise RuntimeError("netlist/master_array.spice gives no row order")
+
+
 def draw_master_array(lib):
     cell = lib.new_cell("master_array")
     pins = {}
     finger = UNIT_WIDTH / UNIT_FINGERS
     unit_pitch = UNIT_FINGERS * (UNIT_LENGTH + SD)
+    if ROW != schematic_row():
+        raise RuntimeError(f"master_array row {ROW} differs from the schematic's {schematic_row()}")
 
     # device row
     units = []
@@ -335,6 +347,17 @@ def draw_master_array(lib):
         units.append((kind, columns, gates))
     right = len(ROW) * unit_pitch + SD
 
+    # every group's fingers about the row's centre
+    placed = [(MASTER_NETS[kind], (gate[0] + gate[2]) / 2, finger / 2)
+              for kind, columns, gates in units if kind != "D" for gate in gates]
+    found = centroids(placed, (snap(right / 2), finger / 2))
+    check_centroids(found, list(MASTER_UNITS), {net: count * UNIT_FINGERS for net, count in MASTER_UNITS.items()})
+    for net, (x, y, count) in found.items():
+        x, y = round(x, 3) + 0.0, round(y, 3) + 0.0
+        size = count // UNIT_FINGERS
+        print(f"master_array {net}: centroid ({x:+.3f}, {y:+.3f}) um, {size} unit{'s' * (size > 1)}, {count} fingers")
+    print(f"master_array: common centroid met, row {' '.join(ROW)}")
+
     # substrate tap ring
     inner = (-TAP_GAP, GATE_BAR[0] - TAP_GAP, right + TAP_GAP, finger + ENDCAP + TAP_GAP)
     outer = tap_ring(cell, *inner, "p", TAP_WIDTH)
@@ -342,8 +365,10 @@ def draw_master_array(lib):
 
     # sources and dummy drains to the ring
     # Sources are strapped in met1 as well as li. On li alone the strips beside the dummies
-    # carry half the current of the shared ones, and the difference in drop tilts A against B.
-    counts = {"DA": 0, "DB": 0, "DC": 0}
+    # carry half the current of the shared ones, and the difference in drop tilts one group
+    # against another.
+    contacts = {net: 0 for net in MASTER_UNITS}
+    vias = {net: 0 for net in MASTER_UNITS}
     drains = []
     for kind, columns, gates in units:
         for centre, li in columns["source"]:
@@ -354,8 +379,8 @@ def draw_master_array(lib):
                 box(cell, "li", li[0], li[1], li[2], inner[3] + 0.1)
             else:
                 count, metal = strap(cell, li, DRAIN_STRAP)
-                drains.append((f"D{kind}", centre, metal))
-                counts[f"D{kind}"] += count
+                drains.append((MASTER_NETS[kind], centre, metal))
+                contacts[MASTER_NETS[kind]] += count
 
     # gate bars, with the dummies' own bars tied to the ring
     active = [gate for kind, columns, gates in units if kind != "D" for gate in gates]
@@ -376,22 +401,28 @@ def draw_master_array(lib):
     count, extent = cuts(cell, "mcon", gate_li[0] + 0.06, gate_li[1], gate_li[2] - 0.06, gate_li[3])
     gate_bus = grow(extent, 0.06, 0.03)
 
-    # drain tracks on met2, DA and DB the same length and mirrored about the row's centre line
-    drain_x = {net: [centre for name, centre, metal in drains if name == net] for net in counts}
-    span = (min(drain_x["DA"] + drain_x["DB"]) - DRAIN_STRAP / 2, max(drain_x["DA"] + drain_x["DB"]) + DRAIN_STRAP / 2)
-    middle = finger / 2
-    tracks = {
-        "DA": (span[0], middle + finger / 4 - TRACK_WIDTH / 2, span[1], middle + finger / 4 + TRACK_WIDTH / 2),
-        "DB": (span[0], middle - finger / 4 - TRACK_WIDTH / 2, span[1], middle - finger / 4 + TRACK_WIDTH / 2),
-        "DC": (drain_x["DC"][0] - 2.0, middle - TRACK_WIDTH / 2, drain_x["DC"][0] + 2.0, middle + TRACK_WIDTH / 2),
-    }
+    # Drain tracks on met2. DA, DB and DE run the same length, from the first to the last of
+    # their drains. DA and DB sit mirrored about the row's centre line with DE on it, so that
+    # DE couples to both alike. DC only reaches its one drain, between DE and DB.
+    drain_x = {net: [centre for name, centre, metal in drains if name == net] for net in MASTER_UNITS}
+    long_nets = ("DA", "DB", "DE")
+    long_x = [x for net in long_nets for x in drain_x[net]]
+    span = (min(long_x) - DRAIN_STRAP / 2, max(long_x) + DRAIN_STRAP / 2)
+    slot = {"DA": 0.75, "DE": 0.5, "DC": 0.375, "DB": 0.25}
+    tracks = {}
+    for net, height in slot.items():
+        low, high = (span[0], span[1]) if net in long_nets else (drain_x[net][0] - 2.0, drain_x[net][0] + 2.0)
+        tracks[net] = (low, finger * height - TRACK_WIDTH / 2, high, finger * height + TRACK_WIDTH / 2)
     for net, centre, metal in drains:
         track = tracks[net]
         count, extent = cuts(cell, "via", metal[0] + 0.085, track[1] + 0.065, metal[2] - 0.085, track[3] - 0.065)
-        counts[net] += count
+        vias[net] += count
 
-    if counts["DA"] != counts["DB"] or len(drain_x["DA"]) != len(drain_x["DB"]):
-        raise RuntimeError(f"DA and DB are not wired alike: {counts}")
+    wiring = {net: (len(drain_x[net]), contacts[net], vias[net]) for net in long_nets}
+    if len(set(wiring.values())) != 1:
+        raise RuntimeError(f"DA, DB and DE are not wired alike (drains, mcon and via cuts): {wiring}")
+    print(f"master_array drains: {contacts['DA']} mcon and {vias['DA']} via cuts on each of DA, DB, DE, "
+          f"{contacts['DC']} and {vias['DC']} on DC")
 
     # ports
     port(cell, pins, "G", "met1", *gate_bus)
@@ -399,6 +430,8 @@ def draw_master_array(lib):
     for net, track in tracks.items():
         port(cell, pins, net, "met2", *track)
     box(cell, "boundary", *outer)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"master_array: {x1 - x0:.2f} um x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     return cell, pins
 
 
@@ -766,12 +799,16 @@ def centroids(fingers, centre):
 
 
 def check_centroids(found, devices, fingers_each):
-    """Raise unless every device has its fingers and its centroid within a grid step of the centre."""
+    """Raise unless every device has its fingers and its centroid within a grid step of the centre.
+
+    fingers_each is one count for every device, or a dict of counts by device.
+    """
     if sorted(found) != sorted(devices):
         raise RuntimeError(f"devices {sorted(found)} drawn, {sorted(devices)} expected")
     for device, (x, y, count) in found.items():
-        if count != fingers_each:
-            raise RuntimeError(f"{device} has {count} fingers, {fingers_each} expected")
+        wanted = fingers_each[device] if isinstance(fingers_each, dict) else fingers_each
+        if count != wanted:
+            raise RuntimeError(f"{device} has {count} fingers, {wanted} expected")
         if abs(x) > GRID or abs(y) > GRID:
             raise RuntimeError(f"{device} centroid ({x:.3f}, {y:.3f}) um is off the array centre")
 

@@ -1,9 +1,10 @@
-"""Tests of the common-centroid check of the mirror arrays in layout/core.py."""
+"""Tests of the common-centroid checks of the master and mirror arrays in layout/core.py."""
 
 import importlib.util
 import sys
 from pathlib import Path
 
+import gdstk
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -82,3 +83,51 @@ def test_missing_device_fails():
         core.check_centroids(core.centroids(fingers, CENTRE), DEVICES, 16)
     with pytest.raises(RuntimeError, match="expected"):
         core.check_centroids(core.centroids([], CENTRE), DEVICES, 16)
+
+
+# master array: one row, checked as it is drawn
+def draw_master(monkeypatch, row, schematic=None):
+    monkeypatch.setattr(core, "ROW", row)
+    if schematic is not None:
+        monkeypatch.setattr(core, "schematic_row", lambda: schematic)
+    return core.draw_master_array(gdstk.Library())
+
+
+def test_master_row_is_the_schematic_order():
+    assert core.ROW == "DABEABECEBAEBAD"
+    assert core.schematic_row() == core.ROW
+
+
+def test_master_drawn_row_passes(monkeypatch, capsys):
+    cell, pins = draw_master(monkeypatch, core.ROW)
+    assert sorted(pins) == ["DA", "DB", "DC", "DE", "G", "VSS"]
+    printed = capsys.readouterr().out
+    for net in ("DA", "DB", "DC", "DE"):
+        assert f"master_array {net}: centroid (+0.000, +0.000) um" in printed
+    assert "common centroid met" in printed
+
+
+def test_master_shifted_group_fails(monkeypatch):
+    # A and E trade places at the right end, so both move off the centre
+    row = "DABEABECEBAABED"
+    with pytest.raises(RuntimeError, match="off the array centre"):
+        draw_master(monkeypatch, row, row)
+
+
+def test_master_missing_group_fails(monkeypatch):
+    # the eleven-unit row from before set B
+    with pytest.raises(RuntimeError, match="expected"):
+        draw_master(monkeypatch, "DABABCBABAD", "DABABCBABAD")
+
+
+def test_master_wrong_count_fails(monkeypatch):
+    # the outer A units drawn as E, every centroid still at the centre
+    row = "DEBEABECEBAEBED"
+    with pytest.raises(RuntimeError, match="fingers, 8 expected"):
+        draw_master(monkeypatch, row, row)
+
+
+def test_master_order_other_than_the_schematic_fails(monkeypatch):
+    # A and B swapped everywhere: still a common centroid, but not the schematic's row
+    with pytest.raises(RuntimeError, match="differs from the schematic"):
+        draw_master(monkeypatch, "DBAEBAECEABEABD")
