@@ -4,6 +4,11 @@
 .include setb_bits.inc
 
 .param mc_mm_switch=1
+
+* The off halves of the group switches' series pairs leave their middle nodes floating, and at the
+* configuration's gmin of 1e-15 S no operating point converges without the transient fallback. 1e-12 S
+* puts at most a few pA on any node.
+.option gmin=1e-12
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 .param code_psink1=1 code_psink2=1 code_psrc1=1 code_psrc2=1
 
@@ -21,7 +26,6 @@ save i(epsk1) i(epsk2) i(epsr1) i(epsr2) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut
 
 * one group at a time on every output, then all four
 * The group gates' states are printed, so that a switch left in the wrong state shows.
-let group = vector(5)
 let sink1 = vector(5)
 let sink2 = vector(5)
 let source1 = vector(5)
@@ -32,10 +36,14 @@ foreach code 1 2 4 8 15
   let bit = 0
   while bit < 4
     let on = floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1))
-    alter VL{bit} dc = on
-    alter VL{bit + 4} dc = on
-    alter VL{bit + 8} dc = on
-    alter VL{bit + 12} dc = on
+    let n1 = bit
+    let n2 = bit + 4
+    let n3 = bit + 8
+    let n4 = bit + 12
+    alter vl$&n1 dc = $&on
+    alter vl$&n2 dc = $&on
+    alter vl$&n3 dc = $&on
+    alter vl$&n4 dc = $&on
     let bit = bit + 1
   end
   op
