@@ -1,22 +1,50 @@
-* register_step: one serial frame through the register's RTL in Icarus (d_cosim) writes PSINK1 = 15
+* register_step: one serial frame through the register's RTL in Icarus (d_cosim) steps PSINK1 from k = 4 to 15
+.include ../netlist/stoic_bias.spice
+.include loads.inc
+
+.param vsink_set={vddh/2} vsrc_set={vddh/2}
+
 * frame timing
 * CSB falls at frame_start, SCK runs at 10 MHz from 50 ns later, and CSB rises 50 ns after the
 * sixteenth falling SCK edge. SDI changes with each falling edge and carries 16'h444F, MSB first.
 .param frame_start=40u bit=100n edge=2n
 .param frame_end={frame_start + 16.5 * bit}
+.param stop={frame_end + 10u}
 .csparam frame_start={frame_start}
-.csparam frame_end={frame_end}
+.csparam stop={stop}
 
 * supplies
+* Both rails ramp from zero in 10 us through 1 ohm, as in the function bench.
 VCORE vcore 0 PWL(0 0 10u {vdd})
 RCORE vcore VDD 1
 VHIGH vhigh 0 PWL(0 0 10u {vddh})
 RHIGH vhigh VDDH 1
 VGND VSS 0 0
 
+xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN
++ PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7
++ PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias
+
+* enable, tied to the core supply
+REN VDD EN 10k
+
+* set B loads, as set A's
+EPSK1 npsk1 0 sinkset 0 1
+RPSK1 npsk1 PSINK1 1k
+CPSK1 PSINK1 0 2p
+EPSK2 npsk2 0 sinkset 0 1
+RPSK2 npsk2 PSINK2 1k
+CPSK2 PSINK2 0 2p
+EPSR1 npsr1 0 srcset 0 1
+RPSR1 npsr1 PSRC1 1k
+CPSR1 PSRC1 0 2p
+EPSR2 npsr2 0 srcset 0 1
+RPSR2 npsr2 PSRC2 1k
+CPSR2 PSRC2 0 2p
+
 * controller
 * Each line leaves a 1.8 V driver with 2 ns edges through 100 ohm and reaches the register's
-* input pin and its wire (10 fF). RSTN is released at 15 us, once the core supply is up.
+* input pin and its wire (10 fF). CSB follows the core supply up, and RSTN is released at 15 us.
 VSCK sck_drive 0 PULSE(0 {vdd} {frame_start + bit / 2} {edge} {edge} {bit / 2 - edge} {bit} 16)
 VSDI sdi_drive 0 PWL(0 0
 + {frame_start + 1 * bit} 0 {frame_start + 1 * bit + edge} {vdd}
@@ -43,11 +71,13 @@ CRSTN RSTN 0 10f
 * Each input switches at half the core supply. An adc_bridge gives an unknown between in_low
 * and in_high, and the RTL would count 0 to x and x to 1 as two edges, so the two are equal.
 * The bridges' 100 ps and the register's 300 ps stand for a sky130hd input buffer and a
-* flip-flop. Each output follows the core supply through 1 kohm.
+* flip-flop. Each output follows the core supply through 1 kohm and a 20 fF wire to the macro.
 AIN [SCK SDI CSB RSTN] [sck_d sdi_d csb_d rstn_d] register_in
 .model register_in adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p
 AREG [sck_d sdi_d csb_d rstn_d] [sdo_d pcode15_d pcode14_d pcode13_d pcode12_d pcode11_d pcode10_d
 + pcode9_d pcode8_d pcode7_d pcode6_d pcode5_d pcode4_d pcode3_d pcode2_d pcode1_d pcode0_d] register
+* The reset at power-up reaches the outputs within the first time step, which d_cosim reports once
+* as an output with an impossible delay at 0.5 ns. That warning is expected.
 .model register d_cosim simulation="ivlng" sim_args=["register_step.vvp"] delay=300p
 AOUT [sdo_d pcode0_d pcode1_d pcode2_d pcode3_d pcode4_d pcode5_d pcode6_d pcode7_d
 + pcode8_d pcode9_d pcode10_d pcode11_d pcode12_d pcode13_d pcode14_d pcode15_d]
@@ -58,6 +88,7 @@ AOUT [sdo_d pcode0_d pcode1_d pcode2_d pcode3_d pcode4_d pcode5_d pcode6_d pcode
 .subckt register_pin level out VDD
 BDRIVE drive 0 V = min(v(level), v(VDD))
 RDRIVE drive out 1k
+COUT out 0 20f
 .ends
 XSDO sdo_a SDO VDD register_pin
 XP0 pcode0_a PCODE0 VDD register_pin
@@ -76,25 +107,6 @@ XP12 pcode12_a PCODE12 VDD register_pin
 XP13 pcode13_a PCODE13 VDD register_pin
 XP14 pcode14_a PCODE14 VDD register_pin
 XP15 pcode15_a PCODE15 VDD register_pin
-CSDO SDO 0 10f
-
-* PCODE loads until set B is in the macro
-CP0 PCODE0 0 20f
-CP1 PCODE1 0 20f
-CP2 PCODE2 0 20f
-CP3 PCODE3 0 20f
-CP4 PCODE4 0 20f
-CP5 PCODE5 0 20f
-CP6 PCODE6 0 20f
-CP7 PCODE7 0 20f
-CP8 PCODE8 0 20f
-CP9 PCODE9 0 20f
-CP10 PCODE10 0 20f
-CP11 PCODE11 0 20f
-CP12 PCODE12 0 20f
-CP13 PCODE13 0 20f
-CP14 PCODE14 0 20f
-CP15 PCODE15 0 20f
 
 .control
 * The RTL is compiled into the run's own folder, and a failed compile voids the run. The
@@ -103,13 +115,13 @@ shell rm -f register_step.vvp
 shell iverilog -g2012 -o register_step.vvp -s register_cosim $ROOT/rtl/stoic_bias_regs.sv $ROOT/benches/register_cosim.sv || echo "Error: iverilog could not compile the register"
 shell test -s register_step.vvp || echo "Error: the register was not compiled"
 
-save v(VDD) v(CSB) v(SDO) v(PCODE0) v(PCODE1) v(PCODE2) v(PCODE3) v(PCODE4) v(PCODE5) v(PCODE6) v(PCODE7) v(PCODE8) v(PCODE9) v(PCODE10) v(PCODE11) v(PCODE12) v(PCODE13) v(PCODE14) v(PCODE15)
-tran 1n 50u 0 10n
+save v(VDD) v(CSB) v(PCODE0) v(PCODE1) v(PCODE2) v(PCODE3) v(PCODE4) v(PCODE5) v(PCODE6) v(PCODE7) v(PCODE8) v(PCODE9) v(PCODE10) v(PCODE11) v(PCODE12) v(PCODE13) v(PCODE14) v(PCODE15) i(epsk1) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
+tran 0.05u $&stop 0 0.1u uic
 
 * code on the pins, read 1 us before the frame and at the end of the run
 let half = v(VDD)[length(v(VDD)) - 1] / 2
 let before_at = frame_start - 1u
-let after_at = 49u
+let after_at = stop - 0.1u
 let code_before = 0
 let code_after = 0
 let weight = 1
@@ -139,18 +151,69 @@ if code_after ne 17487
   echo "Error: PCODE reads $&code_after after the frame, not 17487 (16'h444F)"
 end
 
-* time from CSB's rising edge to PCODE0's
+* CSB's rising edge at the end of the frame
 let csb_rise = -1
 meas tran csb_rise when v(CSB)=$&half rise=1 from=$&frame_start
-let pcode0_rise = -1
-meas tran pcode0_rise when v(PCODE0)=$&half rise=1 from=$&frame_start
 if csb_rise < 0
   echo "Error: CSB did not rise at the end of the frame"
 end
-if pcode0_rise < 0
-  echo "Error: PCODE0 did not rise after the frame"
+
+* PSINK1 over the 5 us before the frame and the last 2 us of the run
+* A sink draws current out of its bench source, so its current reads negative.
+let window_start = frame_start - 5u
+let tail_start = stop - 2u
+let psink1_before = 1
+meas tran psink1_before avg i(epsk1) from=$&window_start to=$&frame_start
+let psink1_after = 1
+meas tran psink1_after avg i(epsk1) from=$&tail_start to=$&stop
+if psink1_before > 0
+  echo "Error: no PSINK1 current before the frame"
 end
-let apply_ns = 1e9 * (pcode0_rise - csb_rise)
-print code_before code_after apply_ns
+if psink1_after > 0
+  echo "Error: no PSINK1 current after the frame"
+end
+let psink1_before_ua = -1e6 * psink1_before
+let psink1_after_ua = -1e6 * psink1_after
+
+* last time PSINK1 was more than 1% away from its new current
+let error = abs(i(epsk1) / psink1_after - 1)
+let tail_error = -1
+meas tran tail_error max error from=$&tail_start to=$&stop
+let crossing = -1
+meas tran crossing when error=0.01 cross=last from=$&csb_rise to=$&stop
+let settled = stop
+if tail_error < 0
+  echo "Error: no PSINK1 error over the last 2 us"
+end
+if crossing < 0
+  echo "Error: PSINK1 never left 1% of its new current after CSB rose"
+end
+if tail_error < 0.01
+  if crossing > 0
+    let settled = crossing
+  end
+end
+let psink1_settle_us = 1e6 * (settled - csb_rise)
+
+* set A's largest change from its current before the frame, CSB's rising edge to the end
+let set_a_disturbance_pct = -1
+foreach source esk1 esk2 esk3 esk4 esr1 esr2 esr3 esr4
+  let reference = 0
+  meas tran reference avg i($source) from=$&window_start to=$&frame_start
+  if reference eq 0
+    echo "Error: no current in $source before the frame"
+  end
+  let change = abs(i($source) / reference - 1)
+  let largest = -1
+  meas tran largest max change from=$&csb_rise to=$&stop
+  if largest < 0
+    echo "Error: no change found in $source after the frame"
+  end
+  if 100 * largest > set_a_disturbance_pct
+    let set_a_disturbance_pct = 100 * largest
+  end
+end
+
+print code_before code_after psink1_before_ua psink1_after_ua psink1_settle_us set_a_disturbance_pct
 .endc
 .end

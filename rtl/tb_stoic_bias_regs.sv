@@ -95,6 +95,14 @@ module tb_stoic_bias_regs;
         check(pcode === expected, $sformatf("PCODE = %h, expected %h %s", pcode, expected, when));
     endtask
 
+    // outputs watched from the first reset on
+    bit reset_seen = 1'b0;
+    int unknown_events = 0;
+
+    always @(pcode or sdo)
+        if (reset_seen && ($isunknown(pcode) || $isunknown(sdo)))
+            unknown_events++;
+
     logic [15:0] read_back;
     logic [15:0] held_code;
 
@@ -108,6 +116,7 @@ module tb_stoic_bias_regs;
         #(4 * HALF_PERIOD);
         expect_code(RESET_CODE, "during reset");
         check_known("during reset");
+        reset_seen = 1'b1;
         rstn = 1'b1;
         #(4 * HALF_PERIOD);
         expect_code(RESET_CODE, "after reset");
@@ -186,6 +195,23 @@ module tb_stoic_bias_regs;
         expect_code(16'h9abc, "after 17 edges with SCK high at the rising CSB");
         end_case();
 
+        // another device's frame on a shared SCK and SDI
+        begin_case("SCK while CSB is high");
+        held_code = pcode;
+        for (int i = 0; i < 16; i++) begin
+            sdi = ~i[0];
+            #(HALF_PERIOD) sck = 1'b1;
+            #(HALF_PERIOD) sck = 1'b0;
+        end
+        #(HALF_PERIOD);
+        expect_code(held_code, "after 16 SCK edges with CSB high");
+        frame(16'h1111, 0, 1'b0, read_back);
+        expect_code(held_code, "after an empty frame behind them");
+        frame(16'h2222, 16, 1'b0, read_back);
+        expect_code(16'h2222, "after a good frame behind them");
+        check(read_back === held_code, $sformatf("SDO gave %h, expected the held %h", read_back, held_code));
+        end_case();
+
         begin_case("asynchronous reset");
         csb = 1'b0;
         #(HALF_PERIOD) rstn = 1'b0;
@@ -219,6 +245,10 @@ module tb_stoic_bias_regs;
         #(HALF_PERIOD);
         expect_code(16'h0001, "after a frame with a reset 5 edges in");
         check(read_back === RESET_CODE, $sformatf("SDO gave %h after a reset inside the frame, expected 4444", read_back));
+        end_case();
+
+        begin_case("outputs known throughout");
+        check(unknown_events == 0, $sformatf("%0d changes to an unknown PCODE or SDO after reset", unknown_events));
         end_case();
 
         $display("failures = %0d", failures);
