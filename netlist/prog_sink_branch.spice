@@ -2,7 +2,7 @@
 
 .subckt sink_group_switch GATES LINE REPLICA BIT BITB BIAS VDDH VSS
 * turn-on delay, about 1 us
-* DELAY falls on a starved 0.25 uA (a twentieth of a VTNB unit) into about 100 fF and rises at once,
+* DELAY falls on a starved 0.25 uA (a fifth of the VDB diode's) into about 100 fF and rises at once,
 * so only a group turning on waits. S1 to S4 follow it one inverter each.
 XDP DELAY BIT VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDN DELAY BIT STARVE VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -17,11 +17,13 @@ XS3N S3 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.1
 
 * break before make, pre-charge from the replica line first
 * PRE conducts from BIT rising until S2 falls, ON once S3 rises after it, OFF once S2 rises after BIT
-* falls. The gates never see VGNB and VSS, or VGNB and VGNR, at once.
+* falls. The gates never see VGNB and VSS, or VGNB and VGNR, at once. The ON pair is weak (about
+* 80 k), so what the replica left of a group's charge reaches VGNB over about 1 us for eight units,
+* slowly enough for the reference's diode loop to follow.
 XPRE1 REPLICA BIT PRE VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPRE2 PRE S2 GATES VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XON1 LINE BIT ON VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XON2 ON S3 GATES VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XON1 LINE BIT ON VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON2 ON S3 GATES VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF1 GATES BITB OFF VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOFF2 OFF S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sink_group_switch
@@ -67,8 +69,9 @@ XTIE X VDDH X VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=
 .ends prog_sink_stack
 
 * X is the shared drain of this output's groups in prog_sink_mirror
-.subckt prog_sink_branch OUT X XNB VTPB VWN VGNB VGNR BIAS B0 B0B B1 B1B B2 B2B B3 B3B G0 G1 G2 G3 VDDH VSS
-XOTA XNB X GATE VTPB VWN VDDH VSS prog_sink_ota
+.subckt prog_sink_branch OUT X XNB VTPB VGNB VGNR BIAS B0 B0B B1 B1B B2 B2B B3 B3B G0 G1 G2 G3 VDDH VSS
+* the pair's well on VDDH, which holds still when the other output's OTA slews
+XOTA XNB X GATE VTPB VDDH VDDH VSS prog_sink_ota
 XSTACK OUT GATE X VDDH VSS prog_sink_stack
 XSW0 G0 VGNB VGNR B0 B0B BIAS VDDH VSS sink_group_switch
 XSW1 G1 VGNB VGNR B1 B1B BIAS VDDH VSS sink_group_switch

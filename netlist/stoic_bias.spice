@@ -20,7 +20,7 @@
 xbeta VDD VSS G IVCM EN beta_reference
 xmaster G DA DB DC DE VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
-xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB set_b_reference
+xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF set_b_reference
 
 * each domain's reference and its outputs' mirror devices, one array a domain
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
@@ -72,11 +72,11 @@ xlevel15 PCODE15 VDD VDDH VSS B15 B15B level_up
 xpsinkmirror VGNB XNB XP1 XP2 G0 G1 G2 G3 G4 G5 G6 G7 VSS prog_sink_mirror
 xpsrcmirror VGPB XPB XQ1 XQ2 G8 G9 G10 G11 G12 G13 G14 G15 VDDH prog_source_mirror
 
-* set B's outputs; the switches' turn-on delay runs from VTNB
-xpsink1 PSINK1 XP1 XNB VTPB VWN VGNB VGNR VTNB B0 B0B B1 B1B B2 B2B B3 B3B G0 G1 G2 G3 VDDH VSS prog_sink_branch
-xpsink2 PSINK2 XP2 XNB VTPB VWN VGNB VGNR VTNB B4 B4B B5 B5B B6 B6B B7 B7B G4 G5 G6 G7 VDDH VSS prog_sink_branch
-xpsrc1 PSRC1 XQ1 XPB VTNB VGPB VGPR VTNB B8 B8B B9 B9B B10 B10B B11 B11B G8 G9 G10 G11 VDDH VSS prog_source_branch
-xpsrc2 PSRC2 XQ2 XPB VTNB VGPB VGPR VTNB B12 B12B B13 B13B B14 B14B B15 B15B G12 G13 G14 G15 VDDH VSS prog_source_branch
+* set B's outputs; the switches' turn-on delays run from VDB
+xpsink1 PSINK1 XP1 XNF VTPB VGNB VGNR VDB B0 B0B B1 B1B B2 B2B B3 B3B G0 G1 G2 G3 VDDH VSS prog_sink_branch
+xpsink2 PSINK2 XP2 XNF VTPB VGNB VGNR VDB B4 B4B B5 B5B B6 B6B B7 B7B G4 G5 G6 G7 VDDH VSS prog_sink_branch
+xpsrc1 PSRC1 XQ1 XPF VTNB VGPB VGPR VDB B8 B8B B9 B9B B10 B10B B11 B11B G8 G9 G10 G11 VDDH VSS prog_source_branch
+xpsrc2 PSRC2 XQ2 XPF VTNB VGPB VGPR VDB B12 B12B B13 B13B B14 B14B B15 B15B G12 G13 G14 G15 VDDH VSS prog_source_branch
 
 * wire loads, estimated as set A's X wires
 CWXP1 XP1 VSS 20f
@@ -95,7 +95,7 @@ CWXQ2 XQ2 VDDH 20f
 xbeta VDD VSS G IVCM EN beta_reference
 xmaster G DA DB DC DE VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
-xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB set_b_reference
+xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF set_b_reference
 
 * each domain's reference and its outputs' mirror devices, one array a domain
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
@@ -136,15 +136,15 @@ xpsrcmirror VGPB XPB VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH prog
 xbeta VDD VSS G IVCM EN beta_reference
 xmaster G DA DB DC DE VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
-xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB set_b_reference
+xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF set_b_reference
 xsinkmirror VGN XN VSS VSS VSS VSS VSS sink_mirror
 xsourcemirror VGP XP VDDH VDDH VDDH VDDH VDDH source_mirror
 xpsinkmirror VGNB XNB XP1 XP2 G0 G1 G2 G3 G4 G5 G6 G7 VSS prog_sink_mirror
 xpsrcmirror VGPB XPB XQ1 XQ2 G8 G9 G10 G11 G12 G13 G14 G15 VDDH prog_source_mirror
-xpsink1 PSINK1 XP1 XNB VTPB VWN VGNB VGNR VTNB B0 B0B B1 B1B B2 B2B B3 B3B G0 G1 G2 G3 VDDH VSS prog_sink_branch
-xpsink2 PSINK2 XP2 XNB VTPB VWN VGNB VGNR VTNB B4 B4B B5 B5B B6 B6B B7 B7B G4 G5 G6 G7 VDDH VSS prog_sink_branch
-xpsrc1 PSRC1 XQ1 XPB VTNB VGPB VGPR VTNB B8 B8B B9 B9B B10 B10B B11 B11B G8 G9 G10 G11 VDDH VSS prog_source_branch
-xpsrc2 PSRC2 XQ2 XPB VTNB VGPB VGPR VTNB B12 B12B B13 B13B B14 B14B B15 B15B G12 G13 G14 G15 VDDH VSS prog_source_branch
+xpsink1 PSINK1 XP1 XNF VTPB VGNB VGNR VDB B0 B0B B1 B1B B2 B2B B3 B3B G0 G1 G2 G3 VDDH VSS prog_sink_branch
+xpsink2 PSINK2 XP2 XNF VTPB VGNB VGNR VDB B4 B4B B5 B5B B6 B6B B7 B7B G4 G5 G6 G7 VDDH VSS prog_sink_branch
+xpsrc1 PSRC1 XQ1 XPF VTNB VGPB VGPR VDB B8 B8B B9 B9B B10 B10B B11 B11B G8 G9 G10 G11 VDDH VSS prog_source_branch
+xpsrc2 PSRC2 XQ2 XPF VTNB VGPB VGPR VDB B12 B12B B13 B13B B14 B14B B15 B15B G12 G13 G14 G15 VDDH VSS prog_source_branch
 CWXP1 XP1 VSS 20f
 CWXP2 XP2 VSS 20f
 CWXQ1 XQ1 VDDH 20f
