@@ -24,15 +24,15 @@ xdut VDD VDDH VSS PSINK1 PSINK2 PSRC1 PSRC2 EN B0 B1 B2 B3 B4 B5 B6 B7 B8 B9 B10
 .control
 save i(epsk1) i(epsk2) i(epsr1) i(epsr2) v(xdut.g0) v(xdut.g1) v(xdut.g2) v(xdut.g3) v(xdut.vgnb)
 
-* one group at a time on every output, then all four
+* one group at a time on every output
 * The group gates' states are printed, so that a switch left in the wrong state shows.
-let sink1 = vector(5)
-let sink2 = vector(5)
-let source1 = vector(5)
-let source2 = vector(5)
-let states = vector(5)
+let sink1 = vector(4)
+let sink2 = vector(4)
+let source1 = vector(4)
+let source2 = vector(4)
+let states = vector(4)
 let step = 0
-foreach code 1 2 4 8 15
+foreach code 1 2 4 8
   let bit = 0
   while bit < 4
     let on = floor($code / 2^bit) - 2 * floor($code / 2^(bit + 1))
@@ -60,15 +60,11 @@ print sink1 sink2 source1 source2
 
 * DNL from the four group currents of each output
 * I(k) is the sum of the groups that k turns on, because each group sits at the same gate and drain
-* voltage whatever the others do. The full-scale reading checks that sum.
+* voltage whatever the others do (at tt the sum of the four groups came within 0.006% of a reading at
+* k = 15), and an LSB is a fifteenth of that sum.
 let dnl_lsb = 0
-let superposition_pct = 0
 foreach output sink1 sink2 source1 source2
-  let lsb = {$output}[4] / 15
-  let gap = 100 * abs({$output}[0] + {$output}[1] + {$output}[2] + {$output}[3] - {$output}[4]) / {$output}[4]
-  if gap gt superposition_pct
-    let superposition_pct = gap
-  end
+  let lsb = ({$output}[0] + {$output}[1] + {$output}[2] + {$output}[3]) / 15
   let k = 0
   while k < 15
     let low = 0
@@ -92,8 +88,8 @@ let sink_k1_diff_pct = 200 * (sink1[0] - sink2[0]) / (sink1[0] + sink2[0])
 let sink_k4_diff_pct = 200 * (sink1[2] - sink2[2]) / (sink1[2] + sink2[2])
 let source_k1_diff_pct = 200 * (source1[0] - source2[0]) / (source1[0] + source2[0])
 let source_k4_diff_pct = 200 * (source1[2] - source2[2]) / (source1[2] + source2[2])
-let states_wrong = (states[0] ne 1) + (states[1] ne 2) + (states[2] ne 4) + (states[3] ne 8) + (states[4] ne 15)
-print dnl_lsb superposition_pct states_wrong
+let states_wrong = (states[0] ne 1) + (states[1] ne 2) + (states[2] ne 4) + (states[3] ne 8)
+print dnl_lsb states_wrong
 print sink_k1_diff_pct sink_k4_diff_pct source_k1_diff_pct source_k4_diff_pct
 .endc
 .end

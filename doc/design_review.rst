@@ -226,8 +226,8 @@ A reading of the arrays, both drawn branches, the model's comparison and the sup
    * - K2
      - Set B as planned copied set A's branch, whose OTA tail sits on the other domain's gate line, so a set B OTA slewing after a code step would move set A by about 0.44% a volt (sinks) and 0.6% (sources).
      - medium
-     - Set A's OTAs now take their tails from VTP and VTN, and set B's branches will copy them.
-     - Still open: the set A disturbance row during set B code steps comes with the second ratio set.
+     - Set A's OTAs take their tails from VTP and VTN, and set B's from VTPB and VTNB in ``set_b_reference``, fed by cascoded copies. No set B node but the cascoded feeds touches VGP or VGN. Set B's cascodes also have bias lines of their own (VCPB, VCNB), because on set A's VCP and VCN the set B reference cascodes' C_gs carried each step onto XN and XP (Design failures, Set B's code steps).
+     - ``benches/prog_step.sp`` in ``signoff/stoic_bias.toml``, the whole macro on its schematic at every corner, steps PSINK1 and PSRC1 from k = 1 to 15, 15 to 0, 0 to 15 and 15 to 1 and reads every set A output (rows set_b_set_a_peak and set_b_set_a_settled). See the phase 3 review below for the figures.
    * - K3
      - With sink 1 and source 1 driven 0.1 V from their own rails, the other sinks moved by -12% and +16% and the sources by 5 to 7%, because a clipped output's mirror device leaves saturation and its gate charge lands on the shared line.
      - high
@@ -238,3 +238,44 @@ A reading of the arrays, both drawn branches, the model's comparison and the sup
      - medium
      - MCp is now W=40 L=0.9 in four fingers (gm/ID 12.9 at tt), drawn again in ``layout/core.py``.
      - ``benches/output_capacitance.sp`` at tt: 14.4 fF for a source and 22.6 fF for a sink at 1 MHz, against 25 fF. The plain design reads 21.2 fF and 46.6 fF. source_swing stays at 0.0056% or less at every corner and the source OTA headroom at 0.19 V (sf_cold).
+
+Review of the phase 2 and 3 plan
+--------------------------------
+
+A reading of the plan for the second ratio set and the enable, before set B was built. The figures in the last column are from ``signoff sim`` runs of the named bench at every corner at the commit that the README's set B results name, with set B, the beta reference and the cross-domain chain on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 24 35
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Run and result
+   * - P1
+     - EN low at tt with the reference running: the start-up source XSP always feeds SU, and XSI pulls P to VSS whenever SU is high. Clamping SU alone leaves the running loop running; pulling P to VDD alone turns XSN off, SU rises and XSI fights the pull-up with 25 to 39 uA, against a 1 uA row.
+     - high
+     - EN low opens a series switch in XSP's supply, clamps SU to VSS, pulls P to VDD and N1 and VB to VSS, and pulls every 5 V gate line to its rail through ENH and ENHB from a level shifter in ``cross_domain``. Rising EN releases XSP first.
+     - ``benches/enable.sp`` (whole macro): the EN-low supply current from a transient at every corner and the outputs' restart after EN rises. The planted fault ``tests/faults/enable_startup_clamp_missing.patch`` leaves the SU clamp out and fails the EN-low row.
+   * - P2
+     - Set B's 4-unit reference fed by one extra master unit (5 uA) gives each reference unit 1.25 uA, so k = 15 gives 18.75 uA instead of 75 uA.
+     - high
+     - Four extra master units (E, 20 uA) feed set B's source-domain reference through cascodes like B's. The master array grows from 11 to 15 units in the row D A B E A B E C E B A E B A D, redrawn with its common centroid checked against the schematic's row. Set B's sink-domain reference is fed by a transfer copy on set A's VGP.
+     - ``benches/prog_ratio.sp``: set B's error against k/4 of I_REF is within 0.067% at k = 1, 4 and 15 at every corner (set_b_*_error rows). ``signoff/master_array.toml`` passes DRC, LVS and its ratio rows with the 15-unit array.
+   * - P3
+     - PSINK1 stepped from k = 1 to 15 while PSINK2 sits at k = 4: fourteen units at 0 V join VGNB and charge sharing leaves about 0.37 V, so PSINK2 loses over 90% of its current for about 1.2 us.
+     - medium-high
+     - Break before make through a pre-charge. A group turning on first joins a replica line (VGNR, VGPR) that a follower holds at a unit's V_GS, then joins the real line through a weak switch. Its turn-on delay is a starved inverter from its own bias line (about 1 us). A group turning off leaves the line first and is then pulled to its rail. The reasons are written beside the devices in ``prog_sink_branch`` and ``prog_source_branch``.
+     - ``benches/prog_step.sp`` at every corner: the stepped outputs, the other output of the line and set A (rows set_b_settle, set_b_other_peak, set_b_other_settled, set_b_set_a_peak, set_b_set_a_settled).
+   * - P4
+     - CI after phase 3 would pass 300 CPU-minutes with the whole extracted macro in every bench.
+     - medium-high
+     - Set A's DC benches run on ``stoic_bias_a`` (the macro without set B's branches, switches and level shifters), set B's DC, loop and mismatch benches on ``stoic_bias_b`` (without set A's branches, the switches' 5 V inputs driven by the bench), and function, quiescent, start-up, sequencing, recovery, EN, the code steps and the register run on the whole macro. The README lists which top each bench sees. The loop bench reads set B's margin at mid-domain only.
+     - The closing note gives the wall time and CPU-minutes of ``.ci/run``.
+   * - P5
+     - DNL on the schematic without mismatch reads 0, codes cannot be stepped by a .dc sweep, an operating point through 17 bistable level shifters may leave them metastable, and 0.01% after 5 us is below a transient's default tolerance.
+     - medium
+     - DNL and the sigma rows come from the 30-sample mismatch runs at tt and ss_cold, from each output's four group currents. The step bench applies the codes in a transient from power-up and prints the level shifter states it relies on, and set B's DC benches drive the switches' inputs themselves and print the group gates' states. The step bench runs at reltol 1e-6 with a 15 us control window that has no step.
+     - ``benches/prog_mismatch.sp`` (rows set_b_dnl, set_b_mismatch_*, set_b_mismatch_states) and ``benches/prog_step.sp`` (set_b_step_states, set_b_step_control_set_a, set_b_step_control_other).
+

@@ -394,3 +394,21 @@ The plain comparison's binding row (quiescent current within 5% of the product's
 same time, at 153.0 uA against 135.2 to 149.4 uA, because both designs share cross_domain and
 the plain design now carries the new tail and well lines unused. Fix: the window is centred on the
 product's new 152.0 uA, still 5% wide, and ``signoff/plain_cascode.toml`` says why.
+
+Set B's code steps
+------------------
+
+The first cut of set B switched each group through a replica line before it joined the real gate line, and its sink OTAs had a well line of their own (VWNB, as set A's VWN). A PSINK1 and PSRC1 step from k = 1 to 15 (``benches/prog_step.sp`` at tt, whole macro on its schematic) moved PSINK2 by 7.7% and every set A sink by 1.07%. The mixed-signal register bench saw the same thing, 2.26% on set A when one frame stepped PSINK1 from 4 to 15. Node traces over the step showed set B's reference drains XNB and XPB kicked by 12 to 15 mV. The culprit was the OTA of the stepped output, which slews when fourteen units join its X node, and pushes its input pair's gate charge into the reference drain that all OTAs of the domain use as their input. The reference cascodes then carried that charge in two directions. Through their C_gs it reached set A's VCN and VCP (7 to 9 mV) and from there set A's XN and XP, and through the diode loop it reached VGNB and VGPB, which moved the other output of the line.
+
+We made three tries, each run with the same bench (the third at every corner):
+
+1. Set B's cascodes on bias lines of their own (VCNB, VCPB, built as VCN and VCP) and 2 pF on XNB and XPB. VGN then moved by 0.1 mV instead of 0.6 mV and set A by 0.18%, but PSINK2 moved by 9.2%. A capacitor on the reference drain only spreads the charge in time, and the cascode still conveys all of it to the gate line.
+2. On top of the first try: every set B OTA takes its input from a filtered copy of the reference drain (XNF and XPF, 100 k and 2 pF), so the charge goes back out of the pair before it reaches the reference. The set B sink OTAs' wells sit on VDDH instead of a diode line that the stepped OTA's well moved by 100 mV. The group switches' ON pairs are weak (about 80 k for the sinks and 60 k for the sources), so the charge that the replica leaves reaches the line slowly enough for the reference loop to follow. The sixteen turn-on delays run from a bias line of their own (VDB) instead of VTNB, which their drains moved by 15 mV. At tt every step row was met (PSINK2 and PSRC2 moved by 1.22% at most, set A by 0.29%), but at fs_hot PSINK2 was still 0.115% off 5 us after the 0 to 15 step, against 0.1%, and the stepped output took 4.85 us to settle. At 125 C the weak pair was still passing charge to VGNB.
+3. What is in the netlists now: the ON pairs at half that resistance (about 40 k and 30 k), and the sink replica's follower and its matching diode at L=4 instead of 1, which takes the replica's offset against VGNB down from 1.8 mV at tt (drain-induced barrier lowering between the follower at VDDH and its diode). Every step row is met at every corner: the stepped outputs settle within 1% in 2.89 us at most (fs_hot), PSINK2 and PSRC2 move by 3.48% at most and by 0.019% after 5 us, set A moves by 0.154% at most (ss_cold) and by 0.00002% after 5 us, and the control windows read 0.0001% at most.
+
+The set B sink OTAs lose nothing by the VDDH well, because no row asks for set B's supply rejection, and the gate drive that the well adds is headroom (0.76 V at k = 15 at tt in ``benches/prog_diagnostics.sp``).
+
+Operating points with set B
+---------------------------
+
+Every operating point of the macro with set B's switches fell back to a transient operating point at the configuration's gmin of 1e-15 S, after dynamic gmin stepping, true gmin stepping and source stepping had all failed, and took about 45 s each. The two halves of each switch pair leave their middle node floating when both are off, and nothing but gmin holds it. Set B's DC benches (``prog_ratio``, ``prog_loop``, ``prog_mismatch``, ``prog_diagnostics``) set gmin to 1e-12 S in the deck, which converges in about 5 s and puts at most a few pA on any node. They also drive the switches' 5 V inputs themselves (``stoic_bias_b``), so no level shifter latch is left to an operating point.

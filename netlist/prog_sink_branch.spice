@@ -18,12 +18,12 @@ XS3N S3 S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.1
 * break before make, pre-charge from the replica line first
 * PRE conducts from BIT rising until S2 falls, ON once S3 rises after it, OFF once S2 rises after BIT
 * falls. The gates never see VGNB and VSS, or VGNB and VGNR, at once. The ON pair is weak (about
-* 80 k), so what the replica left of a group's charge reaches VGNB over about 1 us for eight units,
+* 40 k), so what the replica left of a group's charge reaches VGNB over about 0.5 us for eight units,
 * slowly enough for the reference's diode loop to follow.
 XPRE1 REPLICA BIT PRE VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPRE2 PRE S2 GATES VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XON1 LINE BIT ON VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON2 ON S3 GATES VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON1 LINE BIT ON VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON2 ON S3 GATES VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=2.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF1 GATES BITB OFF VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOFF2 OFF S2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sink_group_switch

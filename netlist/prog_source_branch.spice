@@ -17,11 +17,11 @@ XS4N S4 S3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.145 as=0.1
 
 * break before make in pfets, each pair conducts while both its gates are low
 * PRE from BIT rising until S1 rises, ON once S4 falls after it, OFF once S1 falls after BIT falls.
-* The ON pair is weak (about 60 k), as in sink_group_switch.
+* The ON pair is weak (about 30 k), as in sink_group_switch.
 XPRE1 REPLICA BITB PRE VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPRE2 PRE S1 GATES VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XON1 LINE BITB ON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XON2 ON S4 GATES VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON1 LINE BITB ON VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XON2 ON S4 GATES VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XOFF1 GATES BIT OFF VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOFF2 OFF S1 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends source_group_switch

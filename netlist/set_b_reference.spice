@@ -49,9 +49,9 @@ XMNRBC4 VGNB VCNB XNB XNB sky130_fd_pr__nfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2
 XRNF1 XRNF VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XRNF2 XRNF VGP VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=20 L=10 nf=1 ad=2.9 as=2.9 pd=20.29 ps=20.29
 XRNFC YN VCPB XRNF XRNF sky130_fd_pr__pfet_g5v0d10v5 W=20 L=5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XRNB YN YN ZN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRNB YN YN ZN VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNA ZN ZN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XFN VDDH YN VGNR VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=1 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFN VDDH YN VGNR VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=4 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRNC VGNR VGNR VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=20 L=10 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * holds YN while the follower's C_gs kicks it
 XRNH VSS YN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=10 L=10 nf=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
