@@ -14,10 +14,11 @@ VGND VSS 0 0
 xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias
 
 .control
-save i(vcore) i(vhigh) i(vgnd) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4)
+save i(vcore) i(vhigh) i(vgnd) i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4) i(epsk1) i(epsk2) i(epsr1) i(epsr2)
 tran 0.05u 80u 0 0.5u uic
 
 * supply side: the sources' currents leave through VDDH, the sinks' never pass a supply
+* Set B sits at k = 4 (setb.inc), and its outputs are left out like set A's.
 meas tran core avg i(vcore) from=70u to=80u
 meas tran high avg i(vhigh) from=70u to=80u
 meas tran ground avg i(vgnd) from=70u to=80u
@@ -29,9 +30,13 @@ meas tran src1 avg i(esr1) from=70u to=80u
 meas tran src2 avg i(esr2) from=70u to=80u
 meas tran src3 avg i(esr3) from=70u to=80u
 meas tran src4 avg i(esr4) from=70u to=80u
+meas tran psink1 avg i(epsk1) from=70u to=80u
+meas tran psink2 avg i(epsk2) from=70u to=80u
+meas tran psrc1 avg i(epsr1) from=70u to=80u
+meas tran psrc2 avg i(epsr2) from=70u to=80u
 
-let sources = src1 + src2 + src3 + src4
-let sinks = -(sink1 + sink2 + sink3 + sink4)
+let sources = src1 + src2 + src3 + src4 + psrc1 + psrc2
+let sinks = -(sink1 + sink2 + sink3 + sink4 + psink1 + psink2)
 let iq_ua = 1e6 * (-core - high - sources)
 let iq_ground_ua = 1e6 * (ground - sinks)
 let iq_disagree_ua = iq_ua - iq_ground_ua

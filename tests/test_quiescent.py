@@ -18,6 +18,7 @@ def quiescent_deck(extra=""):
     deck = (ROOT / "benches/quiescent.sp").read_text()
     deck = deck.replace(".include ../netlist/stoic_bias.spice", f".include {ROOT / 'netlist/stoic_bias.spice'}")
     deck = deck.replace(".include loads.inc", f".include {ROOT / 'benches/loads.inc'}")
+    deck = deck.replace(".include setb.inc", f".include {ROOT / 'benches/setb.inc'}")
     return typical_deck(deck, f".param vdd=1.8 vddh=5.0\n{extra}")
 
 
