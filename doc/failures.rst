@@ -404,7 +404,7 @@ We made three tries, each run with the same bench (the third at every corner):
 
 1. Set B's cascodes on bias lines of their own (VCNB, VCPB, built as VCN and VCP) and 2 pF on XNB and XPB. VGN then moved by 0.1 mV instead of 0.6 mV and set A by 0.18%, but PSINK2 moved by 9.2%. A capacitor on the reference drain only spreads the charge in time, and the cascode still conveys all of it to the gate line.
 2. On top of the first try: every set B OTA takes its input from a filtered copy of the reference drain (XNF and XPF, 100 k and 2 pF), so the charge goes back out of the pair before it reaches the reference. The set B sink OTAs' wells sit on VDDH instead of a diode line that the stepped OTA's well moved by 100 mV. The group switches' ON pairs are weak (about 80 k for the sinks and 60 k for the sources), so the charge that the replica leaves reaches the line slowly enough for the reference loop to follow. The sixteen turn-on delays run from a bias line of their own (VDB) instead of VTNB, which their drains moved by 15 mV. At tt every step row was met (PSINK2 and PSRC2 moved by 1.22% at most, set A by 0.29%), but at fs_hot PSINK2 was still 0.115% off 5 us after the 0 to 15 step, against 0.1%, and the stepped output took 4.85 us to settle. At 125 C the weak pair was still passing charge to VGNB.
-3. What is in the netlists now: the ON pairs at half that resistance (about 40 k and 30 k), and the sink replica's follower and its matching diode at L=4 instead of 1, which takes the replica's offset against VGNB from +1.8 mV to -1.1 mV at tt (drain-induced barrier lowering between the follower at VDDH and its diode; the source replica is within 0.2 mV). Every step row is met at every corner: the stepped outputs settle within 1% in 2.89 us at most (fs_hot), PSINK2 and PSRC2 move by 3.48% at most and by 0.019% after 5 us, set A moves by 0.154% at most (ss_cold) and by 0.00002% after 5 us, and the control windows read 0.0001% at most.
+3. What is in the netlists now: the ON pairs at half that resistance (about 40 k and 30 k), and the sink replica's follower and its matching diode at L=4 instead of 1, which takes the replica's offset against VGNB from +1.8 mV to -1.1 mV at tt (drain-induced barrier lowering between the follower at VDDH and its diode; the source replica is within 0.2 mV). Every step row is met at every corner: the stepped outputs settle within 1% in 2.89 us at most (fs_hot), PSINK2 and PSRC2 move by 3.48% at most and by 0.019% after 5 us, set A moves by 0.154% at most (ss_cold) and by 0.00002% after 5 us, and the control windows read 0.0001% at most. The mixed-signal register bench now reads 0.108% on set A at tt (its row register_step_set_a, binding since).
 
 The set B sink OTAs lose nothing by the VDDH well, because no row asks for set B's supply rejection, and the gate drive that the well adds is headroom (0.76 V at k = 15 at tt in ``benches/prog_diagnostics.sp``).
 

@@ -2,6 +2,8 @@
 
 stoic-bias is a bias-distribution macro for SKY130. One beta-multiplier reference on the 1.8 V core makes I_REF = 20 uA, and a mirror chain carries it into a 5 V domain, where four sinks and four sources each deliver 20 uA (ratio 1.000 to I_REF). Each output holds its ratio within 0.2% while its node swings from 0.7 V off its own rail to 0.5 V off the other.
 
+A second set of outputs, set B, has two sinks (PSINK1, PSINK2) and two sources (PSRC1, PSRC2) whose currents are programmed: each takes a 4-bit code k and delivers k x I_REF / 4 (0 to 75 uA, k = 0 is off), bootstrapped like set A over the same ranges. The codes come from a 16-bit serial register on the core supply (`rtl/stoic_bias_regs.sv`), which sits beside the macro and drives its PCODE pins. EN low stops the whole macro.
+
 The outputs cancel channel-length modulation by bootstrapping. Each domain has a reference device held at V_DS of about 0.3 V by its own cascode. In every output branch a five-transistor OTA drives the cascode gate so that the mirror device's drain sits at exactly the reference device's drain voltage, so both devices see the same V_GS and V_DS whatever the load does. The rest of the chain is plain cascoded mirrors. Every 5 V cascode that carries a mirrored current across a large V_DS has its body on its own source, so that its impact-ionisation current stays in the branch.
 
 ## Block diagram
@@ -9,8 +11,8 @@ The outputs cancel channel-length modulation by bootstrapping. Each domain has a
 ```
  VDD 1.62-1.98 V                                  VDDH 4.5-5.5 V
    |                                                |
- beta_reference --I_REF 20 uA--> master_array [drawn] (nfet_01v8 units, D A B A B C B A B A D)
-   | IVCM 5 uA                        | B 20 uA          | C 5 uA
+ beta_reference --I_REF 20 uA--> master_array [drawn] (nfet_01v8 units, D A B E A B E C E B A E B A D)
+   | IVCM 5 uA                        | B 20 uA          | C 5 uA      | E 20 uA (set B)
    v                                  v                  v
  VCM stack ---gate---> cross_domain: master cascodes lift B and C into VDDH
                            |                               |
@@ -24,6 +26,16 @@ The outputs cancel channel-length modulation by bootstrapping. Each domain has a
                    |                                    +--> sink_mirror [drawn]: MNR and M1 of SINK1..4 in one array, drains X1..4
                    |                                           +--> sink_branch [drawn] x4 --> SINK1..4, 20 uA each
                    +--> cascoded copies --> OTA tail lines VTP, VTN and the sink OTAs' well line VWN (no mirror device on them)
+
+ set B (set_b_reference, schematic):
+   E 20 uA ---> set B's source-domain cascode (XPB) --VGPB--> prog_source_mirror: MPRB and the groups of PSRC1, PSRC2
+   VGP copy --> set B's sink-domain cascode (XNB)   --VGNB--> prog_sink_mirror:   MNRB and the groups of PSINK1, PSINK2
+   replica lines VGNR, VGPR (a follower at a unit's V_GS), tail lines VTPB, VTNB, cascode bias VCNB, VCPB,
+   delay bias VDB, filtered reference drains XNF, XPF for set B's OTA inputs
+ PCODE[15:0] --> level_up x16 (1.8 V to 5 V) --> group switches in prog_sink_branch / prog_source_branch x2 each
+   each output: groups of 1, 2, 4 and 8 units on one drain, OTA and a cascode for 75 uA as in set A
+ EN --> beta_reference (start-up source opened and clamped, P to VDD, N1 and VB to VSS)
+    --> level_up in cross_domain --> ENH, ENHB: every 5 V line to its rail
 
  sink_mirror:     nfet_g5v0d10v5 W=10 L=10 fingers, four rows of ten drain-sharing pairs, common centroid
  source_mirror:   pfet_g5v0d10v5 W=20 L=10 fingers in one n-well on VDDH, the same placement
@@ -39,14 +51,34 @@ Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, 
 
 | Block | File | Ports | View in the benches |
 |---|---|---|---|
-| beta_reference | `netlist/beta_reference.spice` | VDD VSS IREF IVCM | schematic |
-| master_array | `netlist/master_array.spice` | G DA DB DC VSS | extracted layout |
-| cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN | schematic |
+| beta_reference | `netlist/beta_reference.spice` | VDD VSS IREF IVCM EN | schematic |
+| master_array | `netlist/master_array.spice` | G DA DB DC DE VSS | extracted layout |
+| cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB | schematic |
+| level_up | `netlist/level_up.spice` | IN VDD VDDH VSS OUT OUTB | schematic |
+| set_b_reference | `netlist/set_b_reference.spice` | VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF | schematic |
+| prog_sink_mirror | `netlist/prog_sink_mirror.spice` | VGNB XNB XP1 XP2 G0..G7 VSS | schematic |
+| prog_source_mirror | `netlist/prog_source_mirror.spice` | VGPB XPB XQ1 XQ2 G8..G15 VDDH | schematic |
+| prog_sink_ota, prog_sink_stack, sink_group_switch, prog_sink_branch | `netlist/prog_sink_branch.spice` | OUT X XNB VTPB VGNB VGNR BIAS B0 B0B..B3 B3B G0..G3 VDDH VSS (prog_sink_branch) | schematic |
+| prog_source_ota, prog_source_stack, source_group_switch, prog_source_branch | `netlist/prog_source_branch.spice` | OUT XS XPB VTNB VGPB VGPR BIAS B0 B0B..B3 B3B G0..G3 VDDH VSS (prog_source_branch) | schematic |
+| stoic_bias_regs | `rtl/stoic_bias_regs.sv` | SCK SDI CSB RSTN SDO PCODE[15:0] | RTL (Icarus, and d_cosim in ngspice) |
 | sink_mirror | `netlist/sink_mirror.spice` | VGN XN X1 X2 X3 X4 VSS | extracted layout |
 | source_mirror | `netlist/source_mirror.spice` | VGP XP XS1 XS2 XS3 XS4 VDDH | extracted layout |
 | sink_ota, sink_stack, sink_branch | `netlist/sink_branch.spice` | OUT X XN VTP VWN VDDH VSS (sink_branch) | extracted layout |
 | source_ota, source_stack, source_branch | `netlist/source_branch.spice` | OUT XS XP VTN VDDH VSS (source_branch) | extracted layout |
-| stoic_bias (top) | `netlist/stoic_bias.spice` | VDD VDDH VSS SINK1..4 SRC1..4 | wires, with estimated loads on X1..4 and XS1..4 |
+| stoic_bias (top) | `netlist/stoic_bias.spice` | VDD VDDH VSS SINK1..4 SRC1..4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0..15 | wires, with estimated loads on X1..4, XS1..4, XP1, XP2, XQ1 and XQ2 |
+| stoic_bias_a, stoic_bias_b | `netlist/stoic_bias.spice` | as stoic_bias; stoic_bias_b has B0..B15 and B0B..B15B in place of the code pins | the top without set B's branches, or without set A's branches and the code shifters (see Benches and tops) |
+
+### Pins
+
+| Pin | Domain | Function |
+|---|---|---|
+| VDD, VDDH, VSS | | core supply 1.62 to 1.98 V, high supply 4.5 to 5.5 V, ground |
+| SINK1..4, SRC1..4 | high | set A: 20 uA sinks (node 0.7 V to VDDH - 0.5 V) and sources (node 0.5 V to VDDH - 0.7 V) |
+| PSINK1, PSINK2, PSRC1, PSRC2 | high | set B: k x I_REF / 4 over the same ranges |
+| PCODE0..15 | core, 1.8 V CMOS in | PSINK1 [3:0], PSINK2 [7:4], PSRC1 [11:8], PSRC2 [15:12], LSB first in each |
+| EN | core, 1.8 V CMOS in | high: running; low: reference and every output stopped |
+
+The register (`rtl/stoic_bias_regs.sv`) takes a 16-bit frame on SDI, MSB first, sampled on rising SCK while CSB is low (SPI mode 0). PCODE changes only at the rising CSB that ends a frame of exactly 16 rising SCK edges, so a shorter or longer frame changes nothing. SDO shifts out the code held before the frame, changing on falling SCK. RSTN low puts k = 4 on every output (PCODE 0x4444).
 
 ## Results
 
