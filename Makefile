@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery crosstalk output_capacitance supply_rejection sink_loop source_loop quiescent model
+BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery crosstalk output_capacitance supply_rejection sink_loop source_loop quiescent enable core_absent model
 
 .PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings sweeps datasheet plots clean
 

@@ -47,9 +47,27 @@ XMPV IVCM P VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=4 nf=8 ad=11.6 as=11.6 pd=82.
 * loop runs and XSI turns off. XSI pulls P itself to VSS rather than into N1, because the
 * core cascodes are off in the zero state (VB comes from the mirror) and N1 alone cannot
 * restart the loop.
-XSP SU VSS VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP SU VSS SUS VDD sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XSN SU N1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XSI P SU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* enable
+* EN low opens XSP's supply and holds SU, N1 and VB at VSS and P at VDD. Holding SU alone would
+* leave a running loop running, and P held up alone would fight XSI. When EN rises, ENB falls at
+* the inverter's threshold, before EN is high enough to turn XCP off, so XSP already feeds SU as
+* the loop is let go and the start-up branch restarts it.
+* inverter, L=0.5 so that it leaks under 1 pA at 125 C
+XENIP ENB EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENIN ENB EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* series switch, drops about 5 mV at XSP's 0.5 uA, so start-up keeps its current at ss_cold
+XSS SUS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SU clamp, small, since it only sinks leakage once XSS is open
+XCSU SU ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* P pull-up, sources more than the 10 uA that MNC2 draws from P while the loop collapses
+XCP P EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* N1 and VB pull-downs, about 12 pF and 1.3 pF of gate, each within 1 us
+XCN1 N1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCVB VB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads, estimated
 * P spans the eleven mirror units, IREF and IVCM run to the master array and the VCM stack

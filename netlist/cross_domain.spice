@@ -113,6 +113,17 @@ XMWD3 XWD2 XWD2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 nf=1 ad=0.58 as=0.5
 * enable, shifted to the high domain for every clamp on a 5 V line
 XLEVEL EN VDD VDDH VSS ENH ENHB level_up
 
+* enable clamps, every gate line to its own rail while ENH is low
+* W=1 L=1 leaks under 0.1 nA at ff_hot (125 C), 5 ppm of the 20 uA that VGP and VGN carry, and
+* still pulls each line to its rail within about 1 us. With VGP at VDDH every pfet copy is off,
+* the VWN feed too, and VCN and VCP at their rails cut the cascodes of every copy.
+XENP1 VGP ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENP2 VCP ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENP3 VTP ENH VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENN1 VGN ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENN2 VCN ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XENN3 VTN ENHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads, estimated
 * VGP, XP, VGN and XN run to both arrays and all eight branches. The source-domain lines (VGP,
 * XP, VCP) are to be routed over an n-well on VDDH, so their loads sit on VDDH. Over the
