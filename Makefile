@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery crosstalk output_capacitance supply_rejection sink_loop source_loop quiescent model prog_ratio prog_loop prog_step register register_step
+BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery crosstalk output_capacitance supply_rejection sink_loop source_loop quiescent enable core_absent model prog_ratio prog_loop prog_step register register_step
 
 .PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings sweeps datasheet plots clean
 
@@ -21,6 +21,8 @@ typical: setup layout
 	done; \
 	echo "== diagnostics"; \
 	signoff sim signoff/diagnostics.toml diagnostics --corner tt || failed="$$failed diagnostics"; \
+	echo "== prog_diagnostics"; \
+	signoff sim signoff/diagnostics.toml prog_diagnostics --corner tt || failed="$$failed prog_diagnostics"; \
 	echo "== absent_supply"; \
 	signoff sim benches/datasheet.toml absent_supply --corner tt || failed="$$failed absent_supply"; \
 	if [ -n "$$failed" ]; then echo "== missed a row or failed:$$failed"; exit 1; fi
