@@ -17,6 +17,11 @@ VGND VSS 0 0
 VORDER order 0 {core_first}
 RORDER order 0 1meg
 
+
+* The off halves of set B's group switches leave their middle nodes floating, and at the
+* configuration's gmin of 1e-15 S the operating point that sets this bench's targets falls back
+* to a transient one. 1e-12 S converges and puts at most a few pA on any node.
+.option gmin=1e-12
 xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15 stoic_bias
 
 .control
