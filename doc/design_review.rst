@@ -257,17 +257,17 @@ A reading of the plan for the second ratio set and the enable, before set B was 
      - EN low at tt with the reference running: the start-up source XSP always feeds SU, and XSI pulls P to VSS whenever SU is high. Clamping SU alone leaves the running loop running; pulling P to VDD alone turns XSN off, SU rises and XSI fights the pull-up with 25 to 39 uA, against a 1 uA row.
      - high
      - EN low opens a series switch in XSP's supply, clamps SU to VSS, pulls P to VDD and N1 and VB to VSS, and pulls every 5 V gate line to its rail through ENH and ENHB from a level shifter in ``cross_domain``. Rising EN releases XSP first.
-     - ``benches/enable.sp`` (whole macro): the EN-low supply current from a transient at every corner and the outputs' restart after EN rises. The planted fault ``tests/faults/enable_startup_clamp_missing.patch`` leaves the SU clamp out and fails the EN-low row.
+     - ``benches/enable.sp`` (whole macro): the EN-low supply current from a transient reads 0.022 uA at tt and 1.02 uA at most (ff_hot, mostly core leakage), against 1 uA at tt and 10 uA, and every output is back within 1% 6.40 us after EN rises at worst (ss_cold). With the series switch in place, the planted fault ``tests/faults/enable_startup_clamp_missing.patch`` (SU clamp left out) only raises the tt figure to 0.47 uA, because SU keeps just the charge that XSP's channel leaves on it, so the project also holds the tt figure to 0.1 uA, and that row is the one the fault fails.
    * - P2
      - Set B's 4-unit reference fed by one extra master unit (5 uA) gives each reference unit 1.25 uA, so k = 15 gives 18.75 uA instead of 75 uA.
      - high
      - Four extra master units (E, 20 uA) feed set B's source-domain reference through cascodes like B's. The master array grows from 11 to 15 units in the row D A B E A B E C E B A E B A D, redrawn with its common centroid checked against the schematic's row. Set B's sink-domain reference is fed by a transfer copy on set A's VGP.
-     - ``benches/prog_ratio.sp``: set B's error against k/4 of I_REF is within 0.067% at k = 1, 4 and 15 at every corner (set_b_*_error rows). ``signoff/master_array.toml`` passes DRC, LVS and its ratio rows with the 15-unit array.
+     - ``benches/prog_ratio.sp``: set B's error against k/4 of I_REF is within 0.067% at k = 1, 4 and 15 at every corner (set_b_*_error rows). ``signoff/master_array.toml`` ends in SIGNOFF PASS with the 15-unit array (ratio errors +0.088% and +0.055% at worst, as before).
    * - P3
      - PSINK1 stepped from k = 1 to 15 while PSINK2 sits at k = 4: fourteen units at 0 V join VGNB and charge sharing leaves about 0.37 V, so PSINK2 loses over 90% of its current for about 1.2 us.
      - medium-high
      - Break before make through a pre-charge. A group turning on first joins a replica line (VGNR, VGPR) that a follower holds at a unit's V_GS, then joins the real line through a weak switch. Its turn-on delay is a starved inverter from its own bias line (about 1 us). A group turning off leaves the line first and is then pulled to its rail. The reasons are written beside the devices in ``prog_sink_branch`` and ``prog_source_branch``.
-     - ``benches/prog_step.sp`` at every corner: the stepped outputs, the other output of the line and set A (rows set_b_settle, set_b_other_peak, set_b_other_settled, set_b_set_a_peak, set_b_set_a_settled).
+     - ``benches/prog_step.sp`` at every corner: the stepped outputs settle within 1% in 2.86 us at most, the other output of the line moves by 3.18% at most and by 0.019% after 5 us, and set A by 0.172% and 0.000023% (rows set_b_settle, set_b_other_peak, set_b_other_settled, set_b_set_a_peak, set_b_set_a_settled). Three tries are in Design failures, Set B's code steps.
    * - P4
      - CI after phase 3 would pass 300 CPU-minutes with the whole extracted macro in every bench.
      - medium-high
@@ -277,5 +277,5 @@ A reading of the plan for the second ratio set and the enable, before set B was 
      - DNL on the schematic without mismatch reads 0, codes cannot be stepped by a .dc sweep, an operating point through 17 bistable level shifters may leave them metastable, and 0.01% after 5 us is below a transient's default tolerance.
      - medium
      - DNL and the sigma rows come from the 30-sample mismatch runs at tt and ss_cold, from each output's four group currents. The step bench applies the codes in a transient from power-up and prints the level shifter states it relies on, and set B's DC benches drive the switches' inputs themselves and print the group gates' states. The step bench runs at reltol 1e-6 with a 15 us control window that has no step.
-     - ``benches/prog_mismatch.sp`` (rows set_b_dnl, set_b_mismatch_*, set_b_mismatch_states) and ``benches/prog_step.sp`` (set_b_step_states, set_b_step_control_set_a, set_b_step_control_other).
+     - ``benches/prog_mismatch.sp``: DNL within 0.076 LSB in every sample, sigma 0.81% and 0.69% at k = 1 and 0.39% and 0.40% at k = 4 (sinks and sources, ss_cold). ``benches/prog_step.sp``: every level shifter in its state, and the control window reads 0.00012% at most.
 

@@ -1,5 +1,6 @@
 """Least, typical and greatest values picked for the datasheet tables."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -134,10 +135,11 @@ def test_project_views():
     # every block of the top appears once in the product's label, the drawn ones as extracted
     label = tables.view()
     listed, drawn = tables.configured_cells(tables.PRODUCT_CONFIG)
+    # whole names only, since sink_mirror is also the end of prog_sink_mirror
     for block in tables.top_blocks(tables.PRODUCT_TOP):
-        assert label.count(block) == 1
+        assert len(re.findall(rf"\b{block}\b", label)) == 1
         side = label.split("schematic:")[0] if block in drawn else label.split("schematic:")[-1]
-        assert block in side
+        assert re.search(rf"\b{block}\b", side)
     assert tables.view(None, tables.PLAIN_CONFIG, tables.PLAIN_TOP) == "transistors, schematic (every block)"
 
 

@@ -104,7 +104,7 @@ Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on
 | Reference settling after 10 us and 1 ms ramps | at most 20 us | 0 us | every corner | macro, drawn extracted | startup |
 | Phase margin, sink loops, 2 pF on the output | at least 55 deg | 78.5 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | sink_loop |
 | Phase margin, source loops, 2 pF on the output | at least 55 deg | 72.8 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | source_loop |
-| Quiescent current, both supplies, less outputs | at most 300 uA | 152.0 uA | tt | macro, drawn extracted | quiescent |
+| Quiescent current, both supplies, less outputs | at most 300 uA | 243.2 uA with set B at k = 4 (152.0 uA before set B) | tt | macro, drawn extracted | quiescent (see below) |
 | Absolute output current at 27 C (stretch) | 14 to 26 uA | 17.40 to 23.59 uA | fs_hot, sf_cold | macro, drawn extracted | function |
 | Model against transistors, every output over its range | at most 0.5% | 0.068% | ff_hot | model against macro, drawn extracted | model |
 
@@ -141,13 +141,58 @@ With the high supply at 0 V the core supply draws 50.4 uA at tt, and with the co
 
 The model row is judged by the `model` bench of the same run: `model/bench.py` fits the Verilog-A model at each corner from block simulations and compares it with the whole macro at points that the fit never used (see Model below).
 
+### Set B, the enable and the register
+
+These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_bias.toml` and `signoff/diagnostics.toml`. Their figures come from `signoff sim CONFIG BENCH` runs at every corner of the named bench, at the commit named in each row, with set A's drawn cells extracted and set B, the reference and the cross-domain chain on their schematics (set B is not drawn yet). signoff prints these rows as "met on the schematic". The set A rows above were made before set B was added, and `.ci/run` reruns every row.
+
+| Figure | Limit | Result | Where | Top | Bench (commit) |
+|---|---|---|---|---|---|
+| Set B error against k/4 of I_REF, sinks, k = 1 / 4 / 15 | within 1.0 / 0.5 / 0.5% | +0.067 / +0.047 / -0.050% | ff_hot, ff_hot, sf_cold | stoic_bias_b | prog_ratio (4ab7c38) |
+| Set B error against k/4 of I_REF, sources, k = 1 / 4 / 15 | within 1.0 / 0.5 / 0.5% | +0.064 / +0.059 / +0.053% | ff_hot | stoic_bias_b | prog_ratio (4ab7c38) |
+| Set B ratio shift over the output range, k = 1, 4, 15 | at most 0.2% | 0.0013% (sinks), 0.0064% (sources) | ff_hot, sf_cold (k = 15) | stoic_bias_b | prog_ratio (4ab7c38) |
+| Set B output current at k = 0 | at most 10 nA | 1.18 nA | ff_hot | stoic_bias_b | prog_ratio (4ab7c38) |
+| Set B loop phase margin at k = 1, 4, 15, 2 pF | at least 55 deg | 67.6 deg | sf_cold | stoic_bias_b, loops opened | prog_loop (4ab7c38, range ends and mid-domain) |
+| Stepped output within 1% after k = 1 to 15, 15 to 0, 0 to 15, 15 to 1 | at most 5 us | 2.86 us | fs_hot | stoic_bias | prog_step (a61d22e) |
+| Other set B output of the same gate line during a step | at most 5% peak | 3.18% | fs_hot | stoic_bias | prog_step (a61d22e) |
+| The same, from 5 us after the step | at most 0.1% | 0.019% | fs_hot | stoic_bias | prog_step (a61d22e) |
+| Set A during a set B step | at most 0.5% peak | 0.172% | ss_cold | stoic_bias | prog_step (a61d22e) |
+| Set A from 5 us after a set B step | at most 0.02% | 0.000023% | fs_hot | stoic_bias | prog_step (a61d22e) |
+| Control window with no step, set A and set B | at most 0.002% | 0.000022% and 0.00012% | fs_hot, sf_cold | stoic_bias | prog_step (a61d22e) |
+| Set B DNL at every code step, 30 samples | within 0.5 LSB in every sample | 0.076 LSB | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
+| Set B branch-to-branch sigma at k = 1, sinks and sources | at most 2.0% | 0.81% and 0.69% | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
+| Set B branch-to-branch sigma at k = 4, sinks and sources | at most 1.0% | 0.39% and 0.40% | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
+| Supply current with EN low | at most 1 uA at tt (0.1 uA, the project's), 10 uA at every corner | 0.022 uA at tt, 1.02 uA | tt, ff_hot | stoic_bias | enable (22e3829) |
+| Every output within 1% after EN rises | at most 20 us | 6.40 us | ss_cold | stoic_bias | enable (22e3829) |
+| Level shifter OUT while VDDH ramps with VDD at 0 V | at most 0.5 V | 0.142 V | ss_cold | stoic_bias | core_absent (22e3829) |
+| Outputs while VDDH ramps with VDD at 0 V | at most 10 nA | 2.79 nA | ff_hot | stoic_bias | core_absent (22e3829) |
+| Quiescent current with set B at k = 4 | at most 300 uA | 243.2 uA | tt | stoic_bias | quiescent (f68434f) |
+| Register testbench failures (Icarus) | 0 | 0 | no corners | RTL | register (54ac122) |
+| PSINK1 within 1% after the register's frame (k = 4 to 15), RTL in ngspice | at most 5 us | 1.03 us | tt | stoic_bias | register_step (f68434f) |
+| Set A during that frame | at most 0.5% | 0.108% | tt | stoic_bias | register_step (f68434f) |
+| Set B output current against its fifteen units at k = 15 (body ties) | at most 0.05% | 0.0014% | fs_hot | stoic_bias_b, schematic | prog_diagnostics (4ab7c38) |
+| Set B OTA saturation margin at k = 15, sinks and sources | at least 0.1 V | 0.47 V and 0.19 V | fs_hot, sf_cold | stoic_bias_b, schematic | prog_diagnostics (4ab7c38) |
+| Impact-ionisation share of a set B cascode at k = 15 (stretch) | at most 5% | 4.1% (PSINK1's cascode at VDDH - 0.5 V) | ff_hot | stoic_bias_b, schematic | prog_diagnostics (4ab7c38) |
+
+The quiescent row is the specification's and its figure now includes set B at k = 4: set B's references and OTAs, its replica, tail, cascode-bias and delay lines add 91 uA at tt. The enable and core_absent figures were printed by the runs that built them, at commit 22e3829 before the merge; the merge changed nothing those benches see. Set B's DC, loop, mismatch and diagnostics benches see `stoic_bias_b`, in which the bench drives the group switches' 5 V inputs, so no level shifter latch is left to an operating point; each prints the group gates' states, and the step bench prints the level shifters' states before the first step and after the 0 to 15 step. Design failures, Set B's code steps, records the three tries that the step rows took.
+
+### Benches and tops
+
+| Top | What it leaves out | Benches |
+|---|---|---|
+| stoic_bias | nothing | function, quiescent, startup, sequencing, recovery, enable, core_absent, prog_step, register_step, absent_supply, startup_wave |
+| stoic_bias_a | set B's branches, switches and level shifters (set B's references and arrays stay, every group off) | ratio, sink_swing, source_swing, supply, mismatch, crosstalk, output_capacitance, supply_rejection, compliance, high_supply, overdrive, noise, diagnostics, model (its macro comparison) |
+| stoic_bias_b | set A's branches (set A's arrays stay, their outputs' drains on their sources) and the code level shifters, whose outputs the bench drives | prog_ratio, prog_mismatch, prog_diagnostics |
+| written out in the deck | as stoic_bias_a (sink_loop, source_loop) or stoic_bias_b (prog_loop), with the loops opened between OTA and cascode | sink_loop, source_loop, prog_loop |
+
+Set B shares only gate lines and biases with set A, which is why set A's DC benches may run on stoic_bias_a with set B's groups off. Set A's locked rows that run on the whole macro see set B at k = 4 and EN high through `benches/setb.inc`.
+
 ## Layout
 
 `layout/core.py` draws the master array, the two mirror arrays and both output branches with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` and `signoff/source_branch.toml`. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells. The top level is not drawn yet: its netlist puts an estimated 20 fF on each X and XS wire between an array and its branch, and the OTAs' supply returns, which must reach the supply apart from the arrays' centre pads, are still to be routed there.
 
 | Cell | Area | Extracted wiring and well capacitance |
 |---|---|---|
-| master_array | 1267 um2 (96.7 um x 13.1 um) | 82.8 fF |
+| master_array | 1717 um2 (131.0 um x 13.1 um), 15 units | 131.1 fF |
 | sink_mirror | 12057 um2 (239.5 um x 50.4 um) | 2038 fF, about 291 fF on each drain net |
 | source_mirror | 21734 um2 (239.5 um x 90.8 um) | 4604 fF |
 | sink_ota | 2743 um2 (68.0 um x 40.4 um) | 282.6 fF |
@@ -157,9 +202,9 @@ The model row is judged by the `model` bench of the same run: `model/bench.py` f
 | source_stack | 162 um2 (10.7 um x 15.1 um) | 23.5 fF |
 | source_branch (both leaves, placed and joined) | 2182 um2 (77.5 um x 28.2 um) | 171.3 fF |
 
-Areas are the cells' bounding boxes and capacitances the sums over each cell's C-only extraction, from the runs named above.
+Areas are the cells' bounding boxes and capacitances the sums over each cell's C-only extraction, from the runs named above (the master array's from its own run, below).
 
-The master array is one row, D A B A B C B A B A D, with a common centroid for A and B, dummies at both ends and equal drain wiring and contacts on DA and DB (the script checks the counts).
+The master array is one row, D A B E A B E C E B A E B A D, with a common centroid for A, B and E (E feeds set B's source-domain reference), dummies at both ends and equal drain wiring and contacts on DA, DB and DE (the script checks the counts, and stops if the drawn order is not the schematic's). Its area and capacitance are from `signoff run signoff/master_array.toml` at commit ca0ce11, where it ended in SIGNOFF PASS with every ratio row met.
 
 ![master_array](doc/master_array.png)
 
@@ -189,7 +234,7 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, t
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. `.ci/run` runs `make test`, which took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME. `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk, whose row is on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. The register's benches also need Icarus Verilog (iverilog, vvp) and ngspice's d_cosim with its Icarus library (ivlng). `.ci/run` runs `make test`, which took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME, before set B; set B's benches add to that. `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk, whose row is on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
@@ -219,8 +264,8 @@ The overdrive bench reads each output's current where the pin itself reaches 0, 
 
 ## Documents
 
-- `doc/design_review.rst` keeps the faults found in the plan, in the first circuit, in the drawn-core plan, in the signed-off macro and in the matched mirror arrays, with the run that covers each and what it showed.
+- `doc/design_review.rst` keeps the faults found in the plan, in the first circuit, in the drawn-core plan, in the signed-off macro, in the matched mirror arrays and in the plan for set B and the enable, with the run that covers each and what it showed.
 - `doc/crossings.rst` keeps the last crossings run (generated by `benches/crossings.py`).
 - `doc/failures.rst` keeps each design failure met so far, with its cause and fix.
 - `doc/datasheet.rst` is the datasheet, `doc/model.rst` describes the model and `doc/model_sweeps.rst` keeps the last model sweeps (generated by `model/sweeps.py`).
-- `signoff/pending` lists what is not met or not built yet, and `make test` prints it. Every figure of the specification is met. It lists the crosstalk row of the project's own (not met after five tries), the high supply rejection that is met against its limits but not yet like for like against the plain cascode, and the parts of the drawn macro that are still to be drawn (the beta reference, the cross-domain chain and the placed top).
+- `signoff/pending` lists what is not met or not built yet, and `make test` prints it. Every figure of the specification is met. It lists the crosstalk row of the project's own (not met after five tries), the high supply rejection that is met against its limits but not yet like for like against the plain cascode, the parts of the drawn macro that are still to be drawn (the beta reference, the cross-domain chain, set B and the placed top), the register's OpenROAD flow, and the model and datasheet for set B and EN.
