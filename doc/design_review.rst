@@ -256,8 +256,8 @@ A reading of the plan for the second ratio set and the enable, before set B was 
    * - P1
      - EN low at tt with the reference running: the start-up source XSP always feeds SU, and XSI pulls P to VSS whenever SU is high. Clamping SU alone leaves the running loop running; pulling P to VDD alone turns XSN off, SU rises and XSI fights the pull-up with 25 to 39 uA, against a 1 uA row.
      - high
-     - EN low opens a series switch in XSP's supply, clamps SU to VSS, pulls P to VDD and N1 and VB to VSS, and pulls every 5 V gate line to its rail through ENH and ENHB from a level shifter in ``cross_domain``. Rising EN releases XSP first.
-     - ``benches/enable.sp`` (whole macro): the EN-low supply current from a transient reads 0.022 uA at tt and 1.02 uA at most (ff_hot, mostly core leakage), against 1 uA at tt and 10 uA, and every output is back within 1% 6.40 us after EN rises at worst (ss_cold). With the series switch in place, the planted fault ``tests/faults/enable_startup_clamp_missing.patch`` (SU clamp left out) only raises the tt figure to 0.47 uA, because SU keeps just the charge that XSP's channel leaves on it, so the project also holds the tt figure to 0.1 uA, and that row is the one the fault fails.
+     - EN low opens a series switch in XSP's supply, clamps SU to VSS, pulls P to VDD and N1 to VSS, and pulls every 5 V gate line to its rail through ENH and ENHB from a level shifter in ``cross_domain``. Rising EN releases XSP first. VB is left to fall with MPB off, because a clamp there broke the macro's operating point at sf_cold (Design failures, Operating points with set B).
+     - ``benches/enable.sp`` (whole macro): the EN-low supply current from a transient reads 0.023 uA at tt and 1.03 uA at most (ff_hot, mostly core leakage), against 1 uA at tt and 10 uA, and every output is back within 1% 9.69 us after EN rises at worst (ss_cold). With the series switch in place, the planted fault ``tests/faults/enable_startup_clamp_missing.patch`` (SU clamp left out) only raises the tt figure to 0.47 uA, because SU keeps just the charge that XSP's channel leaves on it, so the project also holds the tt figure to 0.1 uA, and that row is the one the fault fails.
    * - P2
      - Set B's 4-unit reference fed by one extra master unit (5 uA) gives each reference unit 1.25 uA, so k = 15 gives 18.75 uA instead of 75 uA.
      - high

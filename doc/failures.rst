@@ -412,3 +412,6 @@ Operating points with set B
 ---------------------------
 
 Every operating point of the macro with set B's switches fell back to a transient operating point at the configuration's gmin of 1e-15 S, after dynamic gmin stepping, true gmin stepping and source stepping had all failed, and took about 45 s each. The two halves of each switch pair leave their middle node floating when both are off, and nothing but gmin holds it. Set B's DC benches (``prog_ratio``, ``prog_loop``, ``prog_mismatch``, ``prog_diagnostics``) set gmin to 1e-12 S in the deck, which converges in about 5 s and puts at most a few pA on any node. They also drive the switches' 5 V inputs themselves (``stoic_bias_b``), so no level shifter latch is left to an operating point.
+
+The enable's clamps did the same to set A's diagnostics bench, whose ramps start from a fresh operating point: at sf_cold the operating point failed outright, transient fallback included, with every row unmeasured. Taking out one device at a time on copies of the schematic, only the VB clamp mattered (with it, every try failed, without it the run passed; the N1 clamp, the series switch and the P pull-up each made no difference). VB needs no clamp, since with P at VDD the cascode bias device MPB is off and MNB's diode takes VB down, while the N1 clamp already stops the core. The VB clamp is out, and EN low now holds SU and N1 at VSS and P at VDD.
+

@@ -52,7 +52,7 @@ XSN SU N1 VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 nf=2 ad=2.9 as=2.9 pd=20.58 p
 XSI P SU VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable
-* EN low opens XSP's supply and holds SU, N1 and VB at VSS and P at VDD. Holding SU alone would
+* EN low opens XSP's supply and holds SU and N1 at VSS and P at VDD. Holding SU alone would
 * leave a running loop running, and P held up alone would fight XSI. When EN rises, ENB falls at
 * the inverter's threshold, before EN is high enough to turn XCP off, so XSP already feeds SU as
 * the loop is let go and the start-up branch restarts it.
@@ -65,9 +65,11 @@ XSS SUS ENB VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.
 XCSU SU ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * P pull-up, sources more than the 10 uA that MNC2 draws from P while the loop collapses
 XCP P EN VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* N1 and VB pull-downs, about 12 pF and 1.3 pF of gate, each within 1 us
+* N1 pull-down, about 12 pF of gate within 1 us
+* VB has no clamp. With P at VDD, MPB is off and MNB's diode takes VB down, and N1 at VSS already
+* stops MN2. A clamp on VB left the macro's operating point without a solution at sf_cold, its
+* transient fallback included (Design failures, Operating points with set B).
 XCN1 N1 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCVB VB ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire loads, estimated
 * P spans the eleven mirror units, IREF and IVCM run to the master array and the VCM stack
