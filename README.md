@@ -161,8 +161,8 @@ These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_
 | Set B DNL at every code step, 30 samples | within 0.5 LSB in every sample | 0.076 LSB | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
 | Set B branch-to-branch sigma at k = 1, sinks and sources | at most 2.0% | 0.81% and 0.69% | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
 | Set B branch-to-branch sigma at k = 4, sinks and sources | at most 1.0% | 0.39% and 0.40% | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
-| Supply current with EN low | at most 1 uA at tt (0.1 uA, the project's), 10 uA at every corner | 0.023 uA at tt, 1.03 uA | tt, ff_hot | stoic_bias | enable (this commit's parent, see below) |
-| Every output within 1% after EN rises | at most 20 us | 9.69 us | ss_cold | stoic_bias | enable (this commit's parent, see below) |
+| Supply current with EN low | at most 1 uA at tt (0.1 uA, the project's), 10 uA at every corner | 0.023 uA at tt, 1.03 uA | tt, ff_hot | stoic_bias | enable (c6b6b78) |
+| Every output within 1% after EN rises | at most 20 us | 9.69 us | ss_cold | stoic_bias | enable (c6b6b78) |
 | Level shifter OUT while VDDH ramps with VDD at 0 V | at most 0.5 V | 0.142 V | ss_cold | stoic_bias | core_absent (22e3829) |
 | Outputs while VDDH ramps with VDD at 0 V | at most 10 nA | 2.79 nA | ff_hot | stoic_bias | core_absent (22e3829) |
 | Quiescent current with set B at k = 4 | at most 300 uA | 243.2 uA | tt | stoic_bias | quiescent (f68434f) |
@@ -173,7 +173,7 @@ These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_
 | Set B OTA saturation margin at k = 15, sinks and sources | at least 0.1 V | 0.47 V and 0.19 V | fs_hot, sf_cold | stoic_bias_b, schematic | prog_diagnostics (4ab7c38) |
 | Impact-ionisation share of a set B cascode at k = 15 (stretch) | at most 5% | 4.1% (PSINK1's cascode at VDDH - 0.5 V) | ff_hot | stoic_bias_b, schematic | prog_diagnostics (4ab7c38) |
 
-The quiescent row is the specification's and its figure now includes set B at k = 4: set B's references and OTAs, its replica, tail, cascode-bias and delay lines add 91 uA at tt. The enable rows were rerun at every corner after the VB clamp came out of the beta reference (Design failures, Operating points with set B), on the netlists of the commit that adds this line. The core_absent figures were printed by the run that built the bench, at commit 22e3829; with VDD absent the VB clamp never conducted. Set B's DC, loop, mismatch and diagnostics benches see `stoic_bias_b`, in which the bench drives the group switches' 5 V inputs, so no level shifter latch is left to an operating point; each prints the group gates' states, and the step bench prints the level shifters' states before the first step and after the 0 to 15 step. Design failures, Set B's code steps, records the three tries that the step rows took.
+The quiescent row is the specification's and its figure now includes set B at k = 4: set B's references and OTAs, its replica, tail, cascode-bias and delay lines add 91 uA at tt. The enable rows were rerun at every corner after the VB clamp came out of the beta reference (Design failures, Operating points with set B), at commit c6b6b78. The core_absent figures were printed by the run that built the bench, at commit 22e3829; with VDD absent the VB clamp never conducted. Set B's DC, loop, mismatch and diagnostics benches see `stoic_bias_b`, in which the bench drives the group switches' 5 V inputs, so no level shifter latch is left to an operating point; each prints the group gates' states, and the step bench prints the level shifters' states before the first step and after the 0 to 15 step. Design failures, Set B's code steps, records the three tries that the step rows took.
 
 ### Benches and tops
 
