@@ -16,11 +16,8 @@ VGND VSS 0 0
 * This is the top's own wiring, except that each source branch is written out as its OTA and its
 * stack with a probe between them (Tian's method), so no loop is broken at DC.
 xbeta VDD VSS G IVCM EN beta_reference
-xmaster G DA DB DC DE VSS master_array
+xmaster G DA DB DC VSS VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
-xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF set_b_reference
-xpsinkmirror VGNB XNB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS prog_sink_mirror
-xpsrcmirror VGPB XPB VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH prog_source_mirror
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
 xsourcemirror VGP XP XS1 XS2 XS3 XS4 VDDH source_mirror
 

@@ -52,6 +52,10 @@ let stop = ramp_end + 100u
 set target_value = "$&target"
 set ramp_end_value = "$&ramp_end"
 set stop_value = "$&stop"
+* at most 0.2 us a step, or a five-hundredth of the ramp for the 1 ms ramp (2 us against the
+* 20 us limit), which the whole macro with set B needs to stay inside CI's time
+let step_max = 0.2u + (ramp_end gt 100u) * (ramp_end / 500 - 0.2u)
+set step_value = "$&step_max"
 set sk1 = "$&sink1"
 set sk2 = "$&sink2"
 set sk3 = "$&sink3"
@@ -61,7 +65,7 @@ set sr2 = "$&source2"
 set sr3 = "$&source3"
 set sr4 = "$&source4"
 set smallest_value = "$&smallest"
-tran 0.1u $stop_value 0 0.2u uic
+tran 0.1u $stop_value 0 $step_value uic
 
 * last time I_REF was more than 1% away from the operating point
 let target = $target_value

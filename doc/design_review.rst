@@ -271,7 +271,7 @@ A reading of the plan for the second ratio set and the enable, before set B was 
    * - P4
      - CI after phase 3 would pass 300 CPU-minutes with the whole extracted macro in every bench.
      - medium-high
-     - Set A's DC benches run on ``stoic_bias_a`` (the macro without set B's branches, switches and level shifters), set B's DC, loop and mismatch benches on ``stoic_bias_b`` (without set A's branches, the switches' 5 V inputs driven by the bench), and function, quiescent, start-up, sequencing, recovery, EN, the code steps and the register run on the whole macro. The README lists which top each bench sees. The loop bench reads set B's margin at mid-domain only.
+     - Set A's DC, loop and small-signal benches run on ``stoic_bias_a`` (the macro without set B), set B's DC, loop and mismatch benches on ``stoic_bias_b`` (without set A's branches, the switches' 5 V inputs driven by the bench), and function, quiescent, start-up, sequencing, recovery, EN, the code steps and the register run on the whole macro. The README lists which top each bench sees. The loop bench reads set B's margin at mid-domain only, and the start-up bench's 1 ms ramp takes steps of at most 2 us.
      - The closing note gives the wall time and CPU-minutes of ``.ci/run``.
    * - P5
      - DNL on the schematic without mismatch reads 0, codes cannot be stepped by a .dc sweep, an operating point through 17 bistable level shifters may leave them metastable, and 0.01% after 5 us is below a transient's default tolerance.

@@ -86,16 +86,15 @@ CWXQ2 XQ2 VDDH 20f
 
 .ends stoic_bias
 
-* the macro without set B's branches, switches and level shifters, for set A's DC benches
-* Set B's arrays stay, with every group off, so that set B's references load set A's lines as in the
-* whole macro. The set B pins and the code pins reach nothing here.
+* the macro without set B, for set A's DC, loop and small-signal benches
+* Set B reaches set A only through the gates of its feeds on VGP, VGN, VCP and VCN. The master
+* array's E units have their drains on VSS, and the set B pins and the code pins reach nothing.
 .subckt stoic_bias_a VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0 PCODE1 PCODE2 PCODE3 PCODE4 PCODE5 PCODE6 PCODE7 PCODE8 PCODE9 PCODE10 PCODE11 PCODE12 PCODE13 PCODE14 PCODE15
 
 * core side
 xbeta VDD VSS G IVCM EN beta_reference
-xmaster G DA DB DC DE VSS master_array
+xmaster G DA DB DC VSS VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
-xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF set_b_reference
 
 * each domain's reference and its outputs' mirror devices, one array a domain
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror
@@ -124,8 +123,6 @@ CWXS1 XS1 VDDH 20f
 CWXS2 XS2 VDDH 20f
 CWXS3 XS3 VDDH 20f
 CWXS4 XS4 VDDH 20f
-xpsinkmirror VGNB XNB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS prog_sink_mirror
-xpsrcmirror VGPB XPB VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH prog_source_mirror
 .ends stoic_bias_a
 
 * set B without set A's branches and without the code bits' level shifters, for set B's DC and loop

@@ -14,11 +14,8 @@ VGND VSS 0 0
 
 xbeta VDD VSS IREF IVCM EN beta_reference
 VIREF IREF G 0
-xmaster G DA DB DC DE VSS master_array
+xmaster G DA DB DC VSS VSS master_array
 xcross VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB cross_domain
-xsetb VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF set_b_reference
-xpsinkmirror VGNB XNB VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS prog_sink_mirror
-xpsrcmirror VGPB XPB VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH VDDH prog_source_mirror
 * enable tied high
 REN VDD EN 10k
 xsinkmirror VGN XN X1 X2 X3 X4 VSS sink_mirror

@@ -66,7 +66,7 @@ Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, 
 | sink_ota, sink_stack, sink_branch | `netlist/sink_branch.spice` | OUT X XN VTP VWN VDDH VSS (sink_branch) | extracted layout |
 | source_ota, source_stack, source_branch | `netlist/source_branch.spice` | OUT XS XP VTN VDDH VSS (source_branch) | extracted layout |
 | stoic_bias (top) | `netlist/stoic_bias.spice` | VDD VDDH VSS SINK1..4 SRC1..4 PSINK1 PSINK2 PSRC1 PSRC2 EN PCODE0..15 | wires, with estimated loads on X1..4, XS1..4, XP1, XP2, XQ1 and XQ2 |
-| stoic_bias_a, stoic_bias_b | `netlist/stoic_bias.spice` | as stoic_bias; stoic_bias_b has B0..B15 and B0B..B15B in place of the code pins | the top without set B's branches, or without set A's branches and the code shifters (see Benches and tops) |
+| stoic_bias_a, stoic_bias_b | `netlist/stoic_bias.spice` | as stoic_bias; stoic_bias_b has B0..B15 and B0B..B15B in place of the code pins | the top without set B, or without set A's branches and the code shifters (see Benches and tops) |
 
 ### Pins
 
@@ -180,11 +180,11 @@ The quiescent row is the specification's and its figure now includes set B at k 
 | Top | What it leaves out | Benches |
 |---|---|---|
 | stoic_bias | nothing | function, quiescent, startup, sequencing, recovery, enable, core_absent, prog_step, register_step, absent_supply, startup_wave |
-| stoic_bias_a | set B's branches, switches and level shifters (set B's references and arrays stay, every group off) | ratio, sink_swing, source_swing, supply, mismatch, crosstalk, output_capacitance, supply_rejection, compliance, high_supply, overdrive, noise, diagnostics, model (its macro comparison) |
+| stoic_bias_a | all of set B (the master array's E units have their drains on VSS) | ratio, sink_swing, source_swing, supply, mismatch, crosstalk, output_capacitance, supply_rejection, compliance, high_supply, overdrive, noise, diagnostics, model (its macro comparison) |
 | stoic_bias_b | set A's branches (set A's arrays stay, their outputs' drains on their sources) and the code level shifters, whose outputs the bench drives | prog_ratio, prog_mismatch, prog_diagnostics |
-| written out in the deck | as stoic_bias_a (sink_loop, source_loop) or stoic_bias_b (prog_loop), with the loops opened between OTA and cascode | sink_loop, source_loop, prog_loop |
+| written out in the deck | as stoic_bias_a (sink_loop, source_loop, and the model's block decks) or stoic_bias_b (prog_loop), with the loops opened between OTA and cascode | sink_loop, source_loop, prog_loop |
 
-Set B shares only gate lines and biases with set A, which is why set A's DC benches may run on stoic_bias_a with set B's groups off. Set A's locked rows that run on the whole macro see set B at k = 4 and EN high through `benches/setb.inc`.
+Set B reaches set A only through the gates of its feeds on VGP, VGN, VCP and VCN, which is why set A's DC, loop and small-signal benches run on stoic_bias_a without it, as the plan allows; with set B in those benches, CI took more than 30 minutes on 8 cores. Set A's locked rows that run on the whole macro see set B at k = 4 and EN high through `benches/setb.inc`.
 
 ## Layout
 
