@@ -5,7 +5,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery crosstalk output_capacitance supply_rejection sink_loop source_loop quiescent enable core_absent model prog_ratio prog_loop prog_step register register_step
 
-.PHONY: setup typical test pytest layout signoff pending tables sizes isub crossings sweeps datasheet plots clean
+.PHONY: setup typical test pytest layout signoff signoff-configs pending tables sizes isub crossings sweeps datasheet plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,7 +27,11 @@ typical: setup layout
 	signoff sim benches/datasheet.toml absent_supply --corner tt || failed="$$failed absent_supply"; \
 	if [ -n "$$failed" ]; then echo "== missed a row or failed:$$failed"; exit 1; fi
 
-test: setup pytest signoff pending
+# pytest and every configuration side by side: signoff shares its runs over the cores, and the
+# small configurations would otherwise leave cores idle while each waits for its slowest run
+test: setup layout
+	@$(MAKE) --no-print-directory -j pytest signoff-configs
+	@$(MAKE) --no-print-directory pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,11 +40,27 @@ pytest:
 layout: setup
 	$(PYTHON) layout/core.py
 
+# Every configuration runs at once, each into its own log under build/ci, which is printed in
+# turn once all have ended; the target fails if any run did not exit 0.
 signoff: layout
+	@$(MAKE) --no-print-directory signoff-configs
+
+signoff-configs:
+	@rm -rf build/ci && mkdir -p build/ci
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/ci/$$name.log 2>&1; echo $$? > build/ci/$$name.rc ) & \
+	done; \
+	wait; \
+	failed=""; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/ci/$$name.log; \
+		rc=$$(cat build/ci/$$name.rc 2>/dev/null || echo missing); \
+		[ "$$rc" = 0 ] || failed="$$failed $$name($$rc)"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "== signoff run failed:$$failed"; exit 1; fi
 
 pending:
 	@echo "== open items (signoff/pending)"

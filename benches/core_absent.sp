@@ -5,6 +5,11 @@
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
+* KLU solves this transient of the whole macro about 1.5 times faster than ngspice's Sparse solver;
+* at tt each figure of the deck read as under Sparse, or within 0.5% of its limit. DC
+* decks keep Sparse, under which the set B top's operating points converge and KLU's did not.
+.option klu
+
 * The core supply stays at 0 V, so EN and every code pin sit at 0 V through their ties.
 VCORE vcore 0 0
 RCORE vcore VDD 1

@@ -4,6 +4,13 @@
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
+* KLU solves this transient of the whole macro about 1.5 times faster than ngspice's Sparse solver,
+* and a relative tolerance of 1e-4 (0.01%, against 1e-5 for the DC decks) halves the iterations of
+* the power-up ramp. This deck's rows are settling to 1% or currents read to 0.1% and coarser; at
+* tt each of its figures read as under Sparse at 1e-5, or within 0.5% of its limit. DC decks keep
+* Sparse, under which the set B top's operating points converge and KLU's did not.
+.option klu reltol=1e-4
+
 * supplies, both ramped in 10 us through 1 ohm
 VCORE vcore 0 PWL(0 0 10u {vdd})
 RCORE vcore VDD 1

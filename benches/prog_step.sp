@@ -4,13 +4,27 @@
 
 .param vsink_set={vddh/2} vsrc_set={vddh/2}
 
+* KLU solves this transient of the whole macro about 1.5 times faster than ngspice's Sparse solver.
+* When the bench still started from a power-up, each of its figures at tt read as under Sparse, or
+* within 0.5% of its limit, and its operating point below converges under both solvers.
+.option klu
+
 * Settled limits of 0.02% on 20 uA are 4 nA, below the default tolerance of a transient.
 .option reltol=1e-6
 
-* supplies through the 1 ohm of a board regulator, ramped from zero with the code inputs applied
-VCORE vcore 0 PWL(0 0 10u {vdd})
+* supplies through the 1 ohm of a board regulator
+* The run starts from an operating point with the code inputs applied, not from a power-up: at
+* 1e-6 the 10 us ramp and 20 us of settling took half of the run's time, and the start-up,
+* sequencing and enable benches cover power-up. With VDD up and every shifter's input driven,
+* each latch has one state; the bench prints the states that it relies on and a row judges them.
+* That operating point converges with gmin at 1e-12, as in set B's DC decks. At the default every
+* stepping method failed at tt and ngspice fell back to a transient operating point, which left
+* PSINK2 drifting by 0.0009% through the control window; from the converged one it drifts by
+* less than 0.000001%.
+.option gmin=1e-12
+VCORE vcore 0 DC {vdd}
 RCORE vcore VDD 1
-VHIGH vhigh 0 PWL(0 0 10u {vddh})
+VHIGH vhigh 0 DC {vddh}
 RHIGH vhigh VDDH 1
 VGND VSS 0 0
 REN VDD EN 10k
@@ -30,15 +44,15 @@ RPSR2 npsr2 PSRC2 1k
 CPSR2 PSRC2 0 2p
 
 * code inputs from a 1.8 V controller through 1 k with 5 ns edges
-* PSINK1 and PSRC1: k = 1 from power-up, 15 at 45 us, 0 at 60 us, 15 at 75 us, 1 at 90 us
+* PSINK1 and PSRC1: k = 1 from the start, 15 at 15 us, 0 at 30 us, 15 at 45 us, 1 at 60 us
 * PSINK2 and PSRC2: k = 4 throughout
-VPC0 pc0 0 PWL(0 {1*vdd} 60u {1*vdd} 60.005u {0*vdd} 75u {0*vdd} 75.005u {1*vdd})
+VPC0 pc0 0 PWL(0 {1*vdd} 30u {1*vdd} 30.005u {0*vdd} 45u {0*vdd} 45.005u {1*vdd})
 RPC0 pc0 PCODE0 1k
-VPC1 pc1 0 PWL(0 {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd} 75u {0*vdd} 75.005u {1*vdd} 90u {1*vdd} 90.005u {0*vdd})
+VPC1 pc1 0 PWL(0 {0*vdd} 15u {0*vdd} 15.005u {1*vdd} 30u {1*vdd} 30.005u {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd})
 RPC1 pc1 PCODE1 1k
-VPC2 pc2 0 PWL(0 {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd} 75u {0*vdd} 75.005u {1*vdd} 90u {1*vdd} 90.005u {0*vdd})
+VPC2 pc2 0 PWL(0 {0*vdd} 15u {0*vdd} 15.005u {1*vdd} 30u {1*vdd} 30.005u {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd})
 RPC2 pc2 PCODE2 1k
-VPC3 pc3 0 PWL(0 {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd} 75u {0*vdd} 75.005u {1*vdd} 90u {1*vdd} 90.005u {0*vdd})
+VPC3 pc3 0 PWL(0 {0*vdd} 15u {0*vdd} 15.005u {1*vdd} 30u {1*vdd} 30.005u {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd})
 RPC3 pc3 PCODE3 1k
 VPC4 pc4 0 PWL(0 {0*vdd})
 RPC4 pc4 PCODE4 1k
@@ -48,13 +62,13 @@ VPC6 pc6 0 PWL(0 {1*vdd})
 RPC6 pc6 PCODE6 1k
 VPC7 pc7 0 PWL(0 {0*vdd})
 RPC7 pc7 PCODE7 1k
-VPC8 pc8 0 PWL(0 {1*vdd} 60u {1*vdd} 60.005u {0*vdd} 75u {0*vdd} 75.005u {1*vdd})
+VPC8 pc8 0 PWL(0 {1*vdd} 30u {1*vdd} 30.005u {0*vdd} 45u {0*vdd} 45.005u {1*vdd})
 RPC8 pc8 PCODE8 1k
-VPC9 pc9 0 PWL(0 {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd} 75u {0*vdd} 75.005u {1*vdd} 90u {1*vdd} 90.005u {0*vdd})
+VPC9 pc9 0 PWL(0 {0*vdd} 15u {0*vdd} 15.005u {1*vdd} 30u {1*vdd} 30.005u {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd})
 RPC9 pc9 PCODE9 1k
-VPC10 pc10 0 PWL(0 {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd} 75u {0*vdd} 75.005u {1*vdd} 90u {1*vdd} 90.005u {0*vdd})
+VPC10 pc10 0 PWL(0 {0*vdd} 15u {0*vdd} 15.005u {1*vdd} 30u {1*vdd} 30.005u {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd})
 RPC10 pc10 PCODE10 1k
-VPC11 pc11 0 PWL(0 {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd} 75u {0*vdd} 75.005u {1*vdd} 90u {1*vdd} 90.005u {0*vdd})
+VPC11 pc11 0 PWL(0 {0*vdd} 15u {0*vdd} 15.005u {1*vdd} 30u {1*vdd} 30.005u {0*vdd} 45u {0*vdd} 45.005u {1*vdd} 60u {1*vdd} 60.005u {0*vdd})
 RPC11 pc11 PCODE11 1k
 VPC12 pc12 0 PWL(0 {0*vdd})
 RPC12 pc12 PCODE12 1k
@@ -69,19 +83,19 @@ xdut VDD VDDH VSS SINK1 SINK2 SINK3 SINK4 SRC1 SRC2 SRC3 SRC4 PSINK1 PSINK2 PSRC
 
 .control
 save i(esk1) i(esk2) i(esk3) i(esk4) i(esr1) i(esr2) i(esr3) i(esr4) i(epsk1) i(epsk2) i(epsr1) i(epsr2) v(xdut.b0) v(xdut.b3) v(xdut.b6) v(xdut.b8) v(xdut.b11) v(xdut.b14)
-tran 5n 105u 0 0.2u uic
+tran 5n 75u 0 0.2u
 
 * level shifter states the bench relies on, before the first step and after the 0 to 15 step
-meas tran b0_before find v(xdut.b0) at=44u
-meas tran b3_before find v(xdut.b3) at=44u
-meas tran b6_before find v(xdut.b6) at=44u
-meas tran b8_before find v(xdut.b8) at=44u
-meas tran b11_before find v(xdut.b11) at=44u
-meas tran b14_before find v(xdut.b14) at=44u
-meas tran b3_high find v(xdut.b3) at=89u
-meas tran b11_high find v(xdut.b11) at=89u
-echo "shifters at 44 us: B0 $&b0_before, B3 $&b3_before, B6 $&b6_before, B8 $&b8_before, B11 $&b11_before, B14 $&b14_before V"
-echo "shifters at 89 us: B3 $&b3_high, B11 $&b11_high V"
+meas tran b0_before find v(xdut.b0) at=14u
+meas tran b3_before find v(xdut.b3) at=14u
+meas tran b6_before find v(xdut.b6) at=14u
+meas tran b8_before find v(xdut.b8) at=14u
+meas tran b11_before find v(xdut.b11) at=14u
+meas tran b14_before find v(xdut.b14) at=14u
+meas tran b3_high find v(xdut.b3) at=59u
+meas tran b11_high find v(xdut.b11) at=59u
+echo "shifters at 14 us: B0 $&b0_before, B3 $&b3_before, B6 $&b6_before, B8 $&b8_before, B11 $&b11_before, B14 $&b14_before V"
+echo "shifters at 59 us: B3 $&b3_high, B11 $&b11_high V"
 let states_wrong = (b0_before lt 4) + (b3_before gt 0.5) + (b6_before lt 4) + (b8_before lt 4) + (b11_before gt 0.5) + (b14_before lt 4) + (b3_high lt 4) + (b11_high lt 4)
 
 let settle_us = 0
@@ -93,12 +107,12 @@ let control_seta_pct = 0
 let control_other_pct = 0
 let measured = 0
 
-* control window with no step, 30 to 45 us, against each output's value at 30 us
+* control window with no step, 0 to 15 us, against each output's value over its first 0.5 us
 foreach output esk1 esk2 esk3 esk4 esr1 esr2 esr3 esr4
-  meas tran start avg i($output) from=29.5u to=30u
+  meas tran start avg i($output) from=0 to=0.5u
   let deviation = 100 * abs(i($output) / start - 1)
   let drift = -1
-  meas tran drift max deviation from=30u to=45u
+  meas tran drift max deviation from=0 to=15u
   if drift lt 0
     echo "Error: no drift measure for $output"
   end
@@ -107,10 +121,10 @@ foreach output esk1 esk2 esk3 esk4 esr1 esr2 esr3 esr4
   end
 end
 foreach output epsk2 epsr2
-  meas tran start avg i($output) from=29.5u to=30u
+  meas tran start avg i($output) from=0 to=0.5u
   let deviation = 100 * abs(i($output) / start - 1)
   let drift = -1
-  meas tran drift max deviation from=30u to=45u
+  meas tran drift max deviation from=0 to=15u
   if drift lt 0
     echo "Error: no drift measure for $output"
   end
@@ -120,7 +134,7 @@ foreach output epsk2 epsr2
 end
 
 * each step, 15 us to the next event, against each output's value just before it
-foreach edge 45 60 75 90
+foreach edge 15 30 45 60
   let t0 = $edge * 1e-6
   let t_before = t0 - 0.5e-6
   let t5 = t0 + 5e-6

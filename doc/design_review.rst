@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn, by reading the specification
      - A beta multiplier stuck in its zero state is within 1% of its own final current, so the start-up row would pass a dead reference.
      - medium
      - The target current comes from an operating point of the same deck at the same corner. If the final I_REF is below half of it, settle_us is the run length.
-     - The planted fault ``tests/faults/startup_unconnected.patch`` leaves the start-up device's drain unconnected. The startup row then reads 110 us (10 us ramp) and 1100 us (1 ms ramp) at tt, ss_cold, sf_cold and fs_hot, and signoff's faults check passes. At ff_hot with the 1 ms ramp, junction leakage at 125 C starts the reference without help, so the fault is caught there by the 10 us ramp only.
+     - The planted fault ``tests/faults/startup_unconnected.patch`` leaves the start-up device's drain unconnected. The startup row then reads 110 us (10 us ramp) and 1100 us (1 ms ramp) at tt, ss_cold, sf_cold and fs_hot, and signoff's faults check passed. At ff_hot with the 1 ms ramp, junction leakage at 125 C starts the reference without help, so the fault is caught there by the 10 us ramp only. The faults check now reruns the row startup_typical (the same limit at tt with the 10 us ramp), one run where the startup row is ten.
    * - R6
      - In this kit's 5 V devices the sf corner means fast NMOS and slow PMOS thresholds. At sf_cold the source OTA's NMOS input pair has little room before its output-side device leaves saturation, and the plan had the two cross corners swapped.
      - medium
@@ -180,7 +180,7 @@ Two readings of the drawn core and its extraction, the model, the plain cascode 
      - The model_agreement row was met by construction: the comparison ran the macro at the corner's own supplies and temperature, at output settings of the fit's own sweep, with the same loads, so it matched the fit's data to 8e-6% and no supply or temperature term was ever compared with transistors.
      - high
      - ``model/conditions.py`` places the comparison between the fit's points: three combinations of core supply, high supply and temperature near each corner, and five settings that move all eight outputs together across their ranges. ``doc/model.rst`` was corrected.
-     - ``tests/test_model_conditions.py`` fails if any comparison condition lies on a fitted value. The model row of ``signoff run signoff/stoic_bias.toml`` at the five corners reads 0.037% to 0.059% (ff_hot the largest). The planted fault ``tests/faults/outputs_swapped.patch`` still fails the row, which signoff's faults check confirms.
+     - ``tests/test_model_conditions.py`` fails if any comparison condition lies on a fitted value. The model row of ``signoff run signoff/stoic_bias.toml`` at the five corners reads 0.037% to 0.059% (ff_hot the largest). The planted fault ``tests/faults/outputs_swapped.patch`` still fails the row, which signoff's faults check confirms through model_agreement_typical, the same limit at tt alone.
    * - M2
      - The overdrive bench set an ideal source 0.3 V past the rail behind 1 k, so the pin reached only -0.2 V and VDDH + 0.21 V, where 96 to 114 uA already flowed, and the datasheet called the currents inside the rating small.
      - medium
@@ -271,11 +271,11 @@ A reading of the plan for the second ratio set and the enable, before set B was 
    * - P4
      - CI after phase 3 would pass 300 CPU-minutes with the whole extracted macro in every bench.
      - medium-high
-     - Set A's DC, loop and small-signal benches run on ``stoic_bias_a`` (the macro without set B), set B's DC, loop and mismatch benches on ``stoic_bias_b`` (without set A's branches, the switches' 5 V inputs driven by the bench), and function, quiescent, start-up, sequencing, recovery, EN, the code steps and the register run on the whole macro. The README lists which top each bench sees. The loop bench reads set B's margin at mid-domain only, and the start-up bench's 1 ms ramp takes steps of at most 2 us.
+     - Set A's DC, loop and small-signal benches run on ``stoic_bias_a`` (the macro without set B), set B's DC, loop and mismatch benches on ``stoic_bias_b`` (without set A's branches, the switches' 5 V inputs driven by the bench), and function, quiescent, start-up, sequencing, recovery, EN, the code steps and the register run on the whole macro. The README lists which top each bench sees. The loop bench reads set B's margin at mid-domain only, and the start-up bench's 1 ms ramp takes steps of at most 2 us. The whole-macro transients solve with KLU, and those from a power-up but core_absent's (whose figures are fractions of a nA) at a relative tolerance of 1e-4 (their rows are settling to 1% and currents read to 0.1%), the code step bench starts from an operating point, every operating point goes straight to gmin stepping (noopiter), the planted faults rerun rows at the typical corner, and ``make test`` runs pytest and every configuration side by side.
      - The closing note gives the wall time and CPU-minutes of ``.ci/run``.
    * - P5
      - DNL on the schematic without mismatch reads 0, codes cannot be stepped by a .dc sweep, an operating point through 17 bistable level shifters may leave them metastable, and 0.01% after 5 us is below a transient's default tolerance.
      - medium
-     - DNL and the sigma rows come from the 30-sample mismatch runs at tt and ss_cold, from each output's four group currents. The step bench applies the codes in a transient from power-up and prints the level shifter states it relies on, and set B's DC benches drive the switches' inputs themselves and print the group gates' states. The step bench runs at reltol 1e-6 with a 15 us control window that has no step.
+     - DNL and the sigma rows come from the 30-sample mismatch runs at tt and ss_cold, from each output's four group currents. The step bench starts from an operating point with every level shifter's input driven, so each latch has one state, and prints the states it relies on (row set_b_step_states), and set B's DC benches drive the switches' inputs themselves and print the group gates' states. The step bench runs at reltol 1e-6 with a 15 us control window that has no step.
      - ``benches/prog_mismatch.sp``: DNL within 0.076 LSB in every sample, sigma 0.81% and 0.69% at k = 1 and 0.39% and 0.40% at k = 4 (sinks and sources, ss_cold). ``benches/prog_step.sp``: every level shifter in its state, and the control window reads 0.00012% at most.
 

@@ -415,3 +415,5 @@ Every operating point of the macro with set B's switches fell back to a transien
 
 The enable's clamps did the same to set A's diagnostics bench, whose ramps start from a fresh operating point: at sf_cold the operating point failed outright, transient fallback included, with every row unmeasured. Taking out one device at a time on copies of the schematic, only the VB clamp mattered (with it, every try failed, without it the run passed; the N1 clamp, the series switch and the P pull-up each made no difference). VB needs no clamp, since with P at VDD the cascode bias device MPB is off and MNB's diode takes VB down, while the N1 clamp already stops the core. The VB clamp is out, and EN low now holds SU and N1 at VSS and P at VDD.
 
+The code step bench met the same trap when it was moved from a power-up to an operating point to save CI time. At the configuration's gmin every stepping method failed at tt, under ngspice's Sparse solver and under KLU alike, and ngspice fell back to a transient operating point without stopping. Every row was still met, but the control window with no step read 0.0009% on PSINK2, against 0.00012% at most from the power-up (limit 0.002%), because the fallback's state was not quite settled. The deck now sets gmin to 1e-12 S as set B's DC decks do; the operating point converges by dynamic gmin stepping, and over the 15 us window with no step no output moves by more than 0.000001% at tt.
+

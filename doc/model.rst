@@ -169,9 +169,11 @@ fresh clone at commit 96ea609, with the master array, both mirror arrays and bot
 extracted and the reference and the cross-domain chain on their schematics.
 
 With SINK4 and SRC4 swapped in the top level, as the planted fault
-``tests/faults/outputs_swapped.patch`` does, signoff's faults check in the same run reads 200.07%
-to 200.11% over the five corners, because the SINK4 pin then carries a source's current, which
-flows the other way from the sink current that the model draws there.
+``tests/faults/outputs_swapped.patch`` does, signoff's faults check read 200.07% to 200.11% over
+the five corners in an earlier run, because the SINK4 pin then carries a source's current, which
+flows the other way from the sink current that the model draws there. The faults check now reruns
+only the typical corner, through the row model_agreement_typical (the same limit at tt), where
+the patched macro read 200.09% in a run of the model bench on a patched copy at commit 2bea20c.
 
 The fitted set of a corner is left in the run folder as ``model_card.spice`` (a ``.model``
 card) and ``parameters.txt``. For a system simulation, compile the model once and load it

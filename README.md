@@ -230,11 +230,11 @@ Draw the core and simulate the macro at typical, printing its figures (every ben
 
     make typical
 
-Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, then the list of open items):
+Run the tests (pytest and `signoff run` on each configuration in `signoff/`, side by side, then the list of open items):
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. The register's benches also need Icarus Verilog (iverilog, vvp) and ngspice's d_cosim with its Icarus library (ivlng). `.ci/run` runs `make test`, which took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME, before set B; set B's benches add to that. `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk, whose row is on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. The register's benches also need Icarus Verilog (iverilog, vvp) and ngspice's d_cosim with its Icarus library (ivlng). `.ci/run` runs `make test`, which runs pytest and `signoff run` on every configuration side by side, each configuration's output in `build/ci/NAME.log`, printed in turn when all have ended. It took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME, before set B, and 45 min 41 s and 276 CPU-minutes at commit 210a603 with set B, when the configurations still ran one after another. The whole-macro transients have since moved to ngspice's KLU solver and, where they start from a power-up, to a relative tolerance of 1e-4; the code step bench starts from an operating point; every operating point goes straight to gmin stepping; and the planted faults rerun rows at the typical corner only (Design review, P4). `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk, whose row is on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
@@ -250,7 +250,7 @@ While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml
 
 `model/stoic_bias.va` is a Verilog-A model of the whole macro with the same pins, for system simulations and for the long sweeps that are too slow on transistors. It is static: each output is I_REF times its bank's ratio, with a line in the output voltage inside the range, a smooth compliance roll-off near its own rail, and polynomial terms in each supply and in temperature. It holds from each output's own rail to 0.3 V past the other rail. Past its own rail an output conducts backwards far harder than the model says (-35 uA against -15 uA for a sink 0.1 V below VSS at tt). The `model` bench of `signoff/stoic_bias.toml` fits it at each corner from three block simulations (the reference chain, one sink branch and one source branch, through signoff's netlist with the drawn cells extracted), compiles it with OpenVAF under `build/`, and compares it with the whole macro on transistors at points that the fit never used: three combinations of core supply, high supply and temperature near the corner, each between the fit's sweep points, with all eight outputs moved together across their ranges at five settings between the fit's output points. `tests/test_model_conditions.py` fails if any of them lies on a fitted value. The worst error was 0.068%, at ff_hot, in the run of `signoff/stoic_bias.toml` above, and the other corners read 0.041% to 0.048%. The block simulations run side by side and without ngspice's HSPICE compatibility mode, which made them four times slower and moves I_REF by at most 0.015%; the comparison with the macro keeps signoff's start-up file. `doc/model.rst` gives its equations, fit, comparison and limits. `make sweeps` (outside CI) sweeps each corner's fitted model over VDDH, VDD, temperature and load and writes `doc/model_sweeps.rst`.
 
-A planted fault (`tests/faults/outputs_swapped.patch`) writes the fourth sink and source on each other's output nets in the top level. Every block still works, so only the comparison with the model sees it, and signoff's faults check confirms that it fails the model_agreement row.
+A planted fault (`tests/faults/outputs_swapped.patch`) writes the fourth sink and source on each other's output nets in the top level. Every block still works, so only the comparison with the model sees it, and signoff's faults check confirms that it fails the model_agreement row at tt (model_agreement_typical, which the check reruns instead of all five corners).
 
 ## Plain cascode comparison
 
