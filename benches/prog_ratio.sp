@@ -10,6 +10,11 @@
 * configuration's gmin of 1e-15 S no operating point converges without the transient fallback. 1e-12 S
 * puts at most a few pA on any node.
 .option gmin=1e-12
+
+* The configuration sends every operating point straight to gmin stepping (noopiter). Here the first
+* one at sf_cold then failed every stepping method and ended in the transient fallback, while after a
+* first Newton attempt true gmin stepping converges, so this deck makes that attempt.
+.option noopiter=0
 .csparam vddh_value={vddh}
 
 * supplies through the 1 ohm of a board regulator

@@ -82,7 +82,7 @@ The register (`rtl/stoic_bias_regs.sv`) takes a 16-bit frame on SDI, MSB first, 
 
 ## Results
 
-Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on a fresh clone at commit 96ea609, which ran `signoff run` on each configuration in `signoff/`. Every configuration ended in SIGNOFF PASS except `signoff/stoic_bias.toml`, which ended in SIGNOFF OPEN with one row of the project's own open (crosstalk_peak, on the pending list; see below). The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
+Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on a fresh clone at commit dfb216a, which ran `signoff run` on each configuration in `signoff/`, with set B at k = 4 and EN high wherever a bench sees the whole macro. Every configuration ended in SIGNOFF PASS except `signoff/stoic_bias.toml`, which ended in SIGNOFF OPEN with one row of the project's own open (crosstalk_peak, on the pending list; see below). The runs cover the corners tt, ss_cold, ff_hot, sf_cold and fs_hot, with 30 fixed-seed mismatch samples at tt and ss_cold. The worst value over the corners is given, with the corner where it occurs. The netlist column says what was simulated:
 
 - macro, drawn extracted: `signoff run signoff/stoic_bias.toml`, the whole macro with the master array, both mirror arrays and both branches from their extraction and beta_reference and cross_domain from their schematics. signoff's row lines for this mixed run read "met on the schematic", and its notes name the blocks simulated from their schematics.
 - extracted: `signoff run signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` or `signoff/source_branch.toml`, the named block from its extraction and the rest of the macro from its schematics.
@@ -96,10 +96,10 @@ Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on
 | Largest output current, every corner | at most 40 uA | 28.973 uA | ff_hot | macro, drawn extracted | function |
 | Sink ratio shift over the output range | at most 0.2% | 0.0012% | ff_hot | extracted sink branch, and macro, drawn extracted | sink_swing |
 | Source ratio shift over the output range | at most 0.2% | 0.0056% | sf_cold | extracted source branch, and macro, drawn extracted | source_swing |
-| Sink systematic ratio error | within 0.5% | +0.088% | ff_hot | extracted master array and sink mirror array, and macro, drawn extracted | ratio |
+| Sink systematic ratio error | within 0.5% | +0.087% | ff_hot | extracted master array and sink mirror array, and macro, drawn extracted | ratio |
 | Source systematic ratio error | within 0.5% | +0.055% | ff_hot | extracted master array and source mirror array, and macro, drawn extracted | ratio |
-| Branch-to-branch sigma, sinks | at most 1.0% | 0.56% | ss_cold | macro, drawn extracted | mismatch |
-| Branch-to-branch sigma, sources | at most 1.0% | 0.47% | ss_cold | macro, drawn extracted | mismatch |
+| Branch-to-branch sigma, sinks | at most 1.0% | 0.50% | ss_cold | macro, drawn extracted | mismatch |
+| Branch-to-branch sigma, sources | at most 1.0% | 0.41% | ss_cold | macro, drawn extracted | mismatch |
 | Output change over the core supply range | at most 2% | 0.48% | ss_cold | macro, drawn extracted | supply |
 | Reference settling after 10 us and 1 ms ramps | at most 20 us | 0 us | every corner | macro, drawn extracted | startup |
 | Phase margin, sink loops, 2 pF on the output | at least 55 deg | 78.5 deg | sf_cold | macro, drawn extracted (probe between the extracted leaves) | sink_loop |
@@ -108,15 +108,15 @@ Every figure below was made on 2026-12-24 by `.ci/run` (that is, `make test`) on
 | Absolute output current at 27 C (stretch) | 14 to 26 uA | 17.40 to 23.59 uA | fs_hot, sf_cold | macro, drawn extracted | function |
 | Model against transistors, every output over its range | at most 0.5% | 0.068% | ff_hot | model against macro, drawn extracted | model |
 
-The ratio rows of the arrays alone read the same to within 0.0003%: sinks +0.053% (fs_hot) to +0.088% (ff_hot) in `signoff/sink_mirror.toml`, sources +0.019% (sf_cold) to +0.055% (ff_hot) in `signoff/source_mirror.toml`. The kit's mismatch models give each device a random local variation with no term for where it sits, so the mismatch run does not see the placement; the arrays' common centroid is there for gradients across the die, which no run models.
+The ratio rows of the arrays alone read the same to within 0.0003%: sinks +0.053% (fs_hot) to +0.087% (ff_hot) in `signoff/sink_mirror.toml`, sources +0.019% (sf_cold) to +0.055% (ff_hot) in `signoff/source_mirror.toml`. The kit's mismatch models give each device a random local variation with no term for where it sits, so the mismatch run does not see the placement; the arrays' common centroid is there for gradients across the die, which no run models.
 
 The project's own rows, with limits that it set itself. The plain cascode column is the plain design on its schematic in `signoff/plain_cascode.toml` of the same run, where the same rows are stretch rows.
 
 | Figure | Limit | Result | Where | Netlist | Plain cascode | Bench |
 |---|---|---|---|---|---|---|
-| Outputs settled after the later supply, either supply 50 us first | at most 20 us | 3.97 us | ss_cold, high supply first | macro, drawn extracted | | sequencing |
-| Outputs settled after 10 us and 1 ms ramps | at most 20 us | 3.97 us | ss_cold, 10 us ramp | macro, drawn extracted | | startup |
-| Recovery after an output is held 0.1 V from its own rail | at most 2.0 us | 0.57 us | fs_hot | macro, drawn extracted | | recovery |
+| Outputs settled after the later supply, either supply 50 us first | at most 20 us | 5.09 us | ss_cold, high supply first | macro, drawn extracted | | sequencing |
+| Outputs settled after 10 us and 1 ms ramps | at most 20 us | 4.88 us | ss_cold, 10 us ramp | macro, drawn extracted | | startup |
+| Recovery after an output is held 0.1 V from its own rail | at most 2.0 us | 0.69 us | fs_hot | macro, drawn extracted | | recovery |
 | Largest change of an in-range output while sink 1 and source 1 are held 0.1 V from their own rails | at most 2.0% | 20.1%, not met | ss_cold (17.5% at tt) | macro, drawn extracted | 53.7% (ss_cold) | crosstalk |
 | Time until every in-range output stays within 0.1% after the overload and release edges | at most 2.0 us | 0.95 us | fs_hot | macro, drawn extracted | 1.02 us (fs_hot) | crosstalk |
 | Largest sink pin capacitance at mid-domain, 1 MHz | at most 25 fF | 22.6 fF | tt | macro, drawn extracted | 46.6 fF | output_capacitance |
@@ -143,37 +143,37 @@ The model row is judged by the `model` bench of the same run: `model/bench.py` f
 
 ### Set B, the enable and the register
 
-These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_bias.toml` and `signoff/diagnostics.toml`. Their figures come from `signoff sim CONFIG BENCH` runs at every corner of the named bench, at the commit named in each row, with set A's drawn cells extracted and set B, the reference and the cross-domain chain on their schematics (set B is not drawn yet). signoff prints these rows as "met on the schematic". The set A rows above were made before set B was added, and `.ci/run` reruns every row.
+These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_bias.toml` and `signoff/diagnostics.toml`. Their figures come from the same run at commit dfb216a, with set A's drawn cells extracted and set B, the reference and the cross-domain chain on their schematics (set B is not drawn yet), so signoff prints them as "met on the schematic". The top column says which top level the bench sees (see Benches and tops below).
 
-| Figure | Limit | Result | Where | Top | Bench (commit) |
+| Figure | Limit | Result | Where | Top | Bench |
 |---|---|---|---|---|---|
-| Set B error against k/4 of I_REF, sinks, k = 1 / 4 / 15 | within 1.0 / 0.5 / 0.5% | +0.067 / +0.047 / -0.050% | ff_hot, ff_hot, sf_cold | stoic_bias_b | prog_ratio (4ab7c38) |
-| Set B error against k/4 of I_REF, sources, k = 1 / 4 / 15 | within 1.0 / 0.5 / 0.5% | +0.064 / +0.059 / +0.053% | ff_hot | stoic_bias_b | prog_ratio (4ab7c38) |
-| Set B ratio shift over the output range, k = 1, 4, 15 | at most 0.2% | 0.0013% (sinks), 0.0064% (sources) | ff_hot, sf_cold (k = 15) | stoic_bias_b | prog_ratio (4ab7c38) |
-| Set B output current at k = 0 | at most 10 nA | 1.18 nA | ff_hot | stoic_bias_b | prog_ratio (4ab7c38) |
-| Set B loop phase margin at k = 1, 4, 15, 2 pF | at least 55 deg | 67.6 deg | sf_cold | stoic_bias_b, loops opened | prog_loop (4ab7c38, range ends and mid-domain) |
-| Stepped output within 1% after k = 1 to 15, 15 to 0, 0 to 15, 15 to 1 | at most 5 us | 2.86 us | fs_hot | stoic_bias | prog_step (a61d22e) |
-| Other set B output of the same gate line during a step | at most 5% peak | 3.18% | fs_hot | stoic_bias | prog_step (a61d22e) |
-| The same, from 5 us after the step | at most 0.1% | 0.019% | fs_hot | stoic_bias | prog_step (a61d22e) |
-| Set A during a set B step | at most 0.5% peak | 0.172% | ss_cold | stoic_bias | prog_step (a61d22e) |
-| Set A from 5 us after a set B step | at most 0.02% | 0.000023% | fs_hot | stoic_bias | prog_step (a61d22e) |
-| Control window with no step, set A and set B | at most 0.002% | 0.000022% and 0.00012% | fs_hot, sf_cold | stoic_bias | prog_step (a61d22e) |
-| Set B DNL at every code step, 30 samples | within 0.5 LSB in every sample | 0.076 LSB | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
-| Set B branch-to-branch sigma at k = 1, sinks and sources | at most 2.0% | 0.81% and 0.69% | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
-| Set B branch-to-branch sigma at k = 4, sinks and sources | at most 1.0% | 0.39% and 0.40% | ss_cold | stoic_bias_b | prog_mismatch (939148c) |
-| Supply current with EN low | at most 1 uA at tt (0.1 uA, the project's), 10 uA at every corner | 0.023 uA at tt, 1.03 uA | tt, ff_hot | stoic_bias | enable (c6b6b78) |
-| Every output within 1% after EN rises | at most 20 us | 9.69 us | ss_cold | stoic_bias | enable (c6b6b78) |
-| Level shifter OUT while VDDH ramps with VDD at 0 V | at most 0.5 V | 0.142 V | ss_cold | stoic_bias | core_absent (22e3829) |
-| Outputs while VDDH ramps with VDD at 0 V | at most 10 nA | 2.79 nA | ff_hot | stoic_bias | core_absent (22e3829) |
-| Quiescent current with set B at k = 4 | at most 300 uA | 243.2 uA | tt | stoic_bias | quiescent (f68434f) |
-| Register testbench failures (Icarus) | 0 | 0 | no corners | RTL | register (54ac122) |
-| PSINK1 within 1% after the register's frame (k = 4 to 15), RTL in ngspice | at most 5 us | 1.03 us | tt | stoic_bias | register_step (f68434f) |
-| Set A during that frame | at most 0.5% | 0.108% | tt | stoic_bias | register_step (f68434f) |
-| Set B output current against its fifteen units at k = 15 (body ties) | at most 0.05% | 0.0014% | fs_hot | stoic_bias_b, schematic | prog_diagnostics (4ab7c38) |
-| Set B OTA saturation margin at k = 15, sinks and sources | at least 0.1 V | 0.47 V and 0.19 V | fs_hot, sf_cold | stoic_bias_b, schematic | prog_diagnostics (4ab7c38) |
-| Impact-ionisation share of a set B cascode at k = 15 (stretch) | at most 5% | 4.1% (PSINK1's cascode at VDDH - 0.5 V) | ff_hot | stoic_bias_b, schematic | prog_diagnostics (4ab7c38) |
+| Set B error against k/4 of I_REF, sinks, k = 1 / 4 / 15 | within 1.0 / 0.5 / 0.5% | +0.075 / +0.055 / -0.050% | ff_hot, ff_hot, sf_cold | stoic_bias_b | prog_ratio |
+| Set B error against k/4 of I_REF, sources, k = 1 / 4 / 15 | within 1.0 / 0.5 / 0.5% | +0.065 / +0.060 / +0.054% | ff_hot | stoic_bias_b | prog_ratio |
+| Set B ratio shift over the output range, k = 1, 4, 15 | at most 0.2% | 0.0013% (sinks), 0.0064% (sources) | ff_hot, sf_cold (k = 15) | stoic_bias_b | prog_ratio |
+| Set B output current at k = 0 | at most 10 nA | 1.18 nA | ff_hot | stoic_bias_b | prog_ratio |
+| Set B loop phase margin at k = 1, 4, 15, 2 pF | at least 55 deg | 67.4 deg | sf_cold | stoic_bias_b, loops opened | prog_loop (range ends and mid-domain) |
+| Stepped output within 1% after k = 1 to 15, 15 to 0, 0 to 15, 15 to 1 | at most 5 us | 2.86 us | fs_hot | stoic_bias | prog_step |
+| Other set B output of the same gate line during a step | at most 5% peak | 3.18% | fs_hot | stoic_bias | prog_step |
+| The same, from 5 us after the step | at most 0.1% | 0.019% | fs_hot | stoic_bias | prog_step |
+| Set A during a set B step | at most 0.5% peak | 0.172% | ss_cold | stoic_bias | prog_step |
+| Set A from 5 us after a set B step | at most 0.02% | 0.000040% | ss_cold | stoic_bias | prog_step |
+| Control window with no step, set A and set B | at most 0.002% | 0.000033% and 0.000031% | ss_cold | stoic_bias | prog_step |
+| Set B DNL at every code step, 30 samples | within 0.5 LSB in every sample | 0.067 LSB | ss_cold | stoic_bias_b | prog_mismatch |
+| Set B branch-to-branch sigma at k = 1, sinks and sources | at most 2.0% | 0.97% and 0.63% | ss_cold | stoic_bias_b | prog_mismatch |
+| Set B branch-to-branch sigma at k = 4, sinks and sources | at most 1.0% | 0.46% and 0.41% | ss_cold | stoic_bias_b | prog_mismatch |
+| Supply current with EN low | at most 1 uA at tt (0.1 uA, the project's), 10 uA at every corner | 0.023 uA at tt, 1.03 uA | tt, ff_hot | stoic_bias | enable |
+| Every output within 1% after EN rises | at most 20 us | 9.62 us | ss_cold | stoic_bias | enable |
+| Level shifter OUT while VDDH ramps with VDD at 0 V | at most 0.5 V | 0.165 V | ss_cold | stoic_bias | core_absent |
+| Outputs while VDDH ramps with VDD at 0 V | at most 10 nA | 1.32 nA | ff_hot | stoic_bias | core_absent |
+| Quiescent current with set B at k = 4 | at most 300 uA | 243.2 uA | tt | stoic_bias | quiescent |
+| Register testbench failures (Icarus) | 0 | 0 | no corners | RTL | register |
+| PSINK1 within 1% after the register's frame (k = 4 to 15), RTL in ngspice | at most 5 us | 1.05 us | tt | stoic_bias | register_step |
+| Set A during that frame | at most 0.5% | 0.131% | tt | stoic_bias | register_step |
+| Set B output current against its fifteen units at k = 15 (body ties) | at most 0.05% | 0.0014% | fs_hot | stoic_bias_b, schematic | prog_diagnostics |
+| Set B OTA saturation margin at k = 15, sinks and sources | at least 0.1 V | 0.47 V and 0.19 V | fs_hot, sf_cold | stoic_bias_b, schematic | prog_diagnostics |
+| Impact-ionisation share of a set B cascode at k = 15 (stretch) | at most 5% | 4.1% (PSINK1's cascode at VDDH - 0.5 V) | ff_hot | stoic_bias_b, schematic | prog_diagnostics |
 
-The quiescent row is the specification's and its figure now includes set B at k = 4: set B's references and OTAs, its replica, tail, cascode-bias and delay lines add 91 uA at tt. The enable rows were rerun at every corner after the VB clamp came out of the beta reference (Design failures, Operating points with set B), at commit c6b6b78. The core_absent figures were printed by the run that built the bench, at commit 22e3829; with VDD absent the VB clamp never conducted. Set B's DC, loop, mismatch and diagnostics benches see `stoic_bias_b`, in which the bench drives the group switches' 5 V inputs, so no level shifter latch is left to an operating point; each prints the group gates' states, and the step bench prints the level shifters' states before the first step and after the 0 to 15 step. Design failures, Set B's code steps, records the three tries that the step rows took.
+The quiescent row is the specification's and its figure includes set B at k = 4: set B's references and OTAs, its replica, tail, cascode-bias and delay lines add 91 uA at tt. Set B's DC, loop, mismatch and diagnostics benches see `stoic_bias_b`, in which the bench drives the group switches' 5 V inputs, so no level shifter latch is left to an operating point; each prints the group gates' states. The step bench starts from an operating point with every level shifter's input driven and prints the level shifters' states before the first step and after the 0 to 15 step. Design failures, Set B's code steps, records the three tries that the step rows took. In that run the first operating point of prog_ratio at sf_cold ended in ngspice's transient fallback, which signoff noted. The deck now lets ngspice try plain Newton iterations before gmin stepping, as it did before commit dfb216a, and at sf_cold every operating point then converges (`signoff sim signoff/stoic_bias.toml prog_ratio --corner sf_cold` printed the same error and shift figures to four digits, and an off current of 0.0038 nA in place of 0.016 nA).
 
 ### Benches and tops
 
