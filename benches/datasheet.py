@@ -55,6 +55,9 @@ BENCHES = {
         ["core_alone_core_ua", "core_alone_high_ua", "high_alone_core_ua", "high_alone_high_ua",
          "clamp_high_return_ma", "clamp_sources_in_ma"], []),
     "quiescent": (["iq_ua"], []),
+    "prog_code": (["iref_ua", "sink_worst_error_pct", "source_worst_error_pct"]
+                  + [f"{output}_ua_k{code}" for output in ("psink1", "psink2", "psrc1", "psrc2") for code in range(16)],
+                  []),
     "crosstalk": (
         ["crosstalk_peak_pct", "sink_peak_pct", "source_peak_pct", "crosstalk_settle_us",
          "overload_settle_us", "release_settle_us", "source1_headroom_v", "sink1_change_pct",

@@ -8,6 +8,11 @@ into nodes that may sit anywhere from 0.7 V off the output's own rail to 0.5 V o
 other. It was designed for the predriver stages of a high-voltage line or envelope-tracking
 amplifier, whose bias nodes follow the output.
 
+A second set of outputs (set B) has two sinks and two sources whose current is programmed by a
+4-bit code each, I = k x I_REF / 4 for k = 0 to 15 (0 to 75 uA), over the same node ranges. An
+enable input stops the whole macro. A small serial register (``stoic_bias_regs``, a digital block
+on the core supply placed beside the macro) holds the sixteen code bits.
+
 A plain cascode mirror loses accuracy there through channel-length modulation of its mirror
 device. In stoic-bias each output branch has an OTA that drives its cascode gate, so that
 the mirror device's drain is held at the reference device's drain voltage (about 0.3 V from
@@ -68,8 +73,52 @@ Ports
      - high
      - current out of the pin
      - 20 uA sources, node from 0.5 V to VDDH - 0.7 V
+   * - PSINK1, PSINK2
+     - high
+     - current into the pin
+     - set B sinks, k x 5 uA, node from 0.7 V to VDDH - 0.5 V
+   * - PSRC1, PSRC2
+     - high
+     - current out of the pin
+     - set B sources, k x 5 uA, node from 0.5 V to VDDH - 0.7 V
+   * - PCODE0 to PCODE15
+     - core
+     - 1.8 V CMOS input
+     - set B codes, 4 bits an output, LSB first: PSINK1 [3:0], PSINK2 [7:4], PSRC1 [11:8],
+       PSRC2 [15:12]
+   * - EN
+     - core
+     - 1.8 V CMOS input
+     - high: running; low: the reference and every output stopped
 
-The macro has no enable and no trim. Each output is meant for the bias node of one
+The register's pins, on the core supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - SCK
+     - input
+     - serial clock, SPI mode 0 (idle low, data sampled on the rising edge)
+   * - SDI
+     - input
+     - serial data, MSB first
+   * - CSB
+     - input
+     - frame select, active low
+   * - SDO
+     - output
+     - read-back of the code held before the frame, changing on the falling SCK
+   * - RSTN
+     - input
+     - asynchronous reset, active low: k = 4 on every set B output (PCODE 0x4444)
+   * - PCODE[15:0]
+     - output
+     - to the macro's PCODE pins
+
+The macro has no trim. Each output is meant for the bias node of one
 predriver stage, and the benches drive each one through 1 k of source resistance with 2 pF
 on the node. A larger capacitance on an output was not run and moves the bootstrap loop's
 output pole, so the phase margin figures below hold for 2 pF.
@@ -90,6 +139,23 @@ Either supply may come up first. The outputs settle within a few microseconds of
 supply (see start-up and sequencing below). With the high supply at 0 V the core supply still
 draws its share of the quiescent current, and with the core supply at 0 V the high supply
 draws only leakage (the absent-supply figures below).
+
+Set B is programmed through the register. A frame is CSB low, exactly 16 rising SCK edges with
+the new code on SDI, MSB first (PSRC2's bit 3 first, PSINK1's bit 0 last), and CSB high again.
+The code takes effect at the rising CSB, and a frame of any other length changes nothing. While
+the frame shifts in, SDO shifts out the code held before it. After reset every set B output runs
+at k = 4 (20 uA). A code step moves the stepped output to within 1% of its new current in under
+3 us, and moves the other set B output of the same polarity by a few percent for a
+microsecond or two (see set B's characteristics below). k = 0 turns an output off (a few nA at
+most). The mixed-signal bench drives the register's RTL at 10 MHz; the register's timing after
+place and route is not given yet.
+
+EN low stops the reference and pulls every 5 V gate line to its rail, so each output falls to a
+few nA and the macro draws about 0.02 uA at tt (1 uA at the hot fast corner, mostly core
+leakage). When EN rises the existing start-up branch restarts the reference, and every output is
+back within 1% of its current in at most 10 us. EN and the codes may be driven before the high
+supply is up. With VDD absent and VDDH present, every level shifter holds its 5 V output low, so
+the set B switches stay off and the outputs draw at most a few nA.
 
 Operating conditions
 --------------------
@@ -153,6 +219,109 @@ supplies, temperature and passives as in the specification's limits file: tt is 
 The output current noise density is an estimate from ngspice's ``.noise``, a small-signal
 analysis around the operating point. The run checks that the reference's poly resistor
 contributes noise, because a resistor model without noise would make the estimate low.
+
+Set B characteristics
+~~~~~~~~~~~~~~~~~~~~~
+
+From ``.ci/run`` at commit 2ec4de9 (``signoff run signoff/stoic_bias.toml`` and
+``signoff/diagnostics.toml``), set B, the reference and the cross-domain chain on their
+schematics and set A's drawn cells extracted; set B is not drawn yet. Least, typical (tt) and
+greatest over the five corners, each against k/4 of I_REF with the node at mid-domain unless the
+row says otherwise. The DNL and sigma rows are 30 fixed-seed mismatch samples at tt and ss_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Least
+     - tt
+     - Greatest
+     - Unit
+   * - Sink error, k = 1 / 4 / 15
+     - -0.035 / -0.042 / -0.050
+     - +0.021 / +0.014 / +0.007
+     - +0.075 / +0.055 / +0.039
+     - %
+   * - Source error, k = 1 / 4 / 15
+     - +0.036 / +0.030 / +0.017
+     - +0.042 / +0.038 / +0.033
+     - +0.065 / +0.060 / +0.054
+     - %
+   * - Shift over the output range, sinks, worst of k = 1, 4, 15
+     - 0.00031
+     - 0.00052
+     - 0.0013
+     - %
+   * - Shift over the output range, sources, worst of k = 1, 4, 15
+     - 0.0012
+     - 0.0022
+     - 0.0064
+     - %
+   * - Output current at k = 0
+     - 0.0038
+     - 0.0063
+     - 1.18
+     - nA
+   * - Loop phase margin, k = 1, 4, 15, 2 pF
+     - 67.4
+     - 70.7
+     - 74.4
+     - deg
+   * - DNL at every code step, worst sample
+     -
+     - 0.052
+     - 0.067
+     - LSB
+   * - Branch-to-branch sigma at k = 1, sinks / sources
+     -
+     - 0.70 / 0.49
+     - 0.97 / 0.63
+     - %
+   * - Branch-to-branch sigma at k = 4, sinks / sources
+     -
+     - 0.33 / 0.32
+     - 0.46 / 0.41
+     - %
+   * - Settling to 1% after a code step (1 to 15, 15 to 0, 0 to 15, 15 to 1)
+     - 1.74
+     - 2.07
+     - 2.86
+     - us
+   * - Other set B output of the same polarity during a step, peak
+     - 1.66
+     - 2.22
+     - 3.18
+     - %
+   * - Set A during a set B step, peak
+     - 0.100
+     - 0.140
+     - 0.172
+     - %
+   * - Set A from 5 us after a set B step
+     - 0.000009
+     - 0.000024
+     - 0.000040
+     - %
+   * - Supply current with EN low
+     - 0.017
+     - 0.023
+     - 1.03
+     - uA
+   * - Every output within 1% after EN rises
+     - 6.13
+     - 7.51
+     - 9.62
+     - us
+   * - Quiescent current, both supplies, set B at k = 4
+     -
+     - 243.2
+     -
+     - uA
+   * - Register frame to PSINK1 within 1% (k = 4 to 15), RTL in ngspice
+     -
+     - 1.05
+     -
+     - us
 
 Plain cascode comparison
 ------------------------
@@ -293,6 +462,12 @@ Plots
 
    Loop gain and phase of sink 1 and source 1 at mid-domain with 2 pF on every output, tt
    (``make datasheet``, loop_wave).
+
+.. figure:: set_b_code.png
+
+   Set B's current against code at the five corners, PSINK1 and PSRC1 with every set B output at
+   the same code and its node at mid-domain, and each code's error against k/4 of I_REF, set B on
+   its schematic (``python3 benches/datasheet.py --benches prog_code``).
 
 .. figure:: mismatch.png
 

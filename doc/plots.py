@@ -292,6 +292,31 @@ def mismatch(data):
 CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
 
 
+@plot("set_b_code")
+def set_b_code(data):
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.6))
+    codes = list(range(16))
+    for index, corner in enumerate(CORNERS):
+        iref = data.figure("prog_code", "iref_ua", corner)
+        for output, style in (("psink1", "-"), ("psrc1", "--")):
+            current = [data.figure("prog_code", f"{output}_ua_k{code}", corner) for code in codes]
+            error = [100 * (current[code] / (code / 4 * iref) - 1) for code in codes[1:]]
+            label = f"{output.upper()} {corner}"
+            axes[0].plot(codes, current, style, color=f"C{index}", marker=".", label=label)
+            axes[1].plot(codes[1:], error, style, color=f"C{index}", marker=".", label=label)
+    axes[0].set_xlabel("Code k")
+    axes[0].set_ylabel("Output current (uA)")
+    axes[0].grid(alpha=0.3)
+    axes[1].set_xlabel("Code k")
+    axes[1].set_ylabel("Error against k/4 of I_REF (%)")
+    axes[1].grid(alpha=0.3)
+    axes[0].legend(fontsize=6, ncol=2)
+    figure.suptitle("Set B current against code at the five corners, node at mid-domain")
+    figure.tight_layout()
+    return figure
+
+
+
 def read_pairs(path, count):
     """A wrdata file of (scale, value) column pairs, as model/sweeps.py leaves them."""
     if not path.exists():

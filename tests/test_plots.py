@@ -36,6 +36,10 @@ def synthetic(folder):
                     (design, "tt", "", "source_compliance_1pct_v", 0.24)]
     for bank in ("sink", "source"):
         figures += [("loop_wave", "tt", "", f"{bank}_unity_mhz", 3.0), ("loop_wave", "tt", "", f"{bank}_pm_deg", 80.0)]
+    for corner in plots.CORNERS:
+        figures.append(("prog_code", corner, "", "iref_ua", 20.0))
+        for output in ("psink1", "psrc1"):
+            figures += [("prog_code", corner, "", f"{output}_ua_k{code}", 5.0 * code * 1.001) for code in range(16)]
     rows = []
     for corner in plots.MISMATCH_CORNERS:
         for bank in ("sink", "source"):
