@@ -467,7 +467,7 @@ Plots
 
    Set B's current against code at the five corners, PSINK1 and PSRC1 with every set B output at
    the same code and its node at mid-domain, and each code's error against k/4 of I_REF, set B on
-   its schematic (``python3 benches/datasheet.py --benches prog_code``).
+   its schematic (``python3 benches/datasheet.py --benches prog_code`` at commit 5ad0ada).
 
 .. figure:: mismatch.png
 
