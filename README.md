@@ -32,10 +32,10 @@ The outputs cancel channel-length modulation by bootstrapping. Each domain has a
    VGP copy --> set B's sink-domain cascode (XNB)   --VGNB--> prog_sink_mirror:   MNRB and the groups of PSINK1, PSINK2
    replica lines VGNR, VGPR (a follower at a unit's V_GS), tail lines VTPB, VTNB, cascode bias VCNB, VCPB,
    delay bias VDB, filtered reference drains XNF, XPF for set B's OTA inputs
- PCODE[15:0] --> level_up x16 (1.8 V to 5 V) --> group switches in prog_sink_branch / prog_source_branch x2 each
+ PCODE[15:0] --> level_up [drawn] x16 (1.8 V to 5 V) --> group switches in prog_sink_branch / prog_source_branch x2 each
    each output: groups of 1, 2, 4 and 8 units on one drain, OTA and a cascode for 75 uA as in set A
  EN --> beta_reference (start-up source opened and clamped, P to VDD, N1 to VSS)
-    --> level_up in cross_domain --> ENH, ENHB: every 5 V line to its rail
+    --> level_up [drawn] in cross_domain --> ENH, ENHB: every 5 V line to its rail
 
  sink_mirror:     nfet_g5v0d10v5 W=10 L=10 fingers, four rows of ten drain-sharing pairs, common centroid
  source_mirror:   pfet_g5v0d10v5 W=20 L=10 fingers in one n-well on VDDH, the same placement
@@ -54,7 +54,7 @@ Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, 
 | beta_reference | `netlist/beta_reference.spice` | VDD VSS IREF IVCM EN | schematic |
 | master_array | `netlist/master_array.spice` | G DA DB DC DE VSS | extracted layout |
 | cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB | schematic |
-| level_up | `netlist/level_up.spice` | IN VDD VDDH VSS OUT OUTB | schematic |
+| level_up | `netlist/level_up.spice` | IN VDD VDDH VSS OUT OUTB | extracted layout |
 | set_b_reference | `netlist/set_b_reference.spice` | VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF | schematic |
 | prog_sink_mirror | `netlist/prog_sink_mirror.spice` | VGNB XNB XP1 XP2 G0..G7 VSS | schematic |
 | prog_source_mirror | `netlist/prog_source_mirror.spice` | VGPB XPB XQ1 XQ2 G8..G15 VDDH | schematic |
@@ -188,7 +188,7 @@ Set B reaches set A only through the gates of its feeds on VGP, VGN, VCP and VCN
 
 ## Layout
 
-`layout/core.py` draws the master array, the two mirror arrays and both output branches with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml` and `signoff/source_branch.toml`. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells. The top level is not drawn yet: its netlist puts an estimated 20 fF on each X and XS wire between an array and its branch, and the OTAs' supply returns, which must reach the supply apart from the arrays' centre pads, are still to be routed there.
+`layout/core.py` draws the master array, the two mirror arrays, both output branches and the level shifter with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each block has its own file over a shared kit of layers, cuts, vias, rings, taps and the transistor drawer (`layout/kit.py`): `layout/master_array.py`, `layout/mirrors.py` (one drawer for every common-centroid mirror array, each array's order given as strings), `layout/branches.py` (OTAs, stacks and the placed branches) and `layout/level_up.py`. `layout/xor.py` compares two folders of GDS files layer by layer in KLayout, which is how a change meant to move code only is checked to draw the same cells. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml`, `signoff/source_branch.toml` and `signoff/level_up.toml`. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells. The top level is not drawn yet: its netlist puts an estimated 20 fF on each X and XS wire between an array and its branch, and the OTAs' supply returns, which must reach the supply apart from the arrays' centre pads, are still to be routed there.
 
 | Cell | Area | Extracted wiring and well capacitance |
 |---|---|---|
@@ -201,6 +201,7 @@ Set B reaches set A only through the gates of its feeds on VGP, VGN, VCP and VCN
 | source_ota | 1909 um2 | 142.4 fF |
 | source_stack | 162 um2 (10.7 um x 15.1 um) | 23.5 fF |
 | source_branch (both leaves, placed and joined) | 2182 um2 (77.5 um x 28.2 um) | 171.3 fF |
+| level_up | 628 um2 (22.7 um x 27.7 um) | 61.4 fF |
 
 Areas are the cells' bounding boxes and capacitances the sums over each cell's C-only extraction, from the runs named above (the master array's from its own run, below).
 
@@ -219,6 +220,16 @@ Each branch is its OTA and its stack, placed and joined. The sink stack is MC in
 ![sink_branch](doc/sink_branch.png)
 
 ![source_branch](doc/source_branch.png)
+
+The level shifter is drawn once and placed seventeen times in the top's netlist (sixteen code bits and EN inside cross_domain). Its core inverter (nfet_01v8 and pfet_01v8 on one poly gate) sits outside the HVI box with its own n-well on VDD, 2.9 um from the 5 V n-well. Under the HVI box, the two pull-downs share one source strip, and they sit with the keeper and XCL in a p-tap ring; the latch pfets and XCH sit above them in an n-tap ring in one n-well on VDDH. OUT and OUTB run on two met3 spines right of the HVI box, and every met2 line of either net ends on its own spine, so no two lines of different nets cross on one layer. `signoff run signoff/level_up.toml` ends in SIGNOFF PASS with this row, which is the project's own:
+
+| Figure | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| OUT's delay after IN rises or falls, the larger, 25 fF on OUT and OUTB | at most 50 ns | 17.6 ns (12.7 to 17.6 ns over the corners) | fs_hot | level_up |
+
+A code step reaches its group switches through the shifter, so this delay adds to set B's settling row (1% within 5 us), and 50 ns keeps it to 1% of that time. OUT falls within 1.3 ns of IN at every corner, and settles within 0.3 mV of VDDH (ff_hot) when high.
+
+![level_up](doc/level_up.png)
 
 Two planted faults guard the sink stack's wells, and signoff's faults check confirms that LVS catches each: `tests/faults/sink_pocket_missing.patch` leaves the deep n-well out of the drawing (LVS of `sink_stack` fails with X and VSS shorted), and `tests/faults/sink_dnwell_strap_missing.patch` leaves out the strap from the OTA's n-well ring to the pocket's ring (LVS of `sink_branch` fails on the tie's gate and body).
 
