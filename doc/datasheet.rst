@@ -302,10 +302,11 @@ Plots
 Layout
 ------
 
-The master array, the two mirror arrays and both output branches are drawn by
+The master array, the two mirror arrays, both output branches and the level shifter are drawn by
 ``layout/core.py`` and signed off from their extraction (``signoff/master_array.toml``,
 ``signoff/sink_mirror.toml``, ``signoff/source_mirror.toml``, ``signoff/sink_branch.toml``,
-``signoff/source_branch.toml``). The README shows the cells and their areas. The reference, the
-cross-domain chain and the top level are not drawn yet, so no total area is given for the
+``signoff/source_branch.toml``, ``signoff/level_up.toml``). The README shows the cells and their
+areas. The reference, the cross-domain chain, set B's arrays and branches and the top level are
+not drawn yet, so no total area is given for the
 macro. The gate areas in the
 comparison table compare the two designs.

@@ -191,7 +191,7 @@ array's centre, where the cell's VSS (VDDH) pin sits. No other block returns cur
 By hand, with 20 uA a device, the largest difference between two units' sources is about 4.3 uV
 in ``sink_mirror`` (230.7 um x 49.3 um of plane) and 3.6 uV in ``source_mirror`` (230.7 um x
 89.3 um), against 10 uV allowed. The working is written beside the code that draws the plane in
-``layout/core.py``. The extraction is still capacitance only, so the ratio rows of
+``layout/mirrors.py``. The extraction is still capacitance only, so the ratio rows of
 ``signoff run signoff/sink_mirror.toml`` and ``signoff run signoff/source_mirror.toml`` do not
 see this drop either.
 

@@ -263,7 +263,7 @@ def cover_hvi(cell, margin=0.4):
     """One HVI box over the whole cell.
 
     Boxes of their own around each device would stand closer than the 0.7 um
-    HVI spacing, so every cell is covered whole.
+    HVI spacing, so a cell of 5 V devices only is covered whole.
     """
     (x0, y0), (x1, y1) = cell.bounding_box()
     box(cell, "hvi", x0 - margin, y0 - margin, x1 + margin, y1 + margin)

@@ -229,6 +229,8 @@ The level shifter is drawn once and placed seventeen times in the top's netlist 
 
 A code step reaches its group switches through the shifter, so this delay adds to set B's settling row (1% within 5 us), and 50 ns keeps it to 1% of that time. OUT falls within 1.3 ns of IN at every corner, and settles within 0.3 mV of VDDH (ff_hot) when high.
 
+With the shifter extracted in the macro, the core_absent bench (VDDH ramped with VDD at 0 V) reads the highest OUT at 0.245 V (ss_cold, the enable's shifter) against its 0.5 V row, where the schematic gave 0.165 V, and the outputs' largest current at 1.32 nA (ff_hot) against 10 nA; these come from `signoff sim signoff/stoic_bias.toml core_absent`, one corner at a time. The enable bench at tt meets its rows as before (0.023 uA with EN low, every output back within 1% in 7.5 us).
+
 ![level_up](doc/level_up.png)
 
 Two planted faults guard the sink stack's wells, and signoff's faults check confirms that LVS catches each: `tests/faults/sink_pocket_missing.patch` leaves the deep n-well out of the drawing (LVS of `sink_stack` fails with X and VSS shorted), and `tests/faults/sink_dnwell_strap_missing.patch` leaves out the strap from the OTA's n-well ring to the pocket's ring (LVS of `sink_branch` fails on the tie's gate and body).
