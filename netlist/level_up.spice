@@ -17,7 +17,8 @@ XPO OUT OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.1218 as
 * power-up with the core supply absent
 * With VDD at 0 both pull-downs are off, and the pfet gates that the enable's OUT drives pull it
 * up with VDDH before the latch has any gain. About 150 fF of gate ties OUTB to VDDH and OUT to
-* VSS, against at most 25 fF of load, so OUTB leads and OUT stays under 0.2 V at every corner.
+* VSS, against at most 25 fF of load, so OUTB leads and OUT stays low (at most 0.25 V over the
+* corners with the cell extracted, 0.17 V on this schematic).
 * The keeper then holds OUT low, since nothing else does while IN and INB are both low. It is as
 * weak as XPO and turns off as OUTB falls.
 XCH VDDH OUTB VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 W=10 L=5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
