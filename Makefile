@@ -3,16 +3,17 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery crosstalk output_capacitance supply_rejection sink_loop source_loop quiescent enable core_absent model prog_ratio prog_loop prog_step register register_step
+BENCHES := function ratio sink_swing source_swing supply startup sequencing recovery crosstalk output_capacitance supply_rejection sink_loop source_loop quiescent enable core_absent model prog_ratio prog_loop prog_step register register_step register_flow register_gate
 
-.PHONY: setup typical test pytest layout signoff signoff-configs pending tables sizes isub crossings sweeps datasheet plots clean
+.PHONY: setup typical test pytest layout signoff signoff-configs pending tables sizes isub crossings sweeps datasheet plots register-layout clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole macro at the typical corner, every bench once
 # signoff sim exits 1 for a missed row as for a failed run, so every bench runs and the ones that
-# did not pass are named at the end; crosstalk misses its row, which is on the pending list.
+# did not pass are named at the end; crosstalk and register_gate miss their rows, which are on the
+# pending list.
 typical: setup layout
 	@failed=""; \
 	for bench in $(BENCHES); do \
@@ -96,6 +97,11 @@ datasheet: setup layout
 plots: setup
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/characteristics.py
+
+# the register through OpenROAD under build/flow, and its picture in doc/, not part of CI
+register-layout:
+	bash rtl/flow.sh
+	$${PYTHON_EXE:-python3} doc/register_layout.py
 
 clean:
 	rm -rf build spec

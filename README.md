@@ -167,6 +167,11 @@ These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_
 | Outputs while VDDH ramps with VDD at 0 V | at most 10 nA | 1.32 nA | ff_hot | stoic_bias | core_absent |
 | Quiescent current with set B at k = 4 | at most 300 uA | 243.2 uA | tt | stoic_bias | quiescent |
 | Register testbench failures (Icarus) | 0 | 0 | no corners | RTL | register |
+| Register setup and recovery slack, routed, SCK at 20 MHz | at least 0 | 10.81 ns | ss_100C_1v60 | stoic_bias_regs | register_flow |
+| Register hold and removal slack, routed | at least 0 | 0.128 ns | ff_n40C_1v95 | stoic_bias_regs | register_flow |
+| Router DRC violations in the register's block | 0 | 0 | no corners | stoic_bias_regs | register_flow |
+| Unplaced instances and unrouted nets in the register's block | 0 | 0 | no corners | stoic_bias_regs | register_flow |
+| Register testbench failures on the routed netlist (Icarus) | 0 | 1 (pending) | no corners | stoic_bias_regs | register_gate |
 | PSINK1 within 1% after the register's frame (k = 4 to 15), RTL in ngspice | at most 5 us | 1.05 us | tt | stoic_bias | register_step |
 | Set A during that frame | at most 0.5% | 0.131% | tt | stoic_bias | register_step |
 | Set B output current against its fifteen units at k = 15 (body ties) | at most 0.05% | 0.0014% | fs_hot | stoic_bias_b, schematic | prog_diagnostics |
@@ -174,6 +179,16 @@ These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_
 | Impact-ionisation share of a set B cascode at k = 15 (stretch) | at most 5% | 4.1% (PSINK1's cascode at VDDH - 0.5 V) | ff_hot | stoic_bias_b, schematic | prog_diagnostics |
 
 The quiescent row is the specification's and its figure includes set B at k = 4: set B's references and OTAs, its replica, tail, cascode-bias and delay lines add 91 uA at tt. Set B's DC, loop, mismatch and diagnostics benches see `stoic_bias_b`, in which the bench drives the group switches' 5 V inputs, so no level shifter latch is left to an operating point; each prints the group gates' states. The step bench starts from an operating point with every level shifter's input driven and prints the level shifters' states before the first step and after the 0 to 15 step. Design failures, Set B's code steps, records the three tries that the step rows took. In that run the first operating point of prog_ratio at sf_cold ended in ngspice's transient fallback, which signoff noted. The deck now lets ngspice try plain Newton iterations before gmin stepping, as it did before commit dfb216a, and at sf_cold every operating point then converges (`signoff sim signoff/stoic_bias.toml prog_ratio --corner sf_cold` printed the same error and shift figures to four digits, and an off current of 0.0038 nA in place of 0.016 nA).
+
+### The register's layout
+
+The register is taken from RTL to GDS by OpenROAD-flow-scripts on sky130hd (`rtl/flow.sh`, with `rtl/config.mk` and `rtl/constraint.sdc`), and everything it writes stays under `build/flow/`. The flow repairs and times the block at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together, with a 60 um square core in an 80 um die. The SDC assumes a controller that drives SDI and CSB from its falling SCK within 0 to 10 ns and samples SDO at its rising SCK with 10 ns of setup. CSB is also a clock, since PCODE takes the frame at its rising edge, and RSTN is not timed because it comes from the chip's power-on reset while the bus is idle.
+
+The `register_flow` bench runs the flow, or reads its reports when the flow has already run on the same sources, and prints the slack at each corner, the router's violations and the unplaced or unrouted count. The `register_gate` bench runs the register's testbench on the routed netlist with the kit's functional cell models, in which each flip-flop has a 1 ns delay. Both benches share one build, so the flow runs once in a CI run. `make register-layout` also draws `doc/register_layout.png`.
+
+One case of the gate-level run fails and is on the pending list. The asynchronous reset case expects PCODE = 4444 exactly 1 ns after RSTN falls, which is the same time step as the flip-flop model's own delay. The routed block takes 2.52 ns from RSTN to PCODE at the slow corner, so the case's 1 ns is also tighter than the block.
+
+The flow took 185 s of wall time and 254 s of CPU time on two cores from an empty `build/flow` (through `signoff sim`), and the gate-level run took under a second once the routed netlist was there.
 
 ### Benches and tops
 
@@ -234,7 +249,7 @@ Run the tests (pytest and `signoff run` on each configuration in `signoff/`, sid
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. The register's benches also need Icarus Verilog (iverilog, vvp) and ngspice's d_cosim with its Icarus library (ivlng). `.ci/run` runs `make test`, which runs pytest and `signoff run` on every configuration side by side, each configuration's output in `build/ci/NAME.log`, printed in turn when all have ended. It took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME, before set B, and 45 min 41 s and 276 CPU-minutes at commit 210a603 with set B, when the configurations still ran one after another. The whole-macro transients have since moved to ngspice's KLU solver and, where they start from a power-up, to a relative tolerance of 1e-4; the code step bench starts from an operating point; every operating point goes straight to gmin stepping; and the planted faults rerun rows at the typical corner only (Design review, P4). `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk, whose row is on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. The register's benches also need Icarus Verilog (iverilog, vvp), ngspice's d_cosim with its Icarus library (ivlng), and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` runs `make test`, which runs pytest and `signoff run` on every configuration side by side, each configuration's output in `build/ci/NAME.log`, printed in turn when all have ended. It took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME, before set B, and 45 min 41 s and 276 CPU-minutes at commit 210a603 with set B, when the configurations still ran one after another. The whole-macro transients have since moved to ngspice's KLU solver and, where they start from a power-up, to a relative tolerance of 1e-4; the code step bench starts from an operating point; every operating point goes straight to gmin stepping; and the planted faults rerun rows at the typical corner only (Design review, P4). `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk and register_gate, whose rows are on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
@@ -268,4 +283,4 @@ The overdrive bench reads each output's current where the pin itself reaches 0, 
 - `doc/crossings.rst` keeps the last crossings run (generated by `benches/crossings.py`).
 - `doc/failures.rst` keeps each design failure met so far, with its cause and fix.
 - `doc/datasheet.rst` is the datasheet, `doc/model.rst` describes the model and `doc/model_sweeps.rst` keeps the last model sweeps (generated by `model/sweeps.py`).
-- `signoff/pending` lists what is not met or not built yet, and `make test` prints it. Every figure of the specification is met. It lists the crosstalk row of the project's own (not met after five tries), the high supply rejection that is met against its limits but not yet like for like against the plain cascode, the parts of the drawn macro that are still to be drawn (the beta reference, the cross-domain chain, set B and the placed top), the register's OpenROAD flow, and the model and datasheet for set B and EN.
+- `signoff/pending` lists what is not met or not built yet, and `make test` prints it. Every figure of the specification is met. It lists the crosstalk row of the project's own (not met after five tries), the high supply rejection that is met against its limits but not yet like for like against the plain cascode, the parts of the drawn macro that are still to be drawn (the beta reference, the cross-domain chain, set B and the placed top), the case of the register's gate-level run that fails, and the model and datasheet for set B and EN.
