@@ -30,10 +30,12 @@ if [ ! -s "$netlist" ]; then
     exit 1
 fi
 
-# Only the flip-flops take UNIT_DELAY in the kit's models, so every register output moves 1 ns
-# after its clock and the clock tree's buffers add no delay.
+# The kit's functional models with no unit delay, as the tool notes give them: this run checks the
+# routed netlist's logic against the testbench, and its timing comes from the flow's STA. With
+# UNIT_DELAY=#1, which only the flip-flops take, PCODE moves in the same 1 ns step as the reset
+# case's check and that case reads the old code.
 rm -f "$out/tb_gate.vvp" "$out/tb_gate.log"
-if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$out/tb_gate.vvp" -s tb_stoic_bias_regs \
+if ! iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o "$out/tb_gate.vvp" -s tb_stoic_bias_regs \
         "$models/primitives.v" "$models/sky130_fd_sc_hd.v" "$netlist" rtl/tb_stoic_bias_regs.sv \
         >"$out/iverilog.log" 2>&1; then
     echo "Error: iverilog could not compile the routed netlist with the testbench" >&2

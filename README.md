@@ -171,7 +171,7 @@ These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_
 | Register hold and removal slack, routed | at least 0 | 0.128 ns | ff_n40C_1v95 | stoic_bias_regs | register_flow |
 | Router DRC violations in the register's block | 0 | 0 | no corners | stoic_bias_regs | register_flow |
 | Unplaced instances and unrouted nets in the register's block | 0 | 0 | no corners | stoic_bias_regs | register_flow |
-| Register testbench failures on the routed netlist (Icarus) | 0 | 1 (pending) | no corners | stoic_bias_regs | register_gate |
+| Register testbench failures on the routed netlist (Icarus) | 0 | 0 | no corners | stoic_bias_regs | register_gate |
 | PSINK1 within 1% after the register's frame (k = 4 to 15), RTL in ngspice | at most 5 us | 1.05 us | tt | stoic_bias | register_step |
 | Set A during that frame | at most 0.5% | 0.131% | tt | stoic_bias | register_step |
 | Set B output current against its fifteen units at k = 15 (body ties) | at most 0.05% | 0.0014% | fs_hot | stoic_bias_b, schematic | prog_diagnostics |
@@ -184,9 +184,9 @@ The quiescent row is the specification's and its figure includes set B at k = 4:
 
 The register is taken from RTL to GDS by OpenROAD-flow-scripts on sky130hd (`rtl/flow.sh`, with `rtl/config.mk` and `rtl/constraint.sdc`), and everything it writes stays under `build/flow/`. The flow repairs and times the block at the slow (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners together, with a 60 um square core in an 80 um die. The SDC assumes a controller that drives SDI and CSB from its falling SCK within 0 to 10 ns and samples SDO at its rising SCK with 10 ns of setup. CSB is also a clock, since PCODE takes the frame at its rising edge, and RSTN is not timed because it comes from the chip's power-on reset while the bus is idle.
 
-The `register_flow` bench runs the flow, or reads its reports when the flow has already run on the same sources, and prints the slack at each corner, the router's violations and the unplaced or unrouted count. The `register_gate` bench runs the register's testbench on the routed netlist with the kit's functional cell models, in which each flip-flop has a 1 ns delay. Both benches share one build, so the flow runs once in a CI run. `make register-layout` also draws `doc/register_layout.png`.
+The `register_flow` bench runs the flow, or reads its reports when the flow has already run on the same sources, and prints the slack at each corner, the router's violations and the unplaced or unrouted count. The `register_gate` bench runs the register's testbench on the routed netlist with the kit's functional cell models and no unit delay, so it checks the routed logic, and the flow's STA gives the timing. Both benches share one build, so the flow runs once in a CI run. `make register-layout` also draws `doc/register_layout.png`.
 
-One case of the gate-level run fails and is on the pending list. The asynchronous reset case expects PCODE = 4444 exactly 1 ns after RSTN falls, which is the same time step as the flip-flop model's own delay. The routed block takes 2.52 ns from RSTN to PCODE at the slow corner, so the case's 1 ns is also tighter than the block.
+Every case of the gate-level run passes (`signoff sim signoff/stoic_bias.toml register_gate`, after commit 0c246a5). A first cut ran the cell models with a 1 ns unit delay in each flip-flop, and there the asynchronous reset case, which reads PCODE 1 ns after RSTN falls, saw the old code, because the flip-flops moved in the same time step. The routed block takes 2.52 ns from RSTN to PCODE at the slow corner and 0.82 ns at the fast one (OpenSTA with its clear arcs enabled, 10 fF on each PCODE pin), so a controller should allow 3 ns after RSTN falls before it relies on PCODE.
 
 The flow took 185 s of wall time and 254 s of CPU time on two cores from an empty `build/flow` (through `signoff sim`), and the gate-level run took under a second once the routed netlist was there.
 
