@@ -147,8 +147,15 @@ the frame shifts in, SDO shifts out the code held before it. After reset every s
 at k = 4 (20 uA). A code step moves the stepped output to within 1% of its new current in under
 3 us, and moves the other set B output of the same polarity by a few percent for a
 microsecond or two (see set B's characteristics below). k = 0 turns an output off (a few nA at
-most). The mixed-signal bench drives the register's RTL at 10 MHz; the register's timing after
-place and route is not given yet.
+most). The mixed-signal bench drives the register's RTL at 10 MHz.
+
+The register is a sky130hd block of 2084 um2 of cells in an 80 um square (``rtl/flow.sh``). After
+place and route it meets SCK at 20 MHz with 10.8 ns of setup slack at the slow corner
+(ss_100C_1v60) and 0.128 ns of hold slack at the fast corner (ff_n40C_1v95), for a controller that
+drives SDI and CSB within 10 ns of its falling SCK and samples SDO at its rising SCK with 10 ns of
+setup. RSTN reaches PCODE 2.52 ns after it falls at the slow corner and 0.82 ns at the fast one
+(``register_flow`` and an OpenSTA run of the routed block with its clear arcs enabled, at commit
+b7bfbbf).
 
 EN low stops the reference and pulls every 5 V gate line to its rail, so each output falls to a
 few nA and the macro draws about 0.02 uA at tt (1 uA at the hot fast corner, mostly core
