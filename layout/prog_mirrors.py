@@ -6,7 +6,7 @@ from mirrors import ARRAY_GAP, MIRROR_LENGTH, RIGHT_PITCH, RIGHT_SPINE, ROW_TAP
 
 # set B's sink array, as in netlist/prog_sink_mirror.spice
 #
-# One letter a unit of four fingers (S D S D S), nine units a row between two held-off end
+# One letter a unit of four fingers (S D S D S), bottom row first, nine units a row between two held-off end
 # dummy fingers. R is the reference, 0 to 3 PSINK1's groups of 1, 2, 4 and 8 units (gates G0 to
 # G3) and 4 to 7 PSINK2's (G4 to G7), D a dummy unit held off. The groups of 4 and 8 and R repeat
 # in x and in y about the centre, the pairs (1, 5) and the groups of four (2, 6) repeat through the

@@ -56,7 +56,7 @@ Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, 
 | cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB | schematic |
 | level_up | `netlist/level_up.spice` | IN VDD VDDH VSS OUT OUTB | extracted layout |
 | set_b_reference | `netlist/set_b_reference.spice` | VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF | schematic |
-| prog_sink_mirror | `netlist/prog_sink_mirror.spice` | VGNB XNB XP1 XP2 G0..G7 VSS | schematic |
+| prog_sink_mirror | `netlist/prog_sink_mirror.spice` | VGNB XNB XP1 XP2 G0..G7 VSS | extracted layout |
 | prog_source_mirror | `netlist/prog_source_mirror.spice` | VGPB XPB XQ1 XQ2 G8..G15 VDDH | schematic |
 | prog_sink_ota, prog_sink_stack, sink_group_switch, prog_sink_branch | `netlist/prog_sink_branch.spice` | OUT X XNB VTPB VGNB VGNR BIAS B0 B0B..B3 B3B G0..G3 VDDH VSS (prog_sink_branch) | schematic |
 | prog_source_ota, prog_source_stack, source_group_switch, prog_source_branch | `netlist/prog_source_branch.spice` | OUT XS XPB VTNB VGPB VGPR BIAS B0 B0B..B3 B3B G0..G3 VDDH VSS (prog_source_branch) | schematic |
@@ -188,7 +188,7 @@ Set B reaches set A only through the gates of its feeds on VGP, VGN, VCP and VCN
 
 ## Layout
 
-`layout/core.py` draws the master array, the two mirror arrays, both output branches and the level shifter with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each block has its own file over a shared kit of layers, cuts, vias, rings, taps and the transistor drawer (`layout/kit.py`): `layout/master_array.py`, `layout/mirrors.py` (one drawer for every common-centroid mirror array, each array's order given as strings), `layout/branches.py` (OTAs, stacks and the placed branches) and `layout/level_up.py`. `layout/xor.py` compares two folders of GDS files layer by layer in KLayout, which is how a change meant to move code only is checked to draw the same cells. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml`, `signoff/source_branch.toml` and `signoff/level_up.toml`. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells. The top level is not drawn yet: its netlist puts an estimated 20 fF on each X and XS wire between an array and its branch, and the OTAs' supply returns, which must reach the supply apart from the arrays' centre pads, are still to be routed there.
+`layout/core.py` draws the master array, the two mirror arrays, both output branches and the level shifter with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each block has its own file over a shared kit of layers, cuts, vias, rings, taps and the transistor drawer (`layout/kit.py`): `layout/master_array.py`, `layout/mirrors.py` (one drawer for every common-centroid mirror array, each array's order given as strings), `layout/branches.py` (OTAs, stacks and the placed branches), `layout/level_up.py` and `layout/prog_mirrors.py` (set B's arrays). `layout/xor.py` compares two folders of GDS files layer by layer in KLayout, which is how a change meant to move code only is checked to draw the same cells. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml`, `signoff/source_branch.toml`, `signoff/level_up.toml` and `signoff/prog_sink_mirror.toml`. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells. The top level is not drawn yet: its netlist puts an estimated 20 fF on each X and XS wire between an array and its branch, and the OTAs' supply returns, which must reach the supply apart from the arrays' centre pads, are still to be routed there.
 
 | Cell | Area | Extracted wiring and well capacitance |
 |---|---|---|
@@ -202,6 +202,7 @@ Set B reaches set A only through the gates of its feeds on VGP, VGN, VCP and VCN
 | source_stack | 162 um2 (10.7 um x 15.1 um) | 23.5 fF |
 | source_branch (both leaves, placed and joined) | 2182 um2 (77.5 um x 28.2 um) | 171.3 fF |
 | level_up | 628 um2 (22.7 um x 27.7 um) | 61.4 fF |
+| prog_sink_mirror | 20796 um2 (413.0 um x 50.4 um) | 3878 fF |
 
 Areas are the cells' bounding boxes and capacitances the sums over each cell's C-only extraction, from the runs named above (the master array's from its own run, below).
 
@@ -232,6 +233,16 @@ A code step reaches its group switches through the shifter, so this delay adds t
 With the shifter extracted in the macro, the core_absent bench (VDDH ramped with VDD at 0 V) reads the highest OUT at 0.245 V (ss_cold, the enable's shifter) against its 0.5 V row, where the schematic gave 0.165 V, and the outputs' largest current at 1.32 nA (ff_hot) against 10 nA; these come from `signoff sim signoff/stoic_bias.toml core_absent`, one corner at a time. The enable bench at tt meets its rows as before (0.023 uA with EN low, every output back within 1% in 7.5 us).
 
 ![level_up](doc/level_up.png)
+
+Set B's sink array holds its reference MNRB (4 units, gate VGNB) and the binary groups of both programmable sinks (1, 2, 4 and 8 units on G0 to G3 into XP1, and on G4 to G7 into XP2), 34 units of four W=10 um L=10 um fingers, each unit drawn S D S D S with its own gate bar. Four rows of nine units sit between held-off end dummy fingers and read 3765D1273, 7R36423R7, 7R32063R7 and 3721D5673 from the top (R the reference, 0 to 7 the group on G0 to G7, D a held-off dummy unit). The reference and the groups of four and eight repeat about the centre in both directions, and the groups of one (G0, G4) take the two slots next to the centre, 6.1 um below and above it, which leaves XP1 and XP2 0.41 um off the centre in y. The script prints every gate and drain net's centroid and stops if one is off its place. Every net runs on a met2 lane over its rows to a met3 spine at the right edge, which is its pin. As in set A, every source strip has a via stack into one met3 plane, fed only from a 20 um met4 pad at the centre (the VSS pin), and by hand no two units' sources differ by more than 8.6 uV with 170 uA in the array (k = 15 on both outputs). `signoff run signoff/prog_sink_mirror.toml` ends in SIGNOFF PASS with one row of the project's own, which drives the extracted array alone with an ideal gate loop on the reference and holds every drain at 0.3 V:
+
+| Figure | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| Error of the worse sink against 15/4 of the reference's 20 uA, k = 15 | at most 0.5% | 0.00002% | fs_hot | prog_array |
+
+With the array extracted in the macro, `signoff sim signoff/stoic_bias.toml prog_ratio --corner tt` reads the sink errors at k = 1, 4 and 15 as 0.0210, 0.0145 and 0.0074% (0.0207, 0.0144 and 0.0074% from the schematic), and the off current as 0.0086 nA.
+
+![prog_sink_mirror](doc/prog_sink_mirror.png)
 
 Two planted faults guard the sink stack's wells, and signoff's faults check confirms that LVS catches each: `tests/faults/sink_pocket_missing.patch` leaves the deep n-well out of the drawing (LVS of `sink_stack` fails with X and VSS shorted), and `tests/faults/sink_dnwell_strap_missing.patch` leaves out the strap from the OTA's n-well ring to the pocket's ring (LVS of `sink_branch` fails on the tie's gate and body).
 
