@@ -14,7 +14,7 @@ from kit import LAYER
 from level_up import draw_level_up
 from master_array import draw_master_array
 from mirrors import draw_sink_mirror, draw_source_mirror
-from prog_mirrors import draw_prog_sink_mirror
+from prog_mirrors import draw_prog_sink_mirror, draw_prog_source_mirror
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -22,7 +22,7 @@ PNG_SOFTWARE = "stoic-bias layout/core.py (gdstk drawing, KLayout LayoutView ren
 PNG_WIDTH = {"master_array": 1400, "sink_branch": 1400, "sink_ota": 900, "sink_stack": 700,
              "source_branch": 1400, "source_ota": 900, "source_stack": 700,
              "sink_mirror": 1400, "source_mirror": 1400, "level_up": 700,
-             "prog_sink_mirror": 1400}
+             "prog_sink_mirror": 1400, "prog_source_mirror": 1400}
 
 
 def render(gds, png, width):
@@ -66,7 +66,8 @@ def main():
                        ("sink_stack", draw_sink_stack), ("source_ota", draw_source_ota),
                        ("source_stack", draw_source_stack), ("sink_mirror", draw_sink_mirror),
                        ("source_mirror", draw_source_mirror), ("level_up", draw_level_up),
-                       ("prog_sink_mirror", draw_prog_sink_mirror)):
+                       ("prog_sink_mirror", draw_prog_sink_mirror),
+                       ("prog_source_mirror", draw_prog_source_mirror)):
         lib = gdstk.Library(unit=1e-6, precision=1e-9)
         draw(lib)
         lib.write_gds(out / f"{name}.gds")

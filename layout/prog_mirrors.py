@@ -19,7 +19,15 @@ PROG_SINK_GATES = {"R": "VGNB", "0": "G0", "1": "G1", "2": "G2", "3": "G3",
 PROG_SINK_DRAINS = {"R": "XNB", "0": "XP1", "1": "XP1", "2": "XP1", "3": "XP1",
                     "4": "XP2", "5": "XP2", "6": "XP2", "7": "XP2"}
 PROG_SINK_UNITS = {"VGNB": 4, "G0": 1, "G1": 2, "G2": 4, "G3": 8, "G4": 1, "G5": 2, "G6": 4, "G7": 8}
-SINGLE_UNITS = ("G0", "G4")
+
+# set B's source array, as in netlist/prog_source_mirror.spice, in the same placement with 0 to 7
+# the groups on G8 to G15, in one n-well on VDDH
+PROG_SOURCE_GATES = {"R": "VGPB", "0": "G8", "1": "G9", "2": "G10", "3": "G11",
+                     "4": "G12", "5": "G13", "6": "G14", "7": "G15"}
+PROG_SOURCE_DRAINS = {"R": "XPB", "0": "XQ1", "1": "XQ1", "2": "XQ1", "3": "XQ1",
+                      "4": "XQ2", "5": "XQ2", "6": "XQ2", "7": "XQ2"}
+PROG_SOURCE_UNITS = {"VGPB": 4, "G8": 1, "G9": 2, "G10": 4, "G11": 8, "G12": 1, "G13": 2, "G14": 4, "G15": 8}
+SINGLE_UNITS = ("G0", "G4", "G8", "G12")
 UNIT_FINGERS = 4
 LANE = 0.5
 BUS = 1.0
@@ -163,13 +171,14 @@ def draw_prog_array(lib, name, kind, width, pattern, gates, drains, units, suppl
             via_stack(cell, "met1", "met3", x, y0, x + 2.0, y0 + TAP_WIDTH)
 
     # Source return: a via stack on every source strip through the row's met2 bus into one met3
-    # plane (0.047 ohm/sq) over the whole array, 395.3 um wide and 49.3 um high, fed only from the
-    # 20 um met4 pad at its centre. The pad is four times set A's because this plane is twice as
-    # wide and carries 170 uA at k = 15 on both outputs. By hand, with 85 uA spread evenly along
-    # each half, the plane rises 0.047 * 85 uA * (197.7 - 10) / 2 / 49.3 = 7.6 uV from the pad's
-    # edge to either end, and crowding into the pad adds 0.047 / (2 pi) * 170 uA * ln(24.7 / 11.3)
-    # = 1.0 uV. No two units' sources then differ by more than 8.6 uV. The met2 buses in parallel
-    # are left out, so these are upper figures.
+    # plane (0.047 ohm/sq) over the whole array, 395.3 um wide and 49.3 um high (sinks), fed only
+    # from the 20 um met4 pad at its centre. The pad is four times as wide as set A's because this
+    # plane is nearly twice as wide and carries 170 uA at k = 15 on both outputs. By hand, with
+    # 85 uA spread evenly along each half, the plane rises 0.047 * 85 uA * (197.7 - 10) / 2 / 49.3
+    # = 7.6 uV from the pad's edge to either end, and crowding into the pad adds
+    # 0.047 / (2 pi) * 170 uA * ln(24.7 / 11.3) = 1.0 uV. No two units' sources then differ by more
+    # than 8.6 uV. The source array's plane is 89.3 um high, which gives 4.2 + 1.7 = 5.9 uV. The
+    # met2 buses in parallel are left out, so these are upper figures.
     pad = grow((centre[0], centre[1], centre[0], centre[1]), SUPPLY_PAD / 2)
     via(cell, "met3", *pad)
     port(cell, pins, supply, "met4", *pad)
@@ -184,3 +193,8 @@ def draw_prog_array(lib, name, kind, width, pattern, gates, drains, units, suppl
 def draw_prog_sink_mirror(lib):
     return draw_prog_array(lib, "prog_sink_mirror", "n", 10.0, PROG_SINK_ROWS, PROG_SINK_GATES, PROG_SINK_DRAINS,
                            PROG_SINK_UNITS, "VSS")
+
+
+def draw_prog_source_mirror(lib):
+    return draw_prog_array(lib, "prog_source_mirror", "p", 20.0, PROG_SINK_ROWS, PROG_SOURCE_GATES, PROG_SOURCE_DRAINS,
+                           PROG_SOURCE_UNITS, "VDDH")

@@ -57,7 +57,7 @@ Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, 
 | level_up | `netlist/level_up.spice` | IN VDD VDDH VSS OUT OUTB | extracted layout |
 | set_b_reference | `netlist/set_b_reference.spice` | VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF | schematic |
 | prog_sink_mirror | `netlist/prog_sink_mirror.spice` | VGNB XNB XP1 XP2 G0..G7 VSS | extracted layout |
-| prog_source_mirror | `netlist/prog_source_mirror.spice` | VGPB XPB XQ1 XQ2 G8..G15 VDDH | schematic |
+| prog_source_mirror | `netlist/prog_source_mirror.spice` | VGPB XPB XQ1 XQ2 G8..G15 VDDH | extracted layout |
 | prog_sink_ota, prog_sink_stack, sink_group_switch, prog_sink_branch | `netlist/prog_sink_branch.spice` | OUT X XNB VTPB VGNB VGNR BIAS B0 B0B..B3 B3B G0..G3 VDDH VSS (prog_sink_branch) | schematic |
 | prog_source_ota, prog_source_stack, source_group_switch, prog_source_branch | `netlist/prog_source_branch.spice` | OUT XS XPB VTNB VGPB VGPR BIAS B0 B0B..B3 B3B G0..G3 VDDH VSS (prog_source_branch) | schematic |
 | stoic_bias_regs | `rtl/stoic_bias_regs.sv` | SCK SDI CSB RSTN SDO PCODE[15:0] | RTL (Icarus, and d_cosim in ngspice) |
@@ -188,7 +188,7 @@ Set B reaches set A only through the gates of its feeds on VGP, VGN, VCP and VCN
 
 ## Layout
 
-`layout/core.py` draws the master array, the two mirror arrays, both output branches and the level shifter with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each block has its own file over a shared kit of layers, cuts, vias, rings, taps and the transistor drawer (`layout/kit.py`): `layout/master_array.py`, `layout/mirrors.py` (one drawer for every common-centroid mirror array, each array's order given as strings), `layout/branches.py` (OTAs, stacks and the placed branches), `layout/level_up.py` and `layout/prog_mirrors.py` (set B's arrays). `layout/xor.py` compares two folders of GDS files layer by layer in KLayout, which is how a change meant to move code only is checked to draw the same cells. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml`, `signoff/source_branch.toml`, `signoff/level_up.toml` and `signoff/prog_sink_mirror.toml`. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells. The top level is not drawn yet: its netlist puts an estimated 20 fF on each X and XS wire between an array and its branch, and the OTAs' supply returns, which must reach the supply apart from the arrays' centre pads, are still to be routed there.
+`layout/core.py` draws the master array, the two mirror arrays, both output branches and the level shifter with gdstk and writes `build/layout/CELL.gds` (never committed). `python3 layout/core.py --png doc` renders the pictures below. Each block has its own file over a shared kit of layers, cuts, vias, rings, taps and the transistor drawer (`layout/kit.py`): `layout/master_array.py`, `layout/mirrors.py` (one drawer for every common-centroid mirror array, each array's order given as strings), `layout/branches.py` (OTAs, stacks and the placed branches), `layout/level_up.py` and `layout/prog_mirrors.py` (set B's arrays). `layout/xor.py` compares two folders of GDS files layer by layer in KLayout, which is how a change meant to move code only is checked to draw the same cells. Each cell has zero DRC errors in the kit's KLayout deck and in Magic's full rules, and matches its schematic in netgen, in the runs of `signoff/master_array.toml`, `signoff/sink_mirror.toml`, `signoff/source_mirror.toml`, `signoff/sink_branch.toml`, `signoff/source_branch.toml`, `signoff/level_up.toml`, `signoff/prog_sink_mirror.toml` and `signoff/prog_source_mirror.toml`. Antenna rules are not run by signoff's DRC (its runs say so), and metal density is not checked for these cells. The top level is not drawn yet: its netlist puts an estimated 20 fF on each X and XS wire between an array and its branch, and the OTAs' supply returns, which must reach the supply apart from the arrays' centre pads, are still to be routed there.
 
 | Cell | Area | Extracted wiring and well capacitance |
 |---|---|---|
@@ -203,6 +203,7 @@ Set B reaches set A only through the gates of its feeds on VGP, VGN, VCP and VCN
 | source_branch (both leaves, placed and joined) | 2182 um2 (77.5 um x 28.2 um) | 171.3 fF |
 | level_up | 628 um2 (22.7 um x 27.7 um) | 61.4 fF |
 | prog_sink_mirror | 20796 um2 (413.0 um x 50.4 um) | 3878 fF |
+| prog_source_mirror | 37506 um2 (413.2 um x 90.8 um) | 8503 fF |
 
 Areas are the cells' bounding boxes and capacitances the sums over each cell's C-only extraction, from the runs named above (the master array's from its own run, below).
 
@@ -240,9 +241,17 @@ Set B's sink array holds its reference MNRB (4 units, gate VGNB) and the binary 
 |---|---|---|---|---|
 | Error of the worse sink against 15/4 of the reference's 20 uA, k = 15 | at most 0.5% | 0.00002% | fs_hot | prog_array |
 
-With the array extracted in the macro, `signoff sim signoff/stoic_bias.toml prog_ratio --corner tt` reads the sink errors at k = 1, 4 and 15 as 0.0210, 0.0145 and 0.0074% (0.0207, 0.0144 and 0.0074% from the schematic), and the off current as 0.0086 nA.
+Set B's source array is drawn by the same script in the same placement, with pfet_g5v0d10v5 fingers of W=20 um, the groups on G8 to G15 into XQ1 and XQ2, MPRB on VGPB into XPB, and an n-tap ring in one n-well on VDDH. Its plane is 89.3 um high, so the largest drop between two units' sources is 5.9 uV by hand. Like set A's source array, its n-well has no substrate tap of its own in the cell. `signoff run signoff/prog_source_mirror.toml` ends in SIGNOFF PASS with the same kind of row, every drain held 0.3 V below VDDH:
+
+| Figure | Limit | Result | Where | Bench |
+|---|---|---|---|---|
+| Error of the worse source against 15/4 of the reference's 20 uA, k = 15 | at most 0.5% | 0.00001% | ff_hot | prog_source_array |
+
+With both arrays extracted in the macro, `signoff sim signoff/stoic_bias.toml prog_ratio --corner tt` reads the sink errors at k = 1, 4 and 15 as 0.0210, 0.0145 and 0.0074% (0.0207, 0.0144 and 0.0074% from the schematics), the source errors as 0.0427, 0.0385 and 0.0333% (0.0424, 0.0385 and 0.0333%), and the off current as 0.018 nA (0.0063 nA), every row met.
 
 ![prog_sink_mirror](doc/prog_sink_mirror.png)
+
+![prog_source_mirror](doc/prog_source_mirror.png)
 
 Two planted faults guard the sink stack's wells, and signoff's faults check confirms that LVS catches each: `tests/faults/sink_pocket_missing.patch` leaves the deep n-well out of the drawing (LVS of `sink_stack` fails with X and VSS shorted), and `tests/faults/sink_dnwell_strap_missing.patch` leaves out the strap from the OTA's n-well ring to the pocket's ring (LVS of `sink_branch` fails on the tie's gate and body).
 
