@@ -56,8 +56,8 @@ Every output follows its domain's gate line (VGN, VGP) and reference drain (XN, 
 | cross_domain | `netlist/cross_domain.spice` | VDD VDDH VSS IVCM G DA DB DC VGP XP VGN XN VTP VTN VWN VCP VCN EN ENH ENHB | schematic |
 | level_up | `netlist/level_up.spice` | IN VDD VDDH VSS OUT OUTB | extracted layout |
 | set_b_reference | `netlist/set_b_reference.spice` | VDDH VSS IVCM DE VGP VCP VGN VCN ENH ENHB VGPB XPB VGNB XNB VGPR VGNR VTPB VTNB VDB XNF XPF | schematic |
-| prog_sink_mirror | `netlist/prog_sink_mirror.spice` | VGNB XNB XP1 XP2 G0..G7 VSS | extracted layout |
-| prog_source_mirror | `netlist/prog_source_mirror.spice` | VGPB XPB XQ1 XQ2 G8..G15 VDDH | extracted layout |
+| prog_sink_mirror | `netlist/prog_sink_mirror.spice` | VGNB XNB XP1 XP2 G0..G7 VSS | schematic (drawn, extracted in its own configuration) |
+| prog_source_mirror | `netlist/prog_source_mirror.spice` | VGPB XPB XQ1 XQ2 G8..G15 VDDH | schematic (drawn, extracted in its own configuration) |
 | prog_sink_ota, prog_sink_stack, sink_group_switch, prog_sink_branch | `netlist/prog_sink_branch.spice` | OUT X XNB VTPB VGNB VGNR BIAS B0 B0B..B3 B3B G0..G3 VDDH VSS (prog_sink_branch) | schematic |
 | prog_source_ota, prog_source_stack, source_group_switch, prog_source_branch | `netlist/prog_source_branch.spice` | OUT XS XPB VTNB VGPB VGPR BIAS B0 B0B..B3 B3B G0..G3 VDDH VSS (prog_source_branch) | schematic |
 | stoic_bias_regs | `rtl/stoic_bias_regs.sv` | SCK SDI CSB RSTN SDO PCODE[15:0] | RTL (Icarus, and d_cosim in ngspice) |
@@ -262,7 +262,7 @@ Set B's source array is drawn by the same script in the same placement, with pfe
 |---|---|---|---|---|
 | Error of the worse source against 15/4 of the reference's 20 uA, k = 15 | at most 0.5% | 0.00001% | ff_hot | prog_source_array |
 
-With both arrays extracted in the macro, `signoff sim signoff/stoic_bias.toml prog_ratio --corner tt` reads the sink errors at k = 1, 4 and 15 as 0.0210, 0.0145 and 0.0074% (0.0207, 0.0144 and 0.0074% from the schematics), the source errors as 0.0427, 0.0385 and 0.0333% (0.0424, 0.0385 and 0.0333%), and the off current as 0.018 nA (0.0063 nA), every row met.
+The macro's benches still see both arrays on their schematics. With their extraction listed in `signoff/stoic_bias.toml` (a trial, at the commit that drew them), the whole-macro function bench ran 34% longer at tt (51 s against 38 s), which would take CI past 30 minutes, so that step waits until the benches are cheaper. In that trial `signoff sim signoff/stoic_bias.toml prog_ratio --corner tt` read the sink errors at k = 1, 4 and 15 as 0.0210, 0.0145 and 0.0074% (0.0207, 0.0144 and 0.0074% from the schematics), the source errors as 0.0427, 0.0385 and 0.0333% (0.0424, 0.0385 and 0.0333%), and the off current as 0.018 nA (0.0063 nA), every row met.
 
 ![prog_sink_mirror](doc/prog_sink_mirror.png)
 
