@@ -21,6 +21,10 @@ fi
 
 cores=${FLOW_CORES:-$(nproc)}
 
+# Under `make test` the parallel make's flags reach this script through the environment, and the
+# flow's own Makefile then starts its stages out of order (no rule for 2_1_floorplan.sdc).
+unset MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES
+
 # The flow and the gate-level bench may start together, so one run builds at a time and the
 # other reuses its results when the sources have not changed since.
 exec 9>"$work/lock"
