@@ -1,12 +1,16 @@
 * level_up: OUT's delay after each edge of IN, and its high and low levels
 .include ../netlist/level_up.spice
 
-VCORE VDD 0 {vdd}
-VHIGH VDDH 0 {vddh}
+* supplies through the 1 ohm of a board regulator
+VCORE vcore 0 {vdd}
+RCORE vcore VDD 1
+VHIGH vhigh 0 {vddh}
+RHIGH vhigh VDDH 1
 VGND VSS 0 0
 
-* IN rises at 1 us and falls at 3 us, 1 ns edges
-VIN IN 0 PWL(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
+* IN rises at 1 us and falls at 3 us, 1 ns edges through 1 k, as the register's PCODE pin drives it
+VIN drive 0 PWL(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
+RIN drive IN 1k
 
 * a code bit's switch gates, as the schematic's own bound
 COUT OUT 0 25f

@@ -417,3 +417,12 @@ The enable's clamps did the same to set A's diagnostics bench, whose ramps start
 
 The code step bench met the same trap when it was moved from a power-up to an operating point to save CI time. At the configuration's gmin every stepping method failed at tt, under ngspice's Sparse solver and under KLU alike, and ngspice fell back to a transient operating point without stopping. Every row was still met, but the control window with no step read 0.0009% on PSINK2, against 0.00012% at most from the power-up (limit 0.002%), because the fallback's state was not quite settled. The deck now sets gmin to 1e-12 S as set B's DC decks do; the operating point converges by dynamic gmin stepping, and over the 15 us window with no step no output moves by more than 0.000001% at tt.
 
+
+The ratio bench of set B met it the other way round. With every configuration sent straight to gmin stepping (noopiter, for CI time), the first operating point of ``benches/prog_ratio.sp`` at sf_cold failed every stepping method and took the transient fallback, which signoff noted in the CI run at commit dfb216a; its figures moved only in the off current (0.016 nA in place of 0.0038 nA). Without noopiter, the failed first Newton attempt leaves a starting point from which true gmin stepping converges. The deck now sets ``noopiter=0`` and every operating point converges at sf_cold.
+
+The register's flow in CI
+-------------------------
+
+The register's flow passed every row when its benches ran through ``signoff sim``, and stopped in its first CI run (commit 4ad04b1) with "No rule to make target ... 2_1_floorplan.sdc". ``make test`` runs pytest and the configurations under ``make -j``, and its flags reached OpenROAD-flow-scripts' own make through the environment, which then ran its stages out of order. ``rtl/flow.sh`` now unsets MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it calls the flow, and the next CI run (commit 3791c90) passed every register row.
+
+The gate-level run of the routed register first used the kit's cell models with a 1 ns unit delay, which only the flip-flops take. Its reset case reads PCODE 1 ns after RSTN falls, the same time step in which the flip-flops change, so it read the old code and failed. The models now run without unit delay, as the tool notes give them, so the run checks the routed logic and the flow's STA gives the timing (RSTN to PCODE 2.52 ns at the slow corner).

@@ -143,7 +143,7 @@ The model row is judged by the `model` bench of the same run: `model/bench.py` f
 
 ### Set B, the enable and the register
 
-These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_bias.toml` and `signoff/diagnostics.toml`. Their figures come from the same run at commit dfb216a, with set A's drawn cells extracted and set B, the reference and the cross-domain chain on their schematics (set B is not drawn yet), so signoff prints them as "met on the schematic". The top column says which top level the bench sees (see Benches and tops below).
+These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_bias.toml` and `signoff/diagnostics.toml`. Their figures come from the same run at commit dfb216a, except the register's flow and gate-level rows, which come from the CI run at commit 3791c90 (the flow was not in the earlier run), with set A's drawn cells extracted and set B, the reference and the cross-domain chain on their schematics (set B is not drawn yet), so signoff prints them as "met on the schematic". The top column says which top level the bench sees (see Benches and tops below).
 
 | Figure | Limit | Result | Where | Top | Bench |
 |---|---|---|---|---|---|
@@ -238,7 +238,7 @@ Each branch is its OTA and its stack, placed and joined. The sink stack is MC in
 
 ![source_branch](doc/source_branch.png)
 
-The level shifter is drawn once and placed seventeen times in the top's netlist (sixteen code bits and EN inside cross_domain). Its core inverter (nfet_01v8 and pfet_01v8 on one poly gate) sits outside the HVI box with its own n-well on VDD, 2.9 um from the 5 V n-well. Under the HVI box, the two pull-downs share one source strip, and they sit with the keeper and XCL in a p-tap ring; the latch pfets and XCH sit above them in an n-tap ring in one n-well on VDDH. OUT and OUTB run on two met3 spines right of the HVI box, and every met2 line of either net ends on its own spine, so no two lines of different nets cross on one layer. `signoff run signoff/level_up.toml` ends in SIGNOFF PASS with this row, which is the project's own:
+The level shifter is drawn once and placed seventeen times in the top's netlist (sixteen code bits and EN inside cross_domain). Its core inverter (nfet_01v8 and pfet_01v8 on one poly gate) sits outside the HVI box with its own n-well on VDD, 2.9 um from the 5 V n-well. Under the HVI box, the two pull-downs share one source strip, and they sit with the keeper and XCL in a p-tap ring; the latch pfets and XCH sit above them in an n-tap ring in one n-well on VDDH. OUT and OUTB run on two met3 spines right of the HVI box, and every met2 line of either net ends on its own spine, so no two lines of different nets cross on one layer. `signoff run signoff/level_up.toml` ends in SIGNOFF PASS (in the CI run at commit 3791c90, and with the same figures after its bench's input was given 1 k of source resistance and its supplies 1 ohm) with this row, which is the project's own:
 
 | Figure | Limit | Result | Where | Bench |
 |---|---|---|---|---|
@@ -246,7 +246,7 @@ The level shifter is drawn once and placed seventeen times in the top's netlist 
 
 A code step reaches its group switches through the shifter, so this delay adds to set B's settling row (1% within 5 us), and 50 ns keeps it to 1% of that time. OUT falls within 1.3 ns of IN at every corner, and settles within 0.3 mV of VDDH (ff_hot) when high.
 
-With the shifter extracted in the macro, the core_absent bench (VDDH ramped with VDD at 0 V) reads the highest OUT at 0.245 V (ss_cold, the enable's shifter) against its 0.5 V row, where the schematic gave 0.165 V, and the outputs' largest current at 1.32 nA (ff_hot) against 10 nA; these come from `signoff sim signoff/stoic_bias.toml core_absent`, one corner at a time. The enable bench at tt meets its rows as before (0.023 uA with EN low, every output back within 1% in 7.5 us).
+With the shifter extracted in the macro, the core_absent bench (VDDH ramped with VDD at 0 V) reads the highest OUT at 0.245 V (ss_cold, the enable's shifter) against its 0.5 V row, where the schematic gave 0.165 V, and the outputs' largest current at 1.32 nA (ff_hot) against 10 nA; these come from `signoff sim signoff/stoic_bias.toml core_absent`, one corner at a time, at commit 4e92954. The enable bench at tt meets its rows as before (0.023 uA with EN low, every output back within 1% in 7.5 us).
 
 ![level_up](doc/level_up.png)
 
@@ -282,7 +282,7 @@ Run the tests (pytest and `signoff run` on each configuration in `signoff/`, sid
 
     make test
 
-Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. The register's benches also need Icarus Verilog (iverilog, vvp), ngspice's d_cosim with its Icarus library (ivlng), and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` runs `make test`, which runs pytest and `signoff run` on every configuration side by side, each configuration's output in `build/ci/NAME.log`, printed in turn when all have ended. It took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME, before set B, and 45 min 41 s and 276 CPU-minutes at commit 210a603 with set B, when the configurations still ran one after another. The whole-macro transients have since moved to ngspice's KLU solver and, where they start from a power-up, to a relative tolerance of 1e-4; the code step bench starts from an operating point; every operating point goes straight to gmin stepping; and the planted faults rerun rows at the typical corner only (Design review, P4). `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk and register_gate, whose rows are on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
+Both commands install the Python packages they use (numpy, scipy, gdstk, pytest, matplotlib) first and build the layout under `build/layout/`. The register's benches also need Icarus Verilog (iverilog, vvp), ngspice's d_cosim with its Icarus library (ivlng), and OpenROAD-flow-scripts under `$FLOW_HOME`. `.ci/run` runs `make test`, which runs pytest and `signoff run` on every configuration side by side, each configuration's output in `build/ci/NAME.log`, printed in turn when all have ended. It took 14 min 34 s on 8 cores and 91 CPU-minutes (5379 s user and 101 s system) on a fresh clone at commit 96ea609 with an empty HOME, before set B, and 45 min 41 s and 276 CPU-minutes at commit 210a603 with set B, when the configurations still ran one after another, and 22 min 37 s and 152 CPU-minutes (8918 s user and 190 s system) at commit 3791c90, with the register's flow and the drawn level shifter and set B arrays. The whole-macro transients have since moved to ngspice's KLU solver and, where they start from a power-up, to a relative tolerance of 1e-4; the code step bench starts from an operating point; every operating point goes straight to gmin stepping; and the planted faults rerun rows at the typical corner only (Design review, P4). `make typical` runs every bench even when one misses a row, names at the end those that missed a row or failed, and then fails; today that is crosstalk and register_gate, whose rows are on the pending list. In the same clone it took 5 min 34 s (commit 3b4847e).
 
 While designing, one bench at one corner is `signoff sim signoff/stoic_bias.toml BENCH --corner CORNER`, with its deck and log under `build/signoff/`.
 
