@@ -301,8 +301,8 @@ def characteristics(ci, datasheet, sweeps):
     for bank in ("sink", "source"):
         add(f"Loop unity-gain frequency, {bank}", "MHz", datasheet.get(f"loop_wave.{bank}_unity_mhz"),
             DATASHEET + " (loop_wave)", banks[bank], 3)
-    add("Quiescent current, both supplies, less the outputs", "uA", datasheet.get("quiescent.iq_ua"),
-        DATASHEET + " (quiescent)", macro)
+    add("Quiescent current, both supplies, less the outputs, set A alone, before set B", "uA",
+        datasheet.get("quiescent.iq_ua"), DATASHEET + " (quiescent)", macro)
     add("Core supply current with VDDH at 0 V", "uA", datasheet.get("absent_supply.core_alone_core_ua"),
         DATASHEET + " (absent_supply)", macro, 3)
     add("High supply current with VDD at 0 V", "uA", datasheet.get("absent_supply.high_alone_high_ua"),

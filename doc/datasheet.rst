@@ -40,8 +40,10 @@ The electrical characteristics, the absolute maximum ratings, the comparison tab
 other plots come from ``signoff run`` on every configuration in ``signoff/`` (``make signoff``,
 the same runs that CI makes, each SIGNOFF PASS, 2026-12-23), from ``make datasheet`` at commit
 abf6193 and from ``make sweeps``. Those runs were made before the OTA tail lines, the sink OTAs'
-n-well on VWN, the source-domain wire loads to VDDH and the narrower source cascode, and they
-have not been repeated since. Each generated table names its runs in its first line.
+n-well on VWN, the source-domain wire loads to VDDH and the narrower source cascode, and before
+set B was added, whose references, OTAs and lines add 91 uA of quiescent current at tt (243.2 uA
+in all with set B at k = 4, in set B's characteristics below). They have not been repeated
+since. Each generated table names its runs in its first line.
 
 Ports
 -----
@@ -146,8 +148,10 @@ The code takes effect at the rising CSB, and a frame of any other length changes
 the frame shifts in, SDO shifts out the code held before it. After reset every set B output runs
 at k = 4 (20 uA). A code step moves the stepped output to within 1% of its new current in under
 3 us, and moves the other set B output of the same polarity by a few percent for a
-microsecond or two (see set B's characteristics below). k = 0 turns an output off (a few nA at
-most). The mixed-signal bench drives the register's RTL at 10 MHz.
+microsecond or two on the arrays' schematics (see set B's characteristics below). With the drawn
+arrays extracted it moves that output by far more than 5%, so the step row fails on the drawn
+arrays. k = 0 turns an output off (a few nA at most). The mixed-signal bench drives the
+register's RTL at 10 MHz.
 
 The register is a sky130hd block of 2084 um2 of cells in an 80 um square (``rtl/flow.sh``). After
 place and route it meets SCK at 20 MHz with 10.8 ns of setup slack at the slow corner
@@ -232,7 +236,8 @@ Set B characteristics
 
 From ``.ci/run`` at commit 2ec4de9 (``signoff run signoff/stoic_bias.toml`` and
 ``signoff/diagnostics.toml``), set B, the reference and the cross-domain chain on their
-schematics and set A's drawn cells extracted; set B is not drawn yet. Least, typical (tt) and
+schematics and set A's drawn cells extracted; set B's arrays are drawn but simulated here from
+their schematics, and its branches and reference are not drawn. Least, typical (tt) and
 greatest over the five corners, each against k/4 of I_REF with the node at mid-domain unless the
 row says otherwise. The DNL and sigma rows are 30 fixed-seed mismatch samples at tt and ss_cold.
 
@@ -294,7 +299,8 @@ row says otherwise. The DNL and sigma rows are 30 fixed-seed mismatch samples at
      - 2.07
      - 2.86
      - us
-   * - Other set B output of the same polarity during a step, peak
+   * - Other set B output of the same polarity during a step, peak (arrays' schematics; fails
+       with the drawn arrays extracted)
      - 1.66
      - 2.22
      - 3.18

@@ -143,7 +143,7 @@ The model row is judged by the `model` bench of the same run: `model/bench.py` f
 
 ### Set B, the enable and the register
 
-These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_bias.toml` and `signoff/diagnostics.toml`. Their figures come from the same run at commit dfb216a, except the register's flow and gate-level rows, which come from the CI run at commit 3791c90 (the flow was not in the earlier run), with set A's drawn cells extracted and set B, the reference and the cross-domain chain on their schematics (set B is not drawn yet), so signoff prints them as "met on the schematic". The top column says which top level the bench sees (see Benches and tops below).
+These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_bias.toml` and `signoff/diagnostics.toml`. Their figures come from the same run at commit dfb216a, except the register's flow and gate-level rows, which come from the CI run at commit 3791c90 (the flow was not in the earlier run), with set A's drawn cells extracted and set B, the reference and the cross-domain chain on their schematics (set B's arrays are drawn but simulated here from their schematics, and its branches and reference are not drawn), so signoff prints them as "met on the schematic". The top column says which top level the bench sees (see Benches and tops below).
 
 | Figure | Limit | Result | Where | Top | Bench |
 |---|---|---|---|---|---|
@@ -153,7 +153,7 @@ These rows are the project's own (the plan's phase 3) and sit in `signoff/stoic_
 | Set B output current at k = 0 | at most 10 nA | 1.18 nA | ff_hot | stoic_bias_b | prog_ratio |
 | Set B loop phase margin at k = 1, 4, 15, 2 pF | at least 55 deg | 67.4 deg | sf_cold | stoic_bias_b, loops opened | prog_loop (range ends and mid-domain) |
 | Stepped output within 1% after k = 1 to 15, 15 to 0, 0 to 15, 15 to 1 | at most 5 us | 2.86 us | fs_hot | stoic_bias | prog_step |
-| Other set B output of the same gate line during a step | at most 5% peak | 3.18% | fs_hot | stoic_bias | prog_step |
+| Other set B output of the same gate line during a step, on the arrays' schematics (the row fails with the drawn arrays extracted) | at most 5% peak | 3.18% | fs_hot | stoic_bias | prog_step |
 | The same, from 5 us after the step | at most 0.1% | 0.019% | fs_hot | stoic_bias | prog_step |
 | Set A during a set B step | at most 0.5% peak | 0.172% | ss_cold | stoic_bias | prog_step |
 | Set A from 5 us after a set B step | at most 0.02% | 0.000040% | ss_cold | stoic_bias | prog_step |
@@ -262,7 +262,7 @@ Set B's source array is drawn by the same script in the same placement, with pfe
 |---|---|---|---|---|
 | Error of the worse source against 15/4 of the reference's 20 uA, k = 15 | at most 0.5% | 0.00001% | ff_hot | prog_source_array |
 
-The macro's benches still see both arrays on their schematics. With their extraction listed in `signoff/stoic_bias.toml` (a trial, at the commit that drew them), the whole-macro function bench ran 34% longer at tt (51 s against 38 s), which would take CI past 30 minutes, so that step waits until the benches are cheaper. In that trial `signoff sim signoff/stoic_bias.toml prog_ratio --corner tt` read the sink errors at k = 1, 4 and 15 as 0.0210, 0.0145 and 0.0074% (0.0207, 0.0144 and 0.0074% from the schematics), the source errors as 0.0427, 0.0385 and 0.0333% (0.0424, 0.0385 and 0.0333%), and the off current as 0.018 nA (0.0063 nA), every row met.
+The macro's benches still see both arrays on their schematics. With their extraction listed in `signoff/stoic_bias.toml` (a trial, at the commit that drew them), the whole-macro function bench ran 34% longer at tt (51 s against 38 s), which would take CI past 30 minutes, so that step waits until the benches are cheaper. Of set B's benches, only prog_ratio ran in that trial: `signoff sim signoff/stoic_bias.toml prog_ratio --corner tt` read the sink errors at k = 1, 4 and 15 as 0.0210, 0.0145 and 0.0074% (0.0207, 0.0144 and 0.0074% from the schematics), the source errors as 0.0427, 0.0385 and 0.0333% (0.0424, 0.0385 and 0.0333%), and the off current as 0.018 nA (0.0063 nA), every row met. With the drawn arrays extracted, prog_step's 5% row for the other set B output fails: with the same listing at commit 28602d9, `signoff sim signoff/stoic_bias.toml prog_step --corner tt` read 19.9% for PSINK2 while PSINK1 stepped, every other row of the bench met.
 
 ![prog_sink_mirror](doc/prog_sink_mirror.png)
 
