@@ -279,7 +279,7 @@ A reading of the plan for the second ratio set and the enable, before set B was 
      - DNL and the sigma rows come from the 30-sample mismatch runs at tt and ss_cold, from each output's four group currents. The step bench starts from an operating point with every level shifter's input driven, so each latch has one state, and prints the states it relies on (row set_b_step_states), and set B's DC benches drive the switches' inputs themselves and print the group gates' states. The step bench runs at reltol 1e-6 with a 15 us control window that has no step.
      - ``benches/prog_mismatch.sp``: DNL within 0.076 LSB in every sample, sigma 0.81% and 0.69% at k = 1 and 0.39% and 0.40% at k = 4 (sinks and sources, ss_cold). ``benches/prog_step.sp``: every level shifter in its state, and the control window read 0.00012% at most from a power-up (commit 0b4c6ac) and 0.000033% at most from an operating point (CI at commit dfb216a).
    * - P6
-     - With both set B arrays extracted, a PSINK1 code step moves PSINK2 through the 173 fF between XP1 and XP2.
+     - With both set B arrays extracted, a PSINK1 step moves PSINK2 through the 173 fF between XP1 and XP2.
      - high
      - Not fixed.
-     - prog_step at tt reads 19.9% against 5% (set_b_other_peak, pending under set_b_layout), in the README's run.
+     - prog_step at tt reads 19.9% against 5% (set_b_other_peak), in the run named in the README's Layout section.
